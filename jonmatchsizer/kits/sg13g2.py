@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# kits/sg13g2.py
+# IHP SG13G2 kit data
+# ------------------------------------------------------------------------------
+
+from . import Bounds, Corner
+
+NAME       = "ihp-sg13g2"
+TITLE      = "SG13G2"
+PDK_FOLDER = "ihp-sg13g2"
+NMOS       = "sg13_lv_nmos"
+PMOS       = "sg13_lv_pmos"
+VDD        = 1.2
+
+# Device bounds in um
+BOUNDS = Bounds(w_min=0.15, w_max=20.0, l_min=0.13, l_max=4.0)
+
+# Model library, relative to $PDK_ROOT
+MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/ngspice/models/cornerMOSlv.lib"
+
+# Corners
+CORNERS = {
+    "tt": Corner("tt", 1.20,  25.0, "mos_tt", "typical"),
+    "ss": Corner("ss", 1.08, 125.0, "mos_ss", "wcs R, wcs C"),
+    "ff": Corner("ff", 1.32, -40.0, "mos_ff", "bcs R, bcs C"),
+}

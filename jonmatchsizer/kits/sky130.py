@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# kits/sky130.py
+# SkyWater SKY130 kit data
+# ------------------------------------------------------------------------------
+
+from . import Bounds, Corner
+
+NAME       = "sky130"
+TITLE      = "SKY130"
+PDK_FOLDER = "sky130A"
+NMOS       = "sky130_fd_pr__nfet_01v8"
+PMOS       = "sky130_fd_pr__pfet_01v8"
+VDD        = 1.8
+
+# Device bounds in um
+BOUNDS = Bounds(w_min=0.42, w_max=20.0, l_min=0.15, l_max=4.0)
+
+# Model library, relative to $PDK_ROOT
+MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/combined/sky130.lib.spice"
+
+# Corners
+CORNERS = {
+    "tt": Corner("tt", 1.80,  25.0, "tt", "typical"),
+    "ss": Corner("ss", 1.60, 100.0, "ss", "high R, high C"),
+    "ff": Corner("ff", 1.95, -40.0, "ff", "low R, low C"),
+}
