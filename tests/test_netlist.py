@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# test_netlist.py
+# Cell netlists read back against the device table
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jonmatchsizer import kits, netlist, sizes
+from jonmatchsizer.netlist import readback
+
+PORTS = {
+    "cam_bit":  ("WL", "BL", "BLB", "SL", "SLB", "ML", "VRST", "VDD", "VSS"),
+    "cam_vbit": ("WL", "BL", "BLB", "SL", "SLB", "ML", "VRST", "VDD", "VSS"),
+    "cam_pbit": ("WL", "BL", "BLB", "SL", "SLB", "PL", "VRST", "VDD", "VSS"),
+}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# Device table with LINE standing for ML or PL
+#   name   model  drain   gate    source  bulk   size
+DEVICES = (
+    ("pu0", PFET, "Q",    "QB",   "VDD",  "VDD", "pull_up"),
+    ("pu1", PFET, "QB",   "Q",    "VDD",  "VDD", "pull_up"),
+    ("pd0", NFET, "Q",    "QB",   "VSS",  "VSS", "pull_down"),
+    ("pd1", NFET, "QB",   "Q",    "VSS",  "VSS", "pull_down"),
+    ("ax0", NFET, "BL",   "WL",   "Q",    "VSS", "access"),
+    ("ax1", NFET, "BLB",  "WL",   "QB",   "VSS", "access"),
+    ("ct0", NFET, "LINE", "Q",    "N1",   "VSS", "compare_bit"),
+    ("cs0", NFET, "N1",   "SLB",  "VSS",  "VSS", "compare_search"),
+    ("ct1", NFET, "LINE", "QB",   "N2",   "VSS", "compare_bit"),
+    ("cs1", NFET, "N2",   "SL",   "VSS",  "VSS", "compare_search"),
+    ("rst", NFET, "Q",    "VRST", "VSS",  "VSS", "reset"),
+)
+
+
+def run_cli(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "jonmatchsizer.cli", *arguments],
+        capture_output=True, text=True,
+    )
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out_dir = tmp_path_factory.mktemp("netlist")
+    paths = netlist.write("sky130", out_dir)
+    return {path.stem: path for path in paths}
+
+
+# ------------------------------------------------------------------------------
+# Structure
+# ------------------------------------------------------------------------------
+
+def test_one_file_per_cell(written):
+    assert sorted(written) == sorted(PORTS)
+
+    for cell, path in written.items():
+        text = path.read_text()
+        assert list(readback.parse(text)) == [cell]
+        for statement in text.lower().splitlines():
+            assert not statement.startswith((".include", ".lib", ".model"))
+            assert statement.strip() != ".end"
+        assert text.lower().rstrip().endswith(".ends")
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_devices(written, cell):
+    subckt = readback.read(written[cell])[cell]
+    table = sizes.load("sky130")["cam_bit"]
+    line = PORTS[cell][5]
+
+    assert subckt.ports == PORTS[cell]
+    assert len(subckt.devices) == 11
+    assert {device.name for device in subckt.devices} == {f"x{row[0]}" for row in DEVICES}
+    assert sum(device.model == PFET for device in subckt.devices) == 2
+    assert sum(device.model == NFET for device in subckt.devices) == 9
+
+    for name, model, *nets, size in DEVICES:
+        device = subckt.device(f"x{name}")
+        nets = tuple(line if net == "LINE" else net for net in nets)
+        assert (device.model, device.nets) == (model, nets), name
+        assert readback.number(device.params["w"]) == pytest.approx(table[size].w), name
+        assert readback.number(device.params["l"]) == pytest.approx(table[size].l), name
+        assert readback.number(device.params["m"]) == 1, name
+
+
+def test_sizes_reach_netlist(tmp_path):
+    data = json.loads((sizes.ROOT / "sizes" / "sky130.json").read_text())
+    data["cam_bit"]["access"] = {"w": 0.55, "l": 0.18}
+    data["cam_bit"]["pull_up"] = {"w": 20.0, "l": 4.0}
+    sizes_path = tmp_path / "sky130.json"
+    sizes_path.write_text(json.dumps(data))
+
+    netlist.write("sky130", tmp_path / "out", sizes_path)
+    subckt = readback.read(tmp_path / "out" / "cam_vbit.spice")["cam_vbit"]
+
+    for name in ("xax0", "xax1"):
+        assert readback.number(subckt.device(name).params["w"]) == pytest.approx(0.55)
+        assert readback.number(subckt.device(name).params["l"]) == pytest.approx(0.18)
+    assert readback.number(subckt.device("xpu1").params["w"]) == pytest.approx(20.0)
+    assert readback.number(subckt.device("xpd1").params["w"]) == pytest.approx(0.42)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_cli_writes_cells(tmp_path):
+    result = run_cli("netlist", "--kit", "sky130", "--out", str(tmp_path))
+
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "cam_bit.spice", "cam_pbit.spice", "cam_vbit.spice"]
+
+
+def test_cli_sg13g2_not_built(tmp_path):
+    result = run_cli("netlist", "--kit", "ihp-sg13g2", "--out", str(tmp_path))
+
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [
+        "jonmatchsizer: the SG13G2 generators are not built yet"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_readback_rejects_garbled():
+    with pytest.raises(readback.ReadbackError):
+        readback.parse(".subckt cam_bit A B\nxa A B nfet w=1\n")
+    with pytest.raises(readback.ReadbackError):
+        readback.parse("+ A B\n")
+    with pytest.raises(readback.ReadbackError):
+        readback.number("'w/2'")
+
+
+# ------------------------------------------------------------------------------
+# Simulator load
+# ------------------------------------------------------------------------------
+
+def test_cells_load_in_ngspice(written, tmp_path):
+    kit = kits.load("sky130")
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    library = Path(pdk_root) / kit.MODEL_LIBRARY
+    assert library.is_file(), f"{library} not found"
+    assert shutil.which("ngspice"), "ngspice not found"
+
+    # Write a 1 into every cell, then clear it with VRST
+    includes = "\n".join(f".include {path}" for path in written.values())
+    instances = "\n".join(
+        f"X{cell} WL BL BLB SL SLB {PORTS[cell][5]} VRST VDD VSS {cell}" for cell in written)
+    measures = "\n".join(
+        f"meas tran {cell}_written find v(x{cell}.q) at=4n\n"
+        f"meas tran {cell}_cleared find v(x{cell}.q) at=8n"
+        for cell in written)
+    deck = tmp_path / "load.spice"
+    deck.write_text(f"""cam cells load check
+.lib {library} tt
+{includes}
+Vdd  VDD  0 {kit.VDD}
+Vss  VSS  0 0
+Vwl  WL   0 pwl(0 0 1n 0 1.1n {kit.VDD} 3n {kit.VDD} 3.1n 0)
+Vrst VRST 0 pwl(0 0 5n 0 5.1n {kit.VDD} 7n {kit.VDD} 7.1n 0)
+Vbl  BL   0 {kit.VDD}
+Vblb BLB  0 0
+Vsl  SL   0 0
+Vslb SLB  0 0
+Vml  ML   0 {kit.VDD}
+Vpl  PL   0 {kit.VDD}
+{instances}
+.tran 20p 8n
+.control
+run
+{measures}
+.endc
+.end
+""")
+
+    result = subprocess.run(["ngspice", "-b", str(deck)],
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "error" not in output.lower(), output
+
+    values = {}
+    for text in output.splitlines():
+        words = text.split()
+        if len(words) >= 3 and words[1] == "=" and words[0].startswith("cam_"):
+            values[words[0]] = float(words[2])
+    for cell in written:
+        assert values[f"{cell}_written"] > 0.9 * kit.VDD, cell
+        assert values[f"{cell}_cleared"] < 0.1 * kit.VDD, cell
