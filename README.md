@@ -1,0 +1,73 @@
+# jonmatchsizer
+
+jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit content-addressable memory macro with a parity check that runs during search. The circuit is built on SkyWater SKY130 (`sky130`) and IHP SG13G2 (`ihp-sg13g2`). The tool is a Python 3.11 package with one command, `jonmatchsizer`.
+
+## 1. Set-up
+
+The package is installed into `.venv` with `make setup`. The kits are found under `$PDK_ROOT`, and ngspice is taken from the path.
+
+The make targets are listed below.
+
+| Target | Result |
+|---|---|
+| `make setup` | `.venv` with the package and pytest |
+| `make netlist KIT=sky130` | cell netlists in `build/<kit>/netlist` |
+| `make test` | the pytest suite |
+
+## 2. Kits
+
+Each kit module in `jonmatchsizer/kits/` holds the core devices, the size bounds and the corners. A kit name other than those below (tests use `nokit`) gets a one-line error and exit status 2.
+
+The kits are listed below.
+
+| Kit | PDK folder | NMOS | PMOS | VDD |
+|---|---|---|---|---|
+| `sky130` | `sky130A` | `sky130_fd_pr__nfet_01v8` | `sky130_fd_pr__pfet_01v8` | 1.8 V |
+| `ihp-sg13g2` | `ihp-sg13g2` | `sg13_lv_nmos` | `sg13_lv_pmos` | 1.2 V |
+
+The SG13G2 kit is data only so far, and its netlist command exits with status 2.
+
+## 3. Sizes
+
+Device sizes are read from `sizes/<kit>.json`, in um. Every section other than `note` and `kit` whose entries carry `w` or `l` is a device section, and each of its devices must have a numeric `w` and `l` inside the kit bounds (limits included). The `cam_bit` section is required. Any fault names the file and the key on one line, for example `sizes/sky130.json: cam_bit.access.w = 0.41 is below 0.42 um`.
+
+The device bounds are given below.
+
+| Kit | W min | W max | L min | L max |
+|---|---|---|---|---|
+| `sky130` | 0.42 um | 20 um | 0.15 um | 4 um |
+| `ihp-sg13g2` | 0.15 um | 20 um | 0.13 um | 4 um |
+
+## 4. Cell netlists
+
+`jonmatchsizer netlist --kit sky130` writes one file per cell, holding that cell's `.subckt` alone, from Hdl21 generators. The layout is compared against these files by LVS.
+
+The cells and their port orders are listed below.
+
+| Cell | Ports |
+|---|---|
+| `cam_bit` | `WL BL BLB SL SLB ML VRST VDD VSS` |
+| `cam_vbit` | `WL BL BLB SL SLB ML VRST VDD VSS` |
+| `cam_pbit` | `WL BL BLB SL SLB PL VRST VDD VSS` |
+
+Every cell contains the same eleven devices, with PL in place of ML in `cam_pbit`. Sizes come from the `cam_bit` section of the sizes file.
+
+The devices are listed below (drain, gate, source, bulk).
+
+| Device | Type | D | G | S | B | Size |
+|---|---|---|---|---|---|---|
+| `pu0` | PMOS | Q | QB | VDD | VDD | `pull_up` |
+| `pu1` | PMOS | QB | Q | VDD | VDD | `pull_up` |
+| `pd0` | NMOS | Q | QB | VSS | VSS | `pull_down` |
+| `pd1` | NMOS | QB | Q | VSS | VSS | `pull_down` |
+| `ax0` | NMOS | BL | WL | Q | VSS | `access` |
+| `ax1` | NMOS | BLB | WL | QB | VSS | `access` |
+| `ct0` | NMOS | ML | Q | N1 | VSS | `compare_bit` |
+| `cs0` | NMOS | N1 | SLB | VSS | VSS | `compare_search` |
+| `ct1` | NMOS | ML | QB | N2 | VSS | `compare_bit` |
+| `cs1` | NMOS | N2 | SL | VSS | VSS | `compare_search` |
+| `rst` | NMOS | Q | VRST | VSS | VSS | `reset` |
+
+The reset device is placed in all three cells, so VRST clears the data and parity bits with the valid bit and a cleared word keeps a correct parity of 0.
+
+The SKY130 devices are subcircuits of the PDK, so the netlister writes every instance with an `x` prefix (`xpu0`). Each instance also carries the Hdl21 defaults `nf`, `ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `mult` and `m`, some as quoted expressions. ngspice loads these with the `tt` section of `sky130.lib.spice`, and the netgen setup of `sky130A` drops all of them except `w`, `l` and `m` before comparing.
