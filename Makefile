@@ -14,7 +14,7 @@ STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
 
-.PHONY: setup netlist gds build test signoff check
+.PHONY: setup netlist gds build test signoff check study-taps
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -54,6 +54,21 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl sizes/sky
 	@echo "wrote $@"
 
 build: netlist gds
+
+# Tap study: the row variant and its strap cell, checked by LVS alone because
+# signoff wants a LEF abstract before it runs DRC on a row cell.
+STUDY := build/sky130/study
+study-taps: netlist
+	@mkdir -p $(STUDY)
+	JMS_SIZES=sizes/sky130.json JMS_GDS_DIR=$(STUDY) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/study_taps.tcl > $(STUDY)/magic.log 2>&1
+	sed 's/^\.SUBCKT cam_bit$$/.SUBCKT cam_bit_row/' build/sky130/netlist/cam_bit.spice > $(STUDY)/cam_bit_row.spice
+	printf '.SUBCKT cam_tap VSS VDD\n.ENDS\n' > $(STUDY)/cam_tap.spice
+	printf '%s\n' 'include = "signoff/cam16x10_sky130.limits.toml"' 'name = "study_taps"' \
+	  '[library]' 'cells = ["cam_bit_row", "cam_tap"]' 'layout = "$(STUDY)/{cell}.gds"' \
+	  'schematic = "$(STUDY)/{cell}.spice"' 'tap = "cam_tap"' \
+	  '[[cell]]' 'name = "cam_bit_row"' 'row = true' 'joined = ["VSS", "VDD"]' > $(STUDY)/taps.toml
+	signoff run $(STUDY)/taps.toml --only lvs -v
 
 # ------------------------------------------------------------------------------
 # Sign-off and checks

@@ -93,7 +93,8 @@ proc via1_pad {x y} {
 # Cell
 # ------------------------------------------------------------------------------
 
-proc draw_cam_cell {cell line sizes_path} {
+# taps "own" ties the wells inside the cell; "row" leaves them to a strap cell
+proc draw_cam_cell {cell line sizes_path {taps own}} {
     set sizes [sizes_read $sizes_path]
     set w_pu  [device_size $sizes $sizes_path pull_up]
     set w_pd  [device_size $sizes $sizes_path pull_down]
@@ -131,15 +132,24 @@ proc draw_cam_cell {cell line sizes_path} {
     set h_p  $w_pu
 
     # row grid, y
-    set yrs 0.695
-    set ysl 1.11
+    if {$taps eq "own"} {
+        set rail 0.365
+        set yrs  0.695
+        set ysl  1.11
+        set top  0.77
+    } else {
+        set rail 0.23
+        set yrs  0.485
+        set ysl  0.90
+        set top  0.24
+    }
     set n2b [expr {$ysl + 0.505}]
     set n2t [expr {$n2b + $h_n2}]
     set n1b [expr {$n2t + 0.60}]
     set n1t [expr {$n1b + $h_n1}]
     set pb  [expr {$n1t + 1.155}]
     set pt  [expr {$pb + $h_p}]
-    set height [expr {ceil(($pt + 0.77) * 100.0 - 1e-6) / 100.0}]
+    set height [expr {ceil(($pt + $top) * 100.0 - 1e-6) / 100.0}]
 
     # ----------------------------------------------------------------------
     # Diffusion and gates
@@ -217,28 +227,42 @@ proc draw_cam_cell {cell line sizes_path} {
     set yv [expr {$n2t + 0.13}]
     rect li [expr {$c2 - 0.085}] [expr {$yv - 0.085}] [expr {$c2 + 0.085}] [lindex $span($c2) 1]
     rect li [expr {$vsl - 0.085}] [expr {$yv - 0.085}] [expr {$c2 + 0.085}] [expr {$yv + 0.085}]
-    rect li [expr {$vsl - 0.085}] 0.165 [expr {$vsl + 0.085}] [expr {$yv + 0.085}]
-    rect li [expr {$vsr - 0.085}] 0.165 [expr {$vsr + 0.085}] [lindex $nspan($vsr) 1]
+    set ytap [expr {$taps eq "own" ? 0.25 : 0.115}]
+    rect li [expr {$vsl - 0.085}] [expr {$ytap - 0.085}] [expr {$vsl + 0.085}] [expr {$yv + 0.085}]
+    rect li [expr {$vsr - 0.085}] [expr {$ytap - 0.085}] [expr {$vsr + 0.085}] [lindex $nspan($vsr) 1]
 
     # VDD: PMOS source up to the tap
-    rect li [expr {$c2 - 0.085}] [lindex $pspan($c2) 0] [expr {$c2 + 0.085}] [expr {$height - 0.06}]
+    rect li [expr {$c2 - 0.085}] [lindex $pspan($c2) 0] [expr {$c2 + 0.085}] $height
 
     # ----------------------------------------------------------------------
     # Taps
     # ----------------------------------------------------------------------
 
-    # implants grow 0.125 um round a tap, so the tap keeps that far inside the pitch
-    rect psd 0.125 0.125 [expr {$width - 0.125}] 0.375
-    foreach x [list $vsl $vsr] {
-        rect psc [expr {$x - 0.085}] 0.165 [expr {$x + 0.085}] 0.335
-        rect li  [expr {$x - 0.165}] 0.165 [expr {$x + 0.165}] 0.335
-        mcon_line $x 0.25
+    if {$taps eq "own"} {
+        # implants grow 0.125 um round a tap, so the tap keeps that far inside
+        # the pitch, and 0.135 um at the sides to keep tap spacing by abutment
+        rect psd 0.135 0.125 [expr {$width - 0.135}] 0.375
+        foreach x [list $vsl $vsr] {
+            rect psc [expr {$x - 0.085}] 0.165 [expr {$x + 0.085}] 0.335
+            rect li  [expr {$x - 0.165}] 0.165 [expr {$x + 0.165}] 0.335
+            mcon_line $x 0.25
+        }
+    } else {
+        foreach x [list $vsl $vsr] {
+            mcon_line $x 0.115
+        }
     }
 
     rect nwell 0 [expr {$n1t + 0.40}] $width $height
-    rect nsd 0.18 [expr {$height - 0.47}] [expr {$width - 0.18}] [expr {$height - 0.18}]
-    rect nsc [expr {$c2 - 0.085}] [expr {$height - 0.41}] [expr {$c2 + 0.085}] [expr {$height - 0.24}]
-    mcon_line $c2 [expr {$height - 0.325}]
+    if {$taps eq "own"} {
+        rect nsd 0.18 [expr {$height - 0.47}] [expr {$width - 0.18}] [expr {$height - 0.18}]
+        rect nsc [expr {$c2 - 0.085}] [expr {$height - 0.41}] [expr {$c2 + 0.085}] [expr {$height - 0.24}]
+        set yvdd [expr {$height - 0.325}]
+    } else {
+        # inset so that the mcons of mirrored rows keep their spacing
+        set yvdd [expr {$height - 0.18}]
+    }
+    mcon_line $c2 $yvdd
 
     # ----------------------------------------------------------------------
     # Word line, reset line and search gates
@@ -271,13 +295,17 @@ proc draw_cam_cell {cell line sizes_path} {
     # ----------------------------------------------------------------------
 
     # horizontal, metal1
-    rect m1 0 0 $width 0.365
+    rect m1 0 0 $width $rail
     rect m1 0 [expr {$yrs - 0.115}] $width [expr {$yrs + 0.115}]
     set yml [expr {([lindex $nspan($c2) 0] + [lindex $nspan($c2) 1]) / 2.0}]
     mcon_line $c2 $yml
     rect m1 0 [expr {$yml - 0.115}] $width [expr {$yml + 0.115}]
     rect m1 0 [expr {$ya - 0.115}] $width [expr {$ya + 0.115}]
-    rect m1 0 [expr {$height - 0.47}] $width [expr {$height - 0.18}]
+    if {$taps eq "own"} {
+        rect m1 0 [expr {$height - 0.47}] $width [expr {$height - 0.18}]
+    } else {
+        rect m1 0 [expr {$height - 0.295}] $width $height
+    }
 
     # vertical, metal2
     foreach x [list $c0 $c4] {
@@ -297,8 +325,8 @@ proc draw_cam_cell {cell line sizes_path} {
         WL   m1 [expr {$width / 2.0}] $ya \
         $line m1 [expr {$width / 2.0}] $yml \
         VRST m1 [expr {$width / 2.0}] $yrs \
-        VSS  m1 [expr {$width / 2.0}] 0.18 \
-        VDD  m1 [expr {$width / 2.0}] [expr {$height - 0.325}] \
+        VSS  m1 [expr {$width / 2.0}] [expr {$rail / 2.0}] \
+        VDD  m1 [expr {$width / 2.0}] $yvdd \
         BL   m2 $c0  [expr {$height / 2.0}] \
         SL   m2 $xsl [expr {$height / 2.0}] \
         SLB  m2 $xslb [expr {$height / 2.0}] \
@@ -312,5 +340,53 @@ proc draw_cam_cell {cell line sizes_path} {
     }
 
     # the metal lines span the pitch, which sets the bounding box
+    set ::cam_grid [dict create width $width height $height rail $rail yrs $yrs \
+        yml $yml ya $ya yvdd $yvdd nwell [expr {$n1t + 0.40}] pb $pb n2b $n2b]
     return [list $width $height]
+}
+
+# ------------------------------------------------------------------------------
+# Strap cell for rows of tapless cells
+# ------------------------------------------------------------------------------
+
+proc draw_cam_tap {cell sizes_path} {
+    draw_cam_cell ${cell}_grid ML $sizes_path row
+    dict with ::cam_grid {}
+
+    load $cell -silent
+    select top cell
+    erase *
+    set strap 0.84
+    set x [expr {$strap / 2.0}]
+
+    # substrate tie above the reset line, strapped to VSS in li
+    set yp [expr {$n2b - 0.35}]
+    rect psd [expr {$x - 0.205}] [expr {$yp - 0.125}] [expr {$x + 0.205}] [expr {$yp + 0.125}]
+    rect psc [expr {$x - 0.085}] [expr {$yp - 0.085}] [expr {$x + 0.085}] [expr {$yp + 0.085}]
+    rect li  [expr {$x - 0.085}] 0.03 [expr {$x + 0.085}] [expr {$yp + 0.165}]
+    mcon_line $x [expr {$rail / 2.0}]
+
+    # well tie level with the PMOS row, strapped to VDD in li
+    set yn [expr {$pb + 0.21}]
+    rect nsd [expr {$x - 0.205}] [expr {$yn - 0.125}] [expr {$x + 0.205}] [expr {$yn + 0.125}]
+    rect nsc [expr {$x - 0.085}] [expr {$yn - 0.085}] [expr {$x + 0.085}] [expr {$yn + 0.085}]
+    rect li  [expr {$x - 0.085}] [expr {$yn - 0.165}] [expr {$x + 0.085}] [expr {$height - 0.03}]
+    mcon_line $x $yvdd
+    rect nwell 0 $nwell $strap $height
+
+    # row lines pass through
+    rect m1 0 0 $strap $rail
+    foreach y [list $yrs $yml $ya] {
+        rect m1 0 [expr {$y - 0.115}] $strap [expr {$y + 0.115}]
+    }
+    rect m1 0 [expr {$height - 0.295}] $strap $height
+
+    set index 1
+    foreach {name y} [list VSS [expr {$rail / 2.0}] VDD $yvdd] {
+        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        label $name c m1
+        port make $index
+        incr index
+    }
+    return [list $strap $height]
 }

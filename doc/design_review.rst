@@ -1,0 +1,157 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst
+   Review findings and the runs that cover them
+   ---------------------------------------------------------------------------
+
+=====================
+Design review record
+=====================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed once before any design work, and eleven failing cases
+were found. Each row below gives the case, its severity, the fix that the
+design carries and the test or sign-off run that covers it. A part that does
+not exist yet is marked "not built yet", and its open item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PL trips about 200 ps before ML on a one-bit-off row at ss, while a
+       transparent latch still shows MATCH high, so PERR is set falsely.
+     - serious
+     - MATCH and PE are return-to-zero, low until SE. A held copy, MATCH_H,
+       feeds the encoder.
+     - not built yet
+   * - R2
+     - At 50 % duty PERR is precharged away after it settles, the latches
+       reopen onto precharged lines, and evaluation overruns the low phase.
+     - serious
+     - Search pipelined over two cycles, output register loaded at CLK
+       falling, PERR latch closed at CLK rising, fixed high share h.
+     - not built yet
+   * - R3
+     - A static NAND2 output pulls a precharged wired-OR low on every
+       error-free row, and four stages miss 200 ps.
+     - serious
+     - Each row's 2-high stack (MATCH at the line, PE at VSS) is the dynamic
+       NAND on one of two 8-row error lines, merged by a NAND2.
+     - not built yet
+   * - R4
+     - The serial search path at ss needs at least 2.54 ns at code 0.
+     - serious
+     - Phases budgeted by stage count, trim loads on the replica ML, one
+       clocked gate per search line, encoder in the high phase.
+     - not built yet
+   * - R5
+     - A margin read at SE overstates the decision margin by the ML slope
+       times the latch lag.
+     - serious
+     - The margin is that of a copy of ``ml_sense`` driven by the probed ML
+       plus an offset and by the probed SE.
+     - not built yet
+   * - R6
+     - About 85 full-array runs per kit at 90 s of model start-up each break
+       the CI budget.
+     - serious
+     - ``set ngbehavior=hsa`` once both settings give equal figures, margin
+       deck from ``.ic`` states, per-run budget.
+     - not built yet
+   * - R7
+     - Halving the row 1 precharge width hides in the cycle reserve.
+     - moderate
+     - The fault draws the PMOS at minimum width and four times the length.
+     - not built yet
+   * - R8
+     - On ff the next write data can reach BL while the previous WL is
+       still high.
+     - moderate
+     - WL falls before the bitlines are released and the input latches
+       reopen.
+     - not built yet
+   * - R9
+     - The C_ML model counts one drain per cell and saturation-only
+       precharge, about half the real load.
+     - moderate
+     - Both drains and the conducting stack's inner node are counted, and
+       the precharge has a linear tail.
+     - not built yet
+   * - R10
+     - Inverting ``par_gen`` inverts write and search parity alike, so the
+       fault is masked.
+     - moderate
+     - The fault swaps the parity column's SL and SLB after the select.
+     - not built yet
+   * - R11
+     - The read-out separation figure passes columns that mis-order a 4-miss
+       and a 5-miss word.
+     - moderate
+     - The figure is the worst pair from every stage's measured step.
+     - not built yet
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan gave the cases below. They are entered here in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - VRST cleared only the valid bit, so a cleared word kept the parity of
+       its old data with valid set. A later upset of the valid bit gave a
+       clean hit with PERR low.
+     - serious
+     - VRST clears every cell of the word (``cam_bit``, ``cam_vbit`` and
+       ``cam_pbit`` each carry the reset device), so a cleared word holds
+       all zeros with the correct parity of 0.
+     - netlist test of the reset device in every cell, and the
+       ``cell_reset_time`` row of the sign-off. The pattern case that
+       flips a cleared valid bit is not built yet.
+   * - C2
+     - Precharge time was measured after an all-miss search, although a
+       parity-error search leaves the error line low and MATCH and PE high
+       into the next high phase.
+     - serious
+     - MATCH and PE are forced low from CLK rising. Error-line precharge is
+       measured after a parity-error search, and a clean match follows one
+       in the pattern.
+     - not built yet
+   * - C3
+     - Stepping the margin offset with alterparam and reset could redraw the
+       mismatch, so the margin would be that of the luckiest sample.
+     - serious
+     - Every offset step keeps the sample's mismatch draw.
+     - not built yet
+   * - C4
+     - An error line with no keeper droops during a long low phase or by
+       charge sharing with eight rows' inner nodes, and latches a false
+       PERR.
+     - serious
+     - A keeper on each error line, sized for leakage and eight shared
+       inner nodes.
+     - not built yet
+   * - C5
+     - SRCH selects the parity tree's input but had no set-up time of its
+       own, so a late SRCH after a write drives the wrong search parity.
+     - moderate
+     - SRCH has the same set-up time before CLK falls as SD, in the
+       interface and the datasheet.
+     - not built yet

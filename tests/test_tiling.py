@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# test_tiling.py
+# Storage cells tile by abutment without DRC errors
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "sky130" / "tile_check.tcl"
+
+
+def tile_errors(cell, line, sizes, trim=0.0):
+    magic = shutil.which("magic")
+    assert magic, "magic is not on the path"
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert rcfile.is_file(), f"{rcfile} is missing"
+    environment = dict(os.environ, JMS_CELL=cell, JMS_LINE=line, JMS_SIZES=str(sizes),
+                       JMS_PITCH_TRIM=str(trim))
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    found = re.findall(r"^tile_check: (\d+) errors$", result.stdout, re.M)
+    return result.returncode, (int(found[0]) if found else None), result.stderr
+
+
+@pytest.mark.parametrize("cell, line", [("cam_bit", "ML"), ("cam_vbit", "ML"), ("cam_pbit", "PL")])
+def test_cells_tile_clean(cell, line):
+    status, count, _ = tile_errors(cell, line, ROOT / "sizes" / "sky130.json")
+    assert status == 0 and count == 0
+
+
+def test_pitch_just_under_the_drawn_width_fails():
+    status, count, _ = tile_errors("cam_bit", "ML", ROOT / "sizes" / "sky130.json", trim=0.01)
+    assert status == 0 and count and count > 0
+
+
+def test_garbled_sizes_fail(tmp_path):
+    sizes = tmp_path / "sky130.json"
+    sizes.write_text("{ not json")
+    status, count, message = tile_errors("cam_bit", "ML", sizes)
+    assert status == 2 and count is None and "not valid JSON" in message

@@ -2,9 +2,28 @@
 
 jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit content-addressable memory macro with a parity check that runs during search. The circuit is built on SkyWater SKY130 (`sky130`) and IHP SG13G2 (`ihp-sg13g2`). The tool is a Python 3.11 package with one command, `jonmatchsizer`.
 
-## 1. Set-up
+A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-The package is installed into `.venv` with `make setup`. The kits are found under `$PDK_ROOT`, and ngspice is taken from the path.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) are built on SKY130, from netlist and layout to sign-off. The rest of the macro, the sizing command and SG13G2 are open items in `signoff/pending`.
+
+## 1. Fresh machine
+
+Two commands are needed on a fresh machine, from the repository root. The first runs the main job on the SKY130 default, which for now builds the cells and prints their sign-off table. The second sets up, builds and runs the tests and the sign-off, as CI does.
+
+```
+make setup build signoff
+make check
+```
+
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check takes a few minutes at present. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine, which would exceed the 60-minute CI budget once the array benches exist.
+
+## 2. Tools
+
+The project needs these tools on the path: Python 3.11, GNU make, Magic, netgen, ngspice, KLayout and the machine's `signoff` command, with the kits under `$PDK_ROOT`. `.ci/run` installs the Debian packages of any of make, Magic, netgen, ngspice and KLayout that are missing, and stops with a message when Python 3.11, `signoff` or the kits are missing.
+
+`signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts the layouts, runs the benches of `benches/` on the extracted netlists over the corners and holds each figure to the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+
+The packages named in the plan are used as named. Hdl21 with `sky130-hdl21` writes every netlist, so the jinja2 fallback has not been needed.
 
 The make targets are listed below.
 
@@ -12,9 +31,13 @@ The make targets are listed below.
 |---|---|
 | `make setup` | `.venv` with the package and pytest |
 | `make netlist KIT=sky130` | cell netlists in `build/<kit>/netlist` |
+| `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` |
+| `make build KIT=sky130` | netlists and layouts |
 | `make test` | the pytest suite |
+| `make signoff KIT=sky130` | `signoff run signoff/cam16x10_<kit>.toml` |
+| `make check` | set-up, build, tests and sign-off on SKY130, with stage times |
 
-## 2. Kits
+## 3. Kits
 
 Each kit module in `jonmatchsizer/kits/` holds the core devices, the size bounds and the corners. A kit name other than those below (tests use `nokit`) gets a one-line error and exit status 2.
 
@@ -27,7 +50,7 @@ The kits are listed below.
 
 The SG13G2 kit is data only so far, and its netlist command exits with status 2.
 
-## 3. Sizes
+## 4. Sizes
 
 Device sizes are read from `sizes/<kit>.json`, in um. Every section other than `note` and `kit` whose entries carry `w` or `l` is a device section, and each of its devices must have a numeric `w` and `l` inside the kit bounds (limits included). The `cam_bit` section is required. Any fault names the file and the key on one line, for example `sizes/sky130.json: cam_bit.access.w = 0.41 is below 0.42 um`.
 
@@ -38,7 +61,7 @@ The device bounds are given below.
 | `sky130` | 0.42 um | 20 um | 0.15 um | 4 um |
 | `ihp-sg13g2` | 0.15 um | 20 um | 0.13 um | 4 um |
 
-## 4. Cell netlists
+## 5. Cell netlists
 
 `jonmatchsizer netlist --kit sky130` writes one file per cell, holding that cell's `.subckt` alone, from Hdl21 generators. The layout is compared against these files by LVS.
 
