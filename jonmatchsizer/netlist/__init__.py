@@ -8,9 +8,9 @@ from pathlib import Path
 import hdl21 as h
 
 from .. import kits, sizes
-from . import cam
+from . import cam, periphery, word
 
-CELLS = cam.CELLS
+CELLS = cam.CELLS + periphery.CELLS + (word.CELL,)
 
 # Kits whose generators exist
 GENERATED = ("sky130",)
@@ -29,14 +29,31 @@ def write(kit_name, out_dir=None, sizes_path=None):
     if kit.NAME not in GENERATED:
         raise NetlistError(f"the {kit.TITLE} generators are not built yet")
     cell_sizes = sizes.load(kit.NAME, sizes_path)
+    _check_sizes(cell_sizes)
+
+    modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
+    modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
+    modules.append(word.build())
 
     out_dir = Path(out_dir) if out_dir is not None else default_dir(kit.NAME)
     out_dir.mkdir(parents=True, exist_ok=True)
 
     written = []
-    for cell in CELLS:
-        path = out_dir / f"{cell}.spice"
+    for module in modules:
+        path = out_dir / f"{module.name}.spice"
         with path.open("w") as file:
-            h.netlist(cam.build(cell, cell_sizes), file, fmt="spice")
+            h.netlist(module, file, fmt="spice")
         written.append(path)
     return written
+
+
+# The loader requires only the cam_bit section, so the periphery sections are
+# checked here to report a missing size on one line instead of a KeyError.
+def _check_sizes(cell_sizes):
+    label = sizes.shown(cell_sizes.path)
+    for cell in periphery.CELLS:
+        if cell not in cell_sizes.sections:
+            raise NetlistError(f"{label}: {cell} is missing")
+        for key in periphery.size_keys(cell):
+            if key not in cell_sizes[cell]:
+                raise NetlistError(f"{label}: {cell}.{key} is missing")

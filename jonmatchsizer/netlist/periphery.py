@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------------------
+# netlist/periphery.py
+# Row precharge, sense and parity error cells
+# ------------------------------------------------------------------------------
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from .cam import PRIMITIVES
+
+CELLS = ("ml_pre", "perr_gate", "ml_sense")
+
+PORTS = {
+    "ml_pre":    ("PCB", "ML", "PL", "VDD"),
+    "perr_gate": ("ERR", "MATCH", "PE", "VSS"),
+    "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "VDD", "VSS"),
+}
+
+INTERNAL = {
+    "ml_pre":    (),
+    "perr_gate": ("NE",),
+    "ml_sense":  ("X", "SEB", "CLKB", "Y", "YB", "Z", "ZB", "OUTB",
+                  "MFP", "MFN", "MKP", "MKN", "SFP", "SFN", "SKP", "SKN",
+                  "NA1", "NA2"),
+}
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+#   name     type  drain    gate     source   bulk   size
+PRECHARGE = (
+    ("pre_ml", "p", "ML",    "PCB",   "VDD",   "VDD", "ml"),
+    ("pre_pl", "p", "PL",    "PCB",   "VDD",   "VDD", "pl"),
+)
+
+# MATCH at the line side, PE at VSS
+ERROR_GATE = (
+    ("em",     "n", "ERR",   "MATCH", "NE",    "VSS", "match"),
+    ("ep",     "n", "NE",    "PE",    "VSS",   "VSS", "parity"),
+)
+
+SENSE = (
+    # Skewed line inverter, X high on a miss
+    ("sp",     "p", "X",     "LINE",  "VDD",   "VDD", "sense_p"),
+    ("sn",     "n", "X",     "LINE",  "VSS",   "VSS", "sense_n"),
+
+    # Local clock inverters
+    ("sebp",   "p", "SEB",   "SE",    "VDD",   "VDD", "logic_p"),
+    ("sebn",   "n", "SEB",   "SE",    "VSS",   "VSS", "logic_n"),
+    ("clkbp",  "p", "CLKB",  "CLK",   "VDD",   "VDD", "logic_p"),
+    ("clkbn",  "n", "CLKB",  "CLK",   "VSS",   "VSS", "logic_n"),
+
+    # Master, transparent while SE is low
+    ("mfp0",   "p", "MFP",   "X",     "VDD",   "VDD", "logic_p"),
+    ("mfp1",   "p", "Y",     "SE",    "MFP",   "VDD", "logic_p"),
+    ("mfn1",   "n", "Y",     "SEB",   "MFN",   "VSS", "logic_n"),
+    ("mfn0",   "n", "MFN",   "X",     "VSS",   "VSS", "logic_n"),
+
+    # Master keeper
+    ("ybp",    "p", "YB",    "Y",     "VDD",   "VDD", "logic_p"),
+    ("ybn",    "n", "YB",    "Y",     "VSS",   "VSS", "logic_n"),
+    ("mkp0",   "p", "MKP",   "YB",    "VDD",   "VDD", "logic_p"),
+    ("mkp1",   "p", "Y",     "SEB",   "MKP",   "VDD", "logic_p"),
+    ("mkn1",   "n", "Y",     "SE",    "MKN",   "VSS", "logic_n"),
+    ("mkn0",   "n", "MKN",   "YB",    "VSS",   "VSS", "logic_n"),
+
+    # Slave, transparent while SE is high
+    ("sfp0",   "p", "SFP",   "YB",    "VDD",   "VDD", "logic_p"),
+    ("sfp1",   "p", "Z",     "SEB",   "SFP",   "VDD", "logic_p"),
+    ("sfn1",   "n", "Z",     "SE",    "SFN",   "VSS", "logic_n"),
+    ("sfn0",   "n", "SFN",   "YB",    "VSS",   "VSS", "logic_n"),
+
+    # Slave keeper
+    ("zbp",    "p", "ZB",    "Z",     "VDD",   "VDD", "logic_p"),
+    ("zbn",    "n", "ZB",    "Z",     "VSS",   "VSS", "logic_n"),
+    ("skp0",   "p", "SKP",   "ZB",    "VDD",   "VDD", "logic_p"),
+    ("skp1",   "p", "Z",     "SE",    "SKP",   "VDD", "logic_p"),
+    ("skn1",   "n", "Z",     "SEB",   "SKN",   "VSS", "logic_n"),
+    ("skn0",   "n", "SKN",   "ZB",    "VSS",   "VSS", "logic_n"),
+
+    # Held output
+    ("ohp",    "p", "OUT_H", "ZB",    "VDD",   "VDD", "drive_p"),
+    ("ohn",    "n", "OUT_H", "ZB",    "VSS",   "VSS", "drive_n"),
+
+    # Return-to-zero output. SE arrives last, so it is placed at the output
+    # end of the NAND stack.
+    ("nap0",   "p", "OUTB",  "SE",    "VDD",   "VDD", "logic_p"),
+    ("nap1",   "p", "OUTB",  "CLKB",  "VDD",   "VDD", "logic_p"),
+    ("nap2",   "p", "OUTB",  "Y",     "VDD",   "VDD", "logic_p"),
+    ("nan0",   "n", "OUTB",  "SE",    "NA1",   "VSS", "logic_n"),
+    ("nan1",   "n", "NA1",   "CLKB",  "NA2",   "VSS", "logic_n"),
+    ("nan2",   "n", "NA2",   "Y",     "VSS",   "VSS", "logic_n"),
+    ("outp",   "p", "OUT",   "OUTB",  "VDD",   "VDD", "drive_p"),
+    ("outn",   "n", "OUT",   "OUTB",  "VSS",   "VSS", "drive_n"),
+)
+
+DEVICES = {
+    "ml_pre":    PRECHARGE,
+    "perr_gate": ERROR_GATE,
+    "ml_sense":  SENSE,
+}
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+def size_keys(cell):
+    return tuple(dict.fromkeys(row[-1] for row in DEVICES[cell]))
+
+
+def build(cell, sizes):
+    module = h.Module(name=cell)
+    for port in PORTS[cell]:
+        module.add(h.Port(name=port))
+    for signal in INTERNAL[cell]:
+        module.add(h.Signal(name=signal))
+
+    section = sizes[cell]
+    for name, kind, drain, gate, source, bulk, size in DEVICES[cell]:
+        params = sky.Sky130MosParams(w=section[size].w, l=section[size].l)
+        instance = PRIMITIVES[kind](params)(
+            d=getattr(module, drain),
+            g=getattr(module, gate),
+            s=getattr(module, source),
+            b=getattr(module, bulk),
+        )
+        module.add(instance, name=name)
+
+    return module
