@@ -63,7 +63,7 @@ The device bounds are given below.
 
 ## 5. Cell netlists
 
-`jonmatchsizer netlist --kit sky130` writes one file per cell, holding that cell's `.subckt` alone, from Hdl21 generators. The layout is compared against these files by LVS.
+`jonmatchsizer netlist --kit sky130` writes one file per cell, holding that cell's `.subckt` alone, from Hdl21 generators. The layouts of the storage cells are compared against these files by LVS.
 
 The cells and their port orders are listed below.
 
@@ -72,8 +72,16 @@ The cells and their port orders are listed below.
 | `cam_bit` | `WL BL BLB SL SLB ML VRST VDD VSS` |
 | `cam_vbit` | `WL BL BLB SL SLB ML VRST VDD VSS` |
 | `cam_pbit` | `WL BL BLB SL SLB PL VRST VDD VSS` |
+| `ml_pre` | `PCB ML PL VDD` |
+| `perr_gate` | `ERR MATCH PE VSS` |
+| `ml_sense` | `LINE SE CLK OUT OUT_H VDD VSS` |
+| `cam_word` | given in section 5.4 |
 
-Every cell contains the same eleven devices, with PL in place of ML in `cam_pbit`. Sizes come from the `cam_bit` section of the sizes file.
+Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
+
+### 5.1 Storage cells
+
+Every storage cell contains the same eleven devices, with PL in place of ML in `cam_pbit`. Sizes come from the `cam_bit` section of the sizes file.
 
 The devices are listed below (drain, gate, source, bulk).
 
@@ -93,4 +101,98 @@ The devices are listed below (drain, gate, source, bulk).
 
 The reset device is placed in all three cells, so VRST clears the data and parity bits with the valid bit and a cleared word keeps a correct parity of 0.
 
-The SKY130 devices are subcircuits of the PDK, so the netlister writes every instance with an `x` prefix (`xpu0`). Each instance also carries the Hdl21 defaults `nf`, `ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `mult` and `m`, some as quoted expressions. ngspice loads these with the `tt` section of `sky130.lib.spice`, and the netgen setup of `sky130A` drops all of them except `w`, `l` and `m` before comparing.
+### 5.2 Precharge and parity error gate
+
+`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS.
+
+The devices are listed below (drain, gate, source, bulk).
+
+| Cell | Device | Type | D | G | S | B | Size |
+|---|---|---|---|---|---|---|---|
+| `ml_pre` | `pre_ml` | PMOS | ML | PCB | VDD | VDD | `ml` |
+| `ml_pre` | `pre_pl` | PMOS | PL | PCB | VDD | VDD | `pl` |
+| `perr_gate` | `em` | NMOS | ERR | MATCH | NE | VSS | `match` |
+| `perr_gate` | `ep` | NMOS | NE | PE | VSS | VSS | `parity` |
+
+### 5.3 Row sense
+
+One `ml_sense` instance senses one line. In a row, the ML instance gives MATCH and MATCH_H, and the PL instance gives PE.
+
+LINE is precharged high, and the skewed inverter `sp`/`sn` drives X high when the line has been pulled down by a miss. A master latch, transparent while SE is low, holds Y (the inverse of X) from the rising edge of SE. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. Each latch keeper is a clocked inverter that is off while its latch is transparent. SEB and CLKB are made inside the cell.
+
+With 5 fF on each output at tt, OUT must fall within 150 ps of CLK rising while SE is still high. `tests/test_periphery.py` checks this in ngspice along with the rest of the behaviour above.
+
+The 36 devices are listed below (drain, gate, source, bulk). Every size key belongs to the `ml_sense` section.
+
+| Device | Type | D | G | S | B | Size |
+|---|---|---|---|---|---|---|
+| `sp` | PMOS | X | LINE | VDD | VDD | `sense_p` |
+| `sn` | NMOS | X | LINE | VSS | VSS | `sense_n` |
+| `sebp` | PMOS | SEB | SE | VDD | VDD | `logic_p` |
+| `sebn` | NMOS | SEB | SE | VSS | VSS | `logic_n` |
+| `clkbp` | PMOS | CLKB | CLK | VDD | VDD | `logic_p` |
+| `clkbn` | NMOS | CLKB | CLK | VSS | VSS | `logic_n` |
+| `mfp0` | PMOS | MFP | X | VDD | VDD | `logic_p` |
+| `mfp1` | PMOS | Y | SE | MFP | VDD | `logic_p` |
+| `mfn1` | NMOS | Y | SEB | MFN | VSS | `logic_n` |
+| `mfn0` | NMOS | MFN | X | VSS | VSS | `logic_n` |
+| `ybp` | PMOS | YB | Y | VDD | VDD | `logic_p` |
+| `ybn` | NMOS | YB | Y | VSS | VSS | `logic_n` |
+| `mkp0` | PMOS | MKP | YB | VDD | VDD | `logic_p` |
+| `mkp1` | PMOS | Y | SEB | MKP | VDD | `logic_p` |
+| `mkn1` | NMOS | Y | SE | MKN | VSS | `logic_n` |
+| `mkn0` | NMOS | MKN | YB | VSS | VSS | `logic_n` |
+| `sfp0` | PMOS | SFP | YB | VDD | VDD | `logic_p` |
+| `sfp1` | PMOS | Z | SEB | SFP | VDD | `logic_p` |
+| `sfn1` | NMOS | Z | SE | SFN | VSS | `logic_n` |
+| `sfn0` | NMOS | SFN | YB | VSS | VSS | `logic_n` |
+| `zbp` | PMOS | ZB | Z | VDD | VDD | `logic_p` |
+| `zbn` | NMOS | ZB | Z | VSS | VSS | `logic_n` |
+| `skp0` | PMOS | SKP | ZB | VDD | VDD | `logic_p` |
+| `skp1` | PMOS | Z | SE | SKP | VDD | `logic_p` |
+| `skn1` | NMOS | Z | SEB | SKN | VSS | `logic_n` |
+| `skn0` | NMOS | SKN | ZB | VSS | VSS | `logic_n` |
+| `ohp` | PMOS | OUT_H | ZB | VDD | VDD | `drive_p` |
+| `ohn` | NMOS | OUT_H | ZB | VSS | VSS | `drive_n` |
+| `nap0` | PMOS | OUTB | SE | VDD | VDD | `logic_p` |
+| `nap1` | PMOS | OUTB | CLKB | VDD | VDD | `logic_p` |
+| `nap2` | PMOS | OUTB | Y | VDD | VDD | `logic_p` |
+| `nan0` | NMOS | OUTB | SE | NA1 | VSS | `logic_n` |
+| `nan1` | NMOS | NA1 | CLKB | NA2 | VSS | `logic_n` |
+| `nan2` | NMOS | NA2 | Y | VSS | VSS | `logic_n` |
+| `outp` | PMOS | OUT | OUTB | VDD | VDD | `drive_p` |
+| `outn` | NMOS | OUT | OUTB | VSS | VSS | `drive_n` |
+
+SE arrives last at the NAND3, so `nan0` is placed at the output end of its stack.
+
+### 5.4 Word row
+
+`cam_word` is one row of the array. Its file holds the row alone and instantiates the cells by name, so a testbench includes the cell files with it. ML and PL keep their names inside the row, so a testbench can probe them (`v(xrow.ml)` for an instance `xrow`).
+
+The ports are listed below in netlist order, with `<i>` running from 0 to 7.
+
+| Group | Ports |
+|---|---|
+| Control and outputs | `WL VRST PCB SE CLK ERR MATCH MATCH_H PE` |
+| Data columns | `BL<i> BLB<i> SL<i> SLB<i>` for each bit (`BL0 BLB0 SL0 SLB0` first) |
+| Valid column | `BLV BLBV SLV SLBV` |
+| Parity column | `BLP BLBP SLP SLBP` |
+| Supplies | `VDD VSS` |
+
+The instances are listed below.
+
+| Instance | Cell | Line or output |
+|---|---|---|
+| `xb0` to `xb7` | `cam_bit` | ML, bit 0 at the far end from the sense |
+| `xv` | `cam_vbit` | ML |
+| `xp` | `cam_pbit` | PL |
+| `xpre` | `ml_pre` | ML and PL |
+| `xsm` | `ml_sense` | ML to MATCH and MATCH_H |
+| `xsp` | `ml_sense` | PL to PE |
+| `xerr` | `perr_gate` | ERR, from MATCH and PE |
+
+The OUT_H of `xsp` is not used, and the netlister leaves it on a net of its own (`sp_OUT_H`).
+
+### 5.5 Netlist format
+
+The SKY130 devices are subcircuits of the PDK, so the netlister writes every instance with an `x` prefix (`xpu0`). The cell instances of `cam_word` get the same prefix. Each device instance also carries the Hdl21 defaults `nf`, `ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `mult` and `m`, some as quoted expressions. ngspice loads these with the `tt` section of `sky130.lib.spice`, and the netgen setup of `sky130A` drops all of them except `w`, `l` and `m` before comparing.
