@@ -14,7 +14,7 @@ STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
 
-.PHONY: setup netlist gds build test signoff check study-taps
+.PHONY: setup size netlist gds build test signoff check study-taps
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -26,6 +26,13 @@ $(STAMP): pyproject.toml
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	$(PIP) install --disable-pip-version-check -q -e '.[test]'
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+size: $(STAMP)
+	$(CLI) size --kit $(KIT) --words 16 --bits 8 --valid --parity
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -62,9 +62,11 @@ The ports are listed below.
 2. Sizes
 ========
 
-The devices are drawn at the widths of ``sizes/sky130.json``, which holds the
-starting values from the hand estimates of the plan. Every device has the
-minimum length of 0.15 um, because the layout draws one poly pitch.
+The devices are drawn at the widths of ``sizes/sky130.json``, which
+``jonmatchsizer size`` writes (see the sizing notes). The compare stacks and
+the reset device share one diffusion row and are drawn at one width, and so
+are the access and pull-down devices. Every device has the minimum length of
+0.15 um, because the layout draws one poly pitch.
 
 .. list-table::
    :header-rows: 1
@@ -92,17 +94,17 @@ minimum length of 0.15 um, because the layout draws one poly pitch.
      - ``access``
    * - compare, bit
      - ct0, ct1
-     - 0.42
+     - 0.59
      - 0.15
      - ``compare_bit``
    * - compare, search
      - cs0, cs1
-     - 0.42
+     - 0.59
      - 0.15
      - ``compare_search``
    * - reset
      - rst
-     - 0.42
+     - 0.59
      - 0.15
      - ``reset``
 
@@ -116,27 +118,30 @@ n-well at the top. The two cross-coupled gate lines run straight through all
 three rows, so the stored-bit gates of the compare stacks need no contact.
 Each cell ties its own substrate under VSS and its own well under VDD.
 
-The pitch is 2.73 um by 5.40 um, and every drawn shape, wells and implants
+The pitch is 2.73 um by 5.57 um at the present widths, and every drawn shape, wells and implants
 included, stays inside it. Rows are mirrored about their rails and columns
 abut without mirroring. ``tests/test_tiling.py`` runs Magic's full DRC on a
-2 by 2 tile of each cell and finds no error, and finds errors when the column
-pitch is cut by 0.01 um.
+2 by 2 tile of each cell and finds no error, also with the compare row at
+both bounds of the sizing (0.42 and 0.64 um). It finds errors when the column
+pitch is cut by 0.01 um, and the layout script refuses unequal widths in one
+row.
 
 4. Sign-off
 ===========
 
 ``make signoff`` (``signoff run signoff/cam16x10_sky130.toml``) passes DRC in
 the kit's KLayout deck and Magic's full rules, LVS and extraction on all three
-cells. The area row ``bit_cell_area`` reads 14.742 um2 against the limit of
-25 um2. This misses the plan's budget of 12 um2 by 23 %.
+cells. The area row ``bit_cell_area`` reads 15.206 um2 against the limit of
+25 um2. This misses the plan's budget of 12 um2 by 27 %. With the starting
+widths of 0.42 um the cell was 14.742 um2.
 
 5. Characterisation
 ===================
 
-The figures below were produced on 2026-12-20 by the commands named in the
-last column. ``cell`` runs on the extracted netlists. ``hold`` is given from
-the schematic, as asked, and from the extracted netlist, which gives 724.6,
-667.3 and 746.1 mV at tt, ss and ff.
+The figures below were produced on 2026-12-20, at the widths of section 2,
+by the commands named in the last column. ``cell`` runs on the extracted
+netlists. ``hold`` is given from the schematic, as asked, and from the
+extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -148,29 +153,29 @@ the schematic, as asked, and from the extracted netlist, which gives 724.6,
      - ff
      - Command
    * - Write time, WL at 50 % to Q crossing QB (ps)
-     - 36.7
-     - 61.5
-     - 25.4
+     - 37.9
+     - 63.5
+     - 26.2
      - ``signoff sim signoff/cam16x10_sky130.toml cell --corner C``
    * - Write margin, WL voltage at which a slow write flips the cell (V)
-     - 1.141
+     - 1.142
      - 1.124
-     - 1.136
+     - 1.137
      - same run
    * - Headroom of that voltage below VDD (V)
-     - 0.659
+     - 0.658
      - 0.476
-     - 0.814
+     - 0.813
      - same run, less VDD
    * - One-miss stack current, line at VDD (uA)
-     - 108.8
-     - 53.4
-     - 183.2
+     - 155.5
+     - 82.6
+     - 261.0
      - same run
    * - Reset time of ``cam_vbit``, VRST at 50 % to Q crossing QB (ps)
-     - 74.5
-     - 134.3
-     - 49.1
+     - 58.5
+     - 94.3
+     - 39.6
      - same run
    * - Hold noise margin, butterfly (mV)
      - 722.4
@@ -179,7 +184,9 @@ the schematic, as asked, and from the extracted netlist, which gives 724.6,
      - ``signoff sim signoff/cam16x10_sky130.toml hold --corner C --schematic``
 
 The stack current is the same on the parity cell's other stack (QB and SL),
-because the two stacks are drawn alike. The same figures are printed as
+because the two stacks are drawn alike. At ss the hand estimate of the
+sizing notes (single-device current times width times the stack ratio)
+gives 93 uA against the 82.6 uA simulated. The same figures are printed as
 stretch rows by every ``signoff run``.
 
 The hold margin is the side of the largest square in the smaller lobe of the
@@ -194,7 +201,7 @@ transfer curves.
 The jonmatchsizer architecture, section 9, asks for both ways of tying the wells. The cells above
 carry their own ties. A row variant, ``cam_bit_row``, leaves the ties to a
 strap cell, ``cam_tap``, and was drawn with the same script by
-``make study-taps``.
+``make study-taps``. The study was run at the starting widths of 0.42 um.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +214,7 @@ strap cell, ``cam_tap``, and was drawn with the same script by
    * - own ties (signed off)
      - 2.73 x 5.40
      - 14.74
-     - DRC, LVS and extraction pass
+     - DRC, LVS and extraction pass, at the starting widths
    * - row cell
      - 2.73 x 4.66
      - 12.72

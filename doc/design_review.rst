@@ -32,7 +32,11 @@ not exist yet is marked "not built yet", and its open item stands in
      - serious
      - MATCH and PE are return-to-zero, low until SE. A held copy, MATCH_H,
        feeds the encoder.
-     - not built yet
+     - ``ml_sense`` drives MATCH and PE return-to-zero and MATCH_H held
+       (``tests/test_periphery.py``, ngspice run of the sense). In the sizing
+       deck row A misses by one bit with its parity line failing too, and
+       the error line falls only through row B. The pattern case and the
+       ``parity_after_match`` row are not built yet.
    * - R2
      - At 50 % duty PERR is precharged away after it settles, the latches
        reopen onto precharged lines, and evaluation overruns the low phase.
@@ -46,7 +50,9 @@ not exist yet is marked "not built yet", and its open item stands in
      - serious
      - Each row's 2-high stack (MATCH at the line, PE at VSS) is the dynamic
        NAND on one of two 8-row error lines, merged by a NAND2.
-     - not built yet
+     - ``perr_gate`` is the 2-high stack (``tests/test_periphery.py``). The
+       sizing deck measures MATCH to PERR through it and a NAND2, 168.8 ps at
+       ss. The ``parity_after_match`` row and the fault are not built yet.
    * - R4
      - The serial search path at ss needs at least 2.54 ns at code 0.
      - serious
@@ -59,14 +65,18 @@ not exist yet is marked "not built yet", and its open item stands in
      - serious
      - The margin is that of a copy of ``ml_sense`` driven by the probed ML
        plus an offset and by the probed SE.
-     - not built yet
+     - ``jonmatchsizer size`` measures the margin this way on the word row
+       (sizing notes, section 1). The ``miss_margin`` row and the trim bench
+       are not built yet.
    * - R6
      - About 85 full-array runs per kit at 90 s of model start-up each break
        the CI budget.
      - serious
      - ``set ngbehavior=hsa`` once both settings give equal figures, margin
        deck from ``.ic`` states, per-run budget.
-     - not built yet
+     - Both settings were run on the final word deck (sizing notes,
+       section 5). The figures agree and the setting saves no time, so it
+       is not used. The stage times of ``make check`` are printed by CI.
    * - R7
      - Halving the row 1 precharge width hides in the cycle reserve.
      - moderate
@@ -85,7 +95,9 @@ not exist yet is marked "not built yet", and its open item stands in
      - moderate
      - Both drains and the conducting stack's inner node are counted, and
        the precharge has a linear tail.
-     - not built yet
+     - ``tests/test_hand_model.py``, at ss within 30 %. The comparison also
+       showed that the inner node does not load the line above
+       VDD - Vth (sizing notes, section 2).
    * - R10
      - Inverting ``par_gen`` inverts write and search parity alike, so the
        fault is masked.
@@ -122,9 +134,9 @@ the same form.
      - VRST clears every cell of the word (``cam_bit``, ``cam_vbit`` and
        ``cam_pbit`` each carry the reset device), so a cleared word holds
        all zeros with the correct parity of 0.
-     - netlist test of the reset device in every cell, and the
-       ``cell_reset_time`` row of the sign-off. The pattern case that
-       flips a cleared valid bit is not built yet.
+     - ``tests/test_netlist.py`` writes and clears every cell in ngspice,
+       and the ``cell_reset_time`` row of the sign-off. The pattern case
+       that flips a cleared valid bit is not built yet.
    * - C2
      - Precharge time was measured after an all-miss search, although a
        parity-error search leaves the error line low and MATCH and PE high
@@ -133,13 +145,19 @@ the same form.
      - MATCH and PE are forced low from CLK rising. Error-line precharge is
        measured after a parity-error search, and a clean match follows one
        in the pattern.
-     - not built yet
+     - ``ml_sense`` gates OUT and MISS with CLK, and its ngspice test holds
+       OUT's fall within 150 ps of CLK rising at tt. The sizing deck
+       precharges the error line after row B's parity error (561 ps at ss
+       from CLK rising, which sets t_high). At ss MATCH falls only 2.5 ps
+       before that precharge starts, so this case is still open. The
+       pattern case is not built yet.
    * - C3
      - Stepping the margin offset with alterparam and reset could redraw the
        mismatch, so the margin would be that of the luckiest sample.
      - serious
      - Every offset step keeps the sample's mismatch draw.
-     - not built yet
+     - The sizing deck steps its offset with ``alter`` on a DC source and
+       no ``reset``. The sign-off margin bench is not built yet.
    * - C4
      - An error line with no keeper droops during a long low phase or by
        charge sharing with eight rows' inner nodes, and latches a false
@@ -147,7 +165,8 @@ the same form.
      - serious
      - A keeper on each error line, sized for leakage and eight shared
        inner nodes.
-     - not built yet
+     - The sizing deck's error line carries a keeper; the cell that will
+       hold it (``ctrl``) and its cases are not built yet.
    * - C5
      - SRCH selects the parity tree's input but had no set-up time of its
        own, so a late SRCH after a write drives the wrong search parity.

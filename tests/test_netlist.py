@@ -48,21 +48,29 @@ def run_cli(*arguments):
     )
 
 
+ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word")
+
+
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
+def every_cell(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("netlist")
     paths = netlist.write("sky130", out_dir)
     return {path.stem: path for path in paths}
+
+
+@pytest.fixture(scope="module")
+def written(every_cell):
+    return {cell: path for cell, path in every_cell.items() if cell in PORTS}
 
 
 # ------------------------------------------------------------------------------
 # Structure
 # ------------------------------------------------------------------------------
 
-def test_one_file_per_cell(written):
-    assert sorted(written) == sorted(PORTS)
+def test_one_file_per_cell(every_cell):
+    assert sorted(every_cell) == sorted(list(PORTS) + list(ROW_CELLS))
 
-    for cell, path in written.items():
+    for cell, path in every_cell.items():
         text = path.read_text()
         assert list(readback.parse(text)) == [cell]
         for statement in text.lower().splitlines():
@@ -117,8 +125,8 @@ def test_cli_writes_cells(tmp_path):
     result = run_cli("netlist", "--kit", "sky130", "--out", str(tmp_path))
 
     assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "cam_bit.spice", "cam_pbit.spice", "cam_vbit.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        f"{cell}.spice" for cell in list(PORTS) + list(ROW_CELLS))
 
 
 def test_cli_sg13g2_not_built(tmp_path):

@@ -20,14 +20,14 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PORTS = {
     "ml_pre":    ("PCB", "ML", "PL", "VDD"),
     "perr_gate": ("ERR", "MATCH", "PE", "VSS"),
-    "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "VDD", "VSS"),
+    "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "MISS", "VDD", "VSS"),
 }
 
 # PMOS and NMOS count per cell
 COUNTS = {
     "ml_pre":    (2, 0),
     "perr_gate": (0, 2),
-    "ml_sense":  (18, 18),
+    "ml_sense":  (22, 22),
 }
 
 #   name       model  drain   gate     source  bulk   size
@@ -49,6 +49,14 @@ SENSE_SIZES = {
     "xohn":  "drive_n",
     "xoutp": "drive_p",
     "xoutn": "drive_n",
+    "xmissp": "drive_p",
+    "xmissn": "drive_n",
+    "xnan0": "nand_n",
+    "xnan1": "nand_n",
+    "xnan2": "nand_n",
+    "xnmn0": "nand_n",
+    "xnmn1": "nand_n",
+    "xnmn2": "nand_n",
 }
 
 WORD_PORTS = (
@@ -123,7 +131,7 @@ def test_sense_uses_committed_sizes(written):
     cell_subckt = subckt(written, "ml_sense")
     section = sizes.load("sky130")["ml_sense"]
 
-    assert len(cell_subckt.devices) == 36
+    assert len(cell_subckt.devices) == 44
     for device in cell_subckt.devices:
         key = sense_key(device)
         assert readback.number(device.params["w"]) == pytest.approx(section[key].w), device.name
@@ -198,15 +206,17 @@ def test_word_connections(written):
     assert word.device("xp").nets == (
         "WL", "BLP", "BLBP", "SLP", "SLBP", "PL", "VRST", "VDD", "VSS")
     assert word.device("xpre").nets == ("PCB", "ML", "PL", "VDD")
-    assert word.device("xsm").nets == ("ML", "SE", "CLK", "MATCH", "MATCH_H", "VDD", "VSS")
+    match = word.device("xsm").nets
+    assert match[:5] == ("ML", "SE", "CLK", "MATCH", "MATCH_H") and match[6:] == ("VDD", "VSS")
     assert word.device("xerr").nets == ("ERR", "MATCH", "PE", "VSS")
 
-    # PE sense leaves its held output on a net of its own
+    # PE is the parity line's miss output; the unused outputs are nets of their own
     parity = word.device("xsp").nets
-    assert parity[:4] == ("PL", "SE", "CLK", "PE") and parity[5:] == ("VDD", "VSS")
+    assert parity[:3] == ("PL", "SE", "CLK") and parity[5:] == ("PE", "VDD", "VSS")
     nets = [net for device in word.devices for net in device.nets]
-    assert parity[4] not in word.ports
-    assert nets.count(parity[4]) == 1
+    for unused in (match[5], parity[3], parity[4]):
+        assert unused not in word.ports
+        assert nets.count(unused) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -240,8 +250,8 @@ Vclk CLK 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 6n 0)
 Vse  SE  0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 5n 0 5.05n {vdd})
 Vlm  LM  0 pwl(0 {vdd} 4.3n {vdd} 4.5n 0)
 Vlx  LX  0 pwl(0 {vdd} 1.2n {vdd} 1.5n 0 3.1n 0 3.3n {vdd})
-Xm LM SE CLK OM HM VDD VSS ml_sense
-Xx LX SE CLK OX HX VDD VSS ml_sense
+Xm LM SE CLK OM HM MM VDD VSS ml_sense
+Xx LX SE CLK OX HX MX VDD VSS ml_sense
 Com OM 0 5f
 Chm HM 0 5f
 Cox OX 0 5f
@@ -264,6 +274,10 @@ meas tran om_next    max v(om) from=5.05n to=6n
 meas tran ox_next    find v(ox) at=5.6n
 meas tran hm_next    find v(hm) at=5.6n
 meas tran hx_next    find v(hx) at=5.6n
+meas tran mm_before  max v(mm) from=0.2n to=1.95n
+meas tran mx_before  max v(mx) from=0.2n to=1.95n
+meas tran mm_search  max v(mm) from=2.05n to=3n
+meas tran mx_search  find v(mx) at=2.6n
 .endc
 .end
 """)

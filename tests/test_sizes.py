@@ -86,14 +86,16 @@ def test_value_past_bound_fails(tmp_path, device, name, value, expected):
 
 
 def test_nan_fails(tmp_path):
+    data = committed()
+    data["cam_bit"]["access"]["w"] = "not a number yet"
     path = tmp_path / "sky130.json"
-    path.write_text(COMMITTED.read_text().replace('"w": 0.42, "l": 0.15}', '"w": NaN, "l": 0.15}', 1))
+    path.write_text(json.dumps(data).replace('"not a number yet"', "NaN"))
 
     assert "NaN" in failure(path)
 
 
 def test_extra_device_section_is_checked(tmp_path):
-    data = committed()
+    data = {"kit": "sky130", "cam_bit": committed()["cam_bit"]}
     data["ml_pre"] = {"precharge": {"w": 0.3, "l": 0.15}}
     data["figures"] = {"search_cycle": 2.5}
     path = write(tmp_path, data)

@@ -3,6 +3,7 @@
 # Storage cells tile by abutment without DRC errors
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -44,3 +45,25 @@ def test_garbled_sizes_fail(tmp_path):
     sizes.write_text("{ not json")
     status, count, message = tile_errors("cam_bit", "ML", sizes)
     assert status == 2 and count is None and "not valid JSON" in message
+
+
+def _sizes_with(tmp_path, **widths):
+    data = json.loads((ROOT / "sizes" / "sky130.json").read_text())
+    for device, width in widths.items():
+        data["cam_bit"][device]["w"] = width
+    path = tmp_path / "sky130.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("width", [0.42, 0.64])
+def test_compare_row_at_the_refinement_bounds_tiles_clean(tmp_path, width):
+    sizes = _sizes_with(tmp_path, compare_bit=width, compare_search=width, reset=width)
+    status, count, _ = tile_errors("cam_bit", "ML", sizes)
+    assert status == 0 and count == 0
+
+
+def test_unequal_widths_in_one_row_are_refused(tmp_path):
+    sizes = _sizes_with(tmp_path, compare_bit=0.56, compare_search=0.62, reset=0.62)
+    status, count, message = tile_errors("cam_bit", "ML", sizes)
+    assert status == 2 and count is None and "must be equal" in message

@@ -24,7 +24,7 @@ def default_dir(kit_name):
     return sizes.ROOT / "build" / kit_name / "netlist"
 
 
-def write(kit_name, out_dir=None, sizes_path=None):
+def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
     kit = kits.load(kit_name)
     if kit.NAME not in GENERATED:
         raise NetlistError(f"the {kit.TITLE} generators are not built yet")
@@ -33,7 +33,7 @@ def write(kit_name, out_dir=None, sizes_path=None):
 
     modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
     modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
-    modules.append(word.build())
+    modules.append(word.build(bits))
 
     out_dir = Path(out_dir) if out_dir is not None else default_dir(kit.NAME)
     out_dir.mkdir(parents=True, exist_ok=True)

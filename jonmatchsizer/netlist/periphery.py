@@ -13,7 +13,7 @@ CELLS = ("ml_pre", "perr_gate", "ml_sense")
 PORTS = {
     "ml_pre":    ("PCB", "ML", "PL", "VDD"),
     "perr_gate": ("ERR", "MATCH", "PE", "VSS"),
-    "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "VDD", "VSS"),
+    "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "MISS", "VDD", "VSS"),
 }
 
 INTERNAL = {
@@ -21,7 +21,7 @@ INTERNAL = {
     "perr_gate": ("NE",),
     "ml_sense":  ("X", "SEB", "CLKB", "Y", "YB", "Z", "ZB", "OUTB",
                   "MFP", "MFN", "MKP", "MKN", "SFP", "SFN", "SKP", "SKN",
-                  "NA1", "NA2"),
+                  "NA1", "NA2", "MISSB", "NM1", "NM2"),
 }
 
 # ------------------------------------------------------------------------------
@@ -84,15 +84,25 @@ SENSE = (
     ("ohn",    "n", "OUT_H", "ZB",    "VSS",   "VSS", "drive_n"),
 
     # Return-to-zero output. SE arrives last, so it is placed at the output
-    # end of the NAND stack.
+    # end of the NAND stack, whose three NMOS in series get a width of their own.
     ("nap0",   "p", "OUTB",  "SE",    "VDD",   "VDD", "logic_p"),
     ("nap1",   "p", "OUTB",  "CLKB",  "VDD",   "VDD", "logic_p"),
     ("nap2",   "p", "OUTB",  "Y",     "VDD",   "VDD", "logic_p"),
-    ("nan0",   "n", "OUTB",  "SE",    "NA1",   "VSS", "logic_n"),
-    ("nan1",   "n", "NA1",   "CLKB",  "NA2",   "VSS", "logic_n"),
-    ("nan2",   "n", "NA2",   "Y",     "VSS",   "VSS", "logic_n"),
+    ("nan0",   "n", "OUTB",  "SE",    "NA1",   "VSS", "nand_n"),
+    ("nan1",   "n", "NA1",   "CLKB",  "NA2",   "VSS", "nand_n"),
+    ("nan2",   "n", "NA2",   "Y",     "VSS",   "VSS", "nand_n"),
     ("outp",   "p", "OUT",   "OUTB",  "VDD",   "VDD", "drive_p"),
     ("outn",   "n", "OUT",   "OUTB",  "VSS",   "VSS", "drive_n"),
+
+    # Return-to-zero miss output, which the parity line uses as PE
+    ("nmp0",   "p", "MISSB", "SE",    "VDD",   "VDD", "logic_p"),
+    ("nmp1",   "p", "MISSB", "CLKB",  "VDD",   "VDD", "logic_p"),
+    ("nmp2",   "p", "MISSB", "YB",    "VDD",   "VDD", "logic_p"),
+    ("nmn0",   "n", "MISSB", "SE",    "NM1",   "VSS", "nand_n"),
+    ("nmn1",   "n", "NM1",   "CLKB",  "NM2",   "VSS", "nand_n"),
+    ("nmn2",   "n", "NM2",   "YB",    "VSS",   "VSS", "nand_n"),
+    ("missp",  "p", "MISS",  "MISSB", "VDD",   "VDD", "drive_p"),
+    ("missn",  "n", "MISS",  "MISSB", "VSS",   "VSS", "drive_n"),
 )
 
 DEVICES = {

@@ -23,8 +23,8 @@ def column(suffix):
     return tuple(f"{name}{suffix}" for name in COLUMN)
 
 
-def ports():
-    data = tuple(port for bit in range(BITS) for port in column(bit))
+def ports(bits=BITS):
+    data = tuple(port for bit in range(bits) for port in column(bit))
     return CONTROL + data + column(VALID) + column(PARITY) + SUPPLY
 
 
@@ -46,9 +46,9 @@ def _bit(module, cells, cell, suffix):
     )
 
 
-def build():
+def build(bits=BITS):
     module = h.Module(name=CELL)
-    for port in ports():
+    for port in ports(bits):
         module.add(h.Port(name=port))
     module.add(h.Signal(name="ML"))
     module.add(h.Signal(name="PL"))
@@ -59,7 +59,7 @@ def build():
     cells.update({cell: _external(cell, periphery.PORTS[cell]) for cell in periphery.CELLS})
 
     # Storage cells, bit 0 at the far end of ML from the sense
-    for bit in range(BITS):
+    for bit in range(bits):
         module.add(_bit(module, cells, "cam_bit", bit), name=f"b{bit}")
     module.add(_bit(module, cells, "cam_vbit", VALID), name="v")
     module.add(_bit(module, cells, "cam_pbit", PARITY), name="p")
@@ -71,10 +71,11 @@ def build():
     # Sense
     sense = cells["ml_sense"]
     shared = dict(SE=module.SE, CLK=module.CLK, VDD=module.VDD, VSS=module.VSS)
-    module.add(sense()(LINE=module.ML, OUT=module.MATCH, OUT_H=module.MATCH_H, **shared),
-               name="sm")
-    module.add(sense()(LINE=module.PL, OUT=module.PE, OUT_H=h.NoConn(), **shared),
-               name="sp")
+    module.add(sense()(LINE=module.ML, OUT=module.MATCH, OUT_H=module.MATCH_H,
+                       MISS=h.NoConn(), **shared), name="sm")
+    # a failing parity is a discharged PL, so PE is the miss output
+    module.add(sense()(LINE=module.PL, OUT=h.NoConn(), OUT_H=h.NoConn(), MISS=module.PE,
+                       **shared), name="sp")
 
     # Parity error
     error = cells["perr_gate"]()(ERR=module.ERR, MATCH=module.MATCH, PE=module.PE, VSS=module.VSS)

@@ -43,7 +43,7 @@ proc device_size {sizes path device} {
 
 # Diffusion contact column: licon at x, centred in a diffusion of height h
 proc diff_contact {type x yb h {pad y}} {
-    set count [expr {max(1, int(($h - 0.08 - 0.17) / 0.34) + 1)}]
+    set count [expr {max(1, int(($h - 0.29 + 1e-9) / 0.34) + 1)}]
     set span [expr {0.17 * $count + 0.17 * ($count - 1)}]
     set y [expr {$yb + ($h - $span) / 2.0}]
     for {set i 0} {$i < $count} {incr i} {
@@ -103,6 +103,14 @@ proc draw_cam_cell {cell line sizes_path {taps own}} {
     set w_cs  [device_size $sizes $sizes_path compare_search]
     set w_rs  [device_size $sizes $sizes_path reset]
 
+    # each diffusion row is drawn at one width
+    if {$w_cb != $w_cs || $w_rs != $w_cb} {
+        error "$sizes_path: cam_bit.compare_bit, compare_search and reset must be equal, as the compare row is drawn at one width"
+    }
+    if {$w_ax != $w_pd} {
+        error "$sizes_path: cam_bit.access and pull_down must be equal, as the storage row is drawn at one width"
+    }
+
     load $cell -silent
     select top cell
     erase *
@@ -145,7 +153,13 @@ proc draw_cam_cell {cell line sizes_path {taps own}} {
     }
     set n2b [expr {$ysl + 0.505}]
     set n2t [expr {$n2b + $h_n2}]
-    set n1b [expr {$n2t + 0.60}]
+
+    # a wide compare row takes two contacts, whose top one pushes the VSS strap up
+    set count [expr {max(1, int(($h_n2 - 0.29 + 1e-9) / 0.34) + 1)}]
+    set ml_top [expr {$n2b + ($h_n2 + 0.34 * $count - 0.17) / 2.0}]
+    set yv [expr {max($n2t + 0.13, $ml_top + 0.255)}]
+    set lift [expr {$yv - $n2t - 0.13}]
+    set n1b [expr {$n2t + 0.60 + $lift}]
     set n1t [expr {$n1b + $h_n1}]
     set pb  [expr {$n1t + 1.155}]
     set pt  [expr {$pb + $h_p}]
@@ -218,13 +232,12 @@ proc draw_cam_cell {cell line sizes_path {taps own}} {
     rect li [expr {$g1 - 0.085}] [expr {$yb - 0.085}] [expr {$c3 + 0.085}] [expr {$yb + 0.085}]
 
     # reset drain to Q
-    set yr [expr {$n2t + 0.47}]
+    set yr [expr {$n2t + 0.47 + $lift}]
     rect li [expr {$qr - 0.085}] [lindex $nspan($qr) 0] [expr {$qr + 0.085}] [expr {$yr + 0.085}]
     rect li [expr {$qr - 0.085}] [expr {$yr - 0.085}] [expr {$c1 + 0.085}] [expr {$yr + 0.085}]
     rect li [expr {$c1 - 0.085}] [expr {$yr - 0.085}] [expr {$c1 + 0.085}] [lindex $span($c1) 1]
 
     # VSS: storage row source down to the compare row, then to the tap
-    set yv [expr {$n2t + 0.13}]
     rect li [expr {$c2 - 0.085}] [expr {$yv - 0.085}] [expr {$c2 + 0.085}] [lindex $span($c2) 1]
     rect li [expr {$vsl - 0.085}] [expr {$yv - 0.085}] [expr {$c2 + 0.085}] [expr {$yv + 0.085}]
     set ytap [expr {$taps eq "own" ? 0.25 : 0.115}]

@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------------
+# refine.py
+# ngspice refinement of the word-row widths
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scipy.optimize import differential_evolution
+
+from .. import kits, netlist, spice
+from . import word
+
+CYCLE_LIMIT = 2.5e-9
+GRID        = 0.01      # um, the layout grid of a width
+
+# Widths that the refinement moves: section, devices, least, greatest (um).
+# The layout draws the compare row at one width, so the two compare devices
+# and the reset device that shares their row move together.
+VARIABLES = (
+    ("ml_pre",    ("ml",),                                    0.42, 3.00),
+    ("ml_pre",    ("pl",),                                    0.42, 1.50),
+    ("cam_bit",   ("compare_bit", "compare_search", "reset"), 0.42, 0.64),
+    ("ml_sense",  ("sense_p",),                               0.42, 3.00),
+    ("ml_sense",  ("sense_n",),                               0.42, 1.50),
+    ("perr_gate", ("match",),                                 0.42, 2.00),
+    ("perr_gate", ("parity",),                                0.42, 2.00),
+)
+SE_BOUNDS = (0.8e-9, 1.5e-9)    # CLK falling to SE at 50 %
+
+
+class RefineError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Candidates
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Candidate:
+    widths:    tuple
+    se_delay:  float
+    word:      object = None
+    objective: float = math.inf
+    feasible:  bool = False
+    reason:    str = ""
+    extra:     dict = field(default_factory=dict)
+
+
+def quantise(vector):
+    widths = tuple(round(value / GRID) * GRID for value in vector[:len(VARIABLES)])
+    se_delay = round(vector[len(VARIABLES)] / 1e-12) * 1e-12
+    return widths, se_delay
+
+
+def apply(base, widths):
+    sizes = copy.deepcopy(base)
+    for (section, devices, _, _), width in zip(VARIABLES, widths):
+        for device in devices:
+            sizes[section][device]["w"] = round(width, 3)
+    return sizes
+
+
+def judge(candidate, target, high, limit=CYCLE_LIMIT):
+    """Objective energy times t_low; candidates short of the margin or the cycle fail."""
+    result = candidate.word
+    cycle = word.cycle(result, high)
+    candidate.extra["cycle"] = cycle
+    if result.margin < target:
+        candidate.feasible = False
+        candidate.reason = f"margin {result.margin * 1e3:.1f} mV under {target * 1e3:.1f} mV"
+    elif cycle > limit:
+        candidate.feasible = False
+        candidate.reason = f"cycle {cycle * 1e9:.3f} ns over {limit * 1e9:.3f} ns"
+    else:
+        candidate.feasible = True
+        candidate.reason = ""
+    candidate.objective = result.energy * result.t_low
+    return candidate
+
+
+# Objective unit: 1 pJ times 1 ns. Feasible words score about 1 to 10, far
+# under the penalty floor.
+UNIT    = 1e-21
+PENALTY = 1e3
+
+
+def penalised(candidate, target, high, limit=CYCLE_LIMIT):
+    """Scalar for the optimiser: infeasible candidates rank behind every feasible one."""
+    if candidate.word is None:
+        return 1e3 * PENALTY
+    score = candidate.objective / UNIT
+    if candidate.feasible:
+        return min(score, PENALTY)
+    shortfall = max(0.0, target - candidate.word.margin) / target
+    overrun = max(0.0, candidate.extra.get("cycle", 0.0) - limit) / 1e-10
+    return PENALTY * (1.0 + shortfall + overrun) + score
+
+
+def best(candidates):
+    """Least objective among feasible candidates; the first of equals wins."""
+    chosen = None
+    for candidate in candidates:
+        if not candidate.feasible:
+            continue
+        if chosen is None or candidate.objective < chosen.objective:
+            chosen = candidate
+    if chosen is None:
+        raise RefineError("no candidate met the margin target and the cycle limit")
+    return chosen
+
+
+# ------------------------------------------------------------------------------
+# Evaluation
+# ------------------------------------------------------------------------------
+
+class Evaluator:
+    """Runs candidates, one run folder per worker thread, and keeps every result."""
+
+    def __init__(self, kit_name, corner_name, base, corner, folder, target, high,
+                 budget, progress=print, bits=word.BITS, words=word.ROWS):
+        self.kit = kits.load(kit_name)
+        self.corner_name = corner_name
+        self.vdd = self.kit.CORNERS[corner_name].vdd
+        self.header = spice.header(kit_name, corner_name)
+        self.base = base
+        self.corner = corner
+        self.folder = Path(folder)
+        self.target = target
+        self.high = high
+        self.budget = budget
+        self.progress = progress
+        self.bits = bits
+        self.words = words
+        self.candidates = []
+        self.cache = {}
+        self._lock = threading.Lock()
+        self._local = threading.local()
+        self._workers = 0
+
+    def _worker_folder(self):
+        if not hasattr(self._local, "folder"):
+            with self._lock:
+                self._local.folder = self.folder / f"worker{self._workers}"
+                self._workers += 1
+        return self._local.folder
+
+    def run(self, widths, se_delay):
+        key = (widths, se_delay)
+        with self._lock:
+            if key in self.cache:
+                return self.cache[key]
+            if len(self.candidates) >= self.budget:
+                raise RefineError(f"the evaluation budget of {self.budget} is spent")
+            candidate = Candidate(widths, se_delay)
+            self.candidates.append(candidate)
+            self.cache[key] = candidate
+            count = len(self.candidates)
+
+        folder = self._worker_folder()
+        folder.mkdir(parents=True, exist_ok=True)
+        sizes = apply(self.base, widths)
+        sizes_path = folder / "sizes.json"
+        sizes_path.write_text(json.dumps(sizes, indent=2))
+        # Hdl21 elaboration keeps module state, so netlists are written one at a time
+        with self._lock:
+            paths = netlist.write(self.kit.NAME, folder / "netlist", sizes_path, bits=self.bits)
+        text = word.deck(self.kit, self.header, paths, self.vdd, sizes, self.corner, se_delay,
+                         self.target, bits=self.bits, rows=self.words)
+        try:
+            figures = spice.run(text, folder, expect=("energy_fj",))
+            candidate.word = word.result(figures, self.vdd, se_delay, self.target)
+            judge(candidate, self.target, self.high)
+        except (spice.SpiceError, word.WordError) as error:
+            candidate.reason = str(error).splitlines()[0]
+        self._report(count, candidate)
+        return candidate
+
+    def _report(self, count, candidate):
+        if candidate.word is None:
+            line = f"failed: {candidate.reason}"
+        else:
+            result = candidate.word
+            verdict = "meets" if candidate.feasible else candidate.reason
+            line = (f"margin {result.margin * 1e3:6.1f} mV  t_low {result.t_low * 1e9:5.3f} ns  "
+                    f"t_high {result.t_high * 1e9:5.3f} ns  energy {result.energy * 1e15:6.1f} fJ  "
+                    f"{verdict}")
+        with self._lock:
+            self.progress(f"  eval {count:3d}/{self.budget}  {line}")
+
+    def scalar(self, vector):
+        widths, se_delay = quantise(vector)
+        candidate = self.run(widths, se_delay)
+        return penalised(candidate, self.target, self.high)
+
+
+def refine(evaluator, start, workers, seed=1, generations=3, population=8):
+    """Differential evolution, limited by a count of generations and members."""
+    bounds = [(low, high) for _, _, low, high in VARIABLES] + [SE_BOUNDS]
+    dimension = len(bounds)
+    multiplier = max(1, math.ceil(population / dimension))
+    evaluator.budget = multiplier * dimension * (generations + 1) + 1
+
+    # the starting point is evaluated first, so the result is never worse than it
+    evaluator.scalar(start)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        differential_evolution(
+            evaluator.scalar, bounds, seed=seed, popsize=multiplier, maxiter=generations,
+            polish=False, tol=0.0, atol=0.0, init="latinhypercube", updating="deferred",
+            workers=pool.map)
+    return best(evaluator.candidates)
+
+
+def final_run(kit_name, corner_name, corner, sizes, se_delay, target, folder,
+              bits=word.BITS, words=word.ROWS):
+    """One set of sizes with row C and the offsets bisected to 1 mV."""
+    kit = kits.load(kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes_path = folder / "sizes.json"
+    sizes_path.write_text(json.dumps(sizes, indent=2))
+    paths = netlist.write(kit.NAME, folder / "netlist", sizes_path, bits=bits)
+    vdd = kit.CORNERS[corner_name].vdd
+    text = word.deck(kit, spice.header(kit.NAME, corner_name), paths, vdd, sizes, corner,
+                     se_delay, target, bits=bits, rows=words, final=True)
+    figures = spice.run(text, folder, expect=("energy_fj", "miss_mv", "match_mv"))
+    return word.result(figures, vdd, se_delay, target, final=True)

@@ -1,0 +1,249 @@
+# ------------------------------------------------------------------------------
+# word.py
+# Word-row testbench for sizing and the hand model
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+ROWS      = 16
+BITS      = 8
+SIMULATED = 3         # rows in the final deck
+DRAIN     = 20e-6     # A, the current that reads row C's match-line load
+DECIDE    = 0.35e-9   # s after SE, when a copy's held output is read
+TEMPLATE = Path(__file__).with_name("word_row.sp.j2")
+
+# Wiring per cell of the drawn cam_bit, from `signoff extract` of its layout:
+# the sum of every coupling capacitance on the net.
+WIRE_ML_PER_CELL = 0.45e-15
+WIRE_SL_PER_CELL = 1.20e-15
+
+# Offsets of the refinement's decision copies, as shares of the margin target
+LEVELS = (0.5, 1.0, 1.5)
+
+# Offset bisection of the final run
+SPAN  = 1.2
+STEPS = 11
+
+
+class WordError(RuntimeError):
+    pass
+
+
+def parity(bits):
+    return sum(bits) % 2
+
+
+# ------------------------------------------------------------------------------
+# Timing of the cycle
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Timing:
+    period:   float = 2.5e-9
+    high:     float = 0.33
+    start:    float = 0.4e-9     # precharge settles before CLK falls
+    edge:     float = 40e-12
+    sl_delay: float = 0.42e-9    # CLK buffer, clocked gate and driver
+    sl_off:   float = 0.21e-9    # search lines low after CLK rises
+    sl_edge:  float = 60e-12
+    se_edge:  float = 60e-12
+    se_off:   float = 0.32e-9    # SE falls after CLK rises, replica recharge
+
+    @property
+    def t_fall(self):
+        return self.start
+
+    @property
+    def t_rise(self):
+        return self.start + (1.0 - self.high) * self.period
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def _bit_ports(bits):
+    ports = []
+    for index in range(bits):
+        ports += ["vdd", "vdd", f"sl{index}", f"slb{index}"]
+    ports += ["vdd", "vdd", "slv", "slbv", "vdd", "vdd", "slp", "slbp"]
+    return " ".join(ports)
+
+
+def search_word(bits):
+    return tuple((index + 1) % 2 for index in range(bits))
+
+
+def _search_lines(bits):
+    lines = []
+    for index, bit in enumerate(search_word(bits)):
+        lines.append({"name": f"sl{index}", "high": bit == 1})
+        lines.append({"name": f"slb{index}", "high": bit == 0})
+    search_parity = parity(search_word(bits) + (1,))
+    lines.append({"name": "slv", "high": True})
+    lines.append({"name": "slbv", "high": False})
+    lines.append({"name": "slp", "high": search_parity == 1})
+    lines.append({"name": "slbp", "high": search_parity == 0})
+    return lines
+
+
+def _stored(bits):
+    """Row A misses by the far-end bit only, row B matches with its parity inverted,
+    row C matches with a correct parity."""
+    search = list(search_word(bits))
+    row_a = list(search)
+    row_a[0] ^= 1
+    return {
+        "a": row_a + [1, parity(row_a + [1])],
+        "b": search + [1, parity(search + [1]) ^ 1],
+        "c": search + [1, parity(search + [1])],
+    }
+
+
+def miss_line(bits):
+    """The search line that turns on row A's conducting stack."""
+    return "sl0" if search_word(bits)[0] == 1 else "slb0"
+
+
+def _initial(vdd, bits, names):
+    states = []
+    cells = [f"xb{index}" for index in range(bits)] + ["xv", "xp"]
+    for row, stored in _stored(bits).items():
+        if row not in names:
+            continue
+        for cell, bit in zip(cells, stored):
+            high, low = (vdd, 0.0) if bit else (0.0, vdd)
+            states.append(f"v(x{row}.{cell}.q)={high:g} v(x{row}.{cell}.qb)={low:g}")
+        states.append(f"v(x{row}.ml)={vdd:g} v(x{row}.pl)={vdd:g}")
+    states.append(f"v(err)={vdd:g}")
+    return "\n+ ".join(states)
+
+
+@dataclass
+class Loads:
+    c_sl:       float
+    c_ml_wire:  float
+    c_err_rows: float
+    c_perr:     float = 4e-15
+
+
+def loads(corner, sizes, bits=BITS, rows=ROWS, simulated=SIMULATED):
+    """Capacitance of the rows not simulated, from the device data."""
+    search = sizes["cam_bit"]["compare_search"]["w"]
+    c_sl = max(0, rows - simulated) * corner.nmos.cgate * search + rows * WIRE_SL_PER_CELL
+    c_ml_wire = (bits + 1) * WIRE_ML_PER_CELL
+    stack = sizes["perr_gate"]["match"]["w"]
+    # two error lines share the rows
+    c_err_rows = max(0, math.ceil(rows / 2) - simulated) * corner.nmos.cdrain * stack
+    return Loads(c_sl, c_ml_wire, c_err_rows)
+
+
+def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Timing(),
+         error_line=None, bits=BITS, rows=ROWS, final=False):
+    """Text of the word-row deck for one candidate.
+
+    se_delay runs from CLK falling to SE at 50 %. Row A misses by one bit and
+    row B matches. A refinement deck carries decision copies at fixed shares
+    of the margin target; a final deck adds row C, which reads the match-line
+    load, and bisects one copy's offset on each side.
+    """
+    error_line = error_line or {}
+    names = ("a", "b", "c") if final else ("a", "b")
+    load = loads(corner, sizes, bits, rows, simulated=len(names))
+    t_se = timing.t_fall + se_delay - timing.se_edge / 2.0
+    t_rise = timing.t_rise
+    if final:
+        copies = [{"name": "fa", "row": "xa", "sign": "+", "offset": "v(offa)"},
+                  {"name": "fb", "row": "xb", "sign": "-", "offset": "v(offb)"}]
+    else:
+        copies = []
+        for index, level in enumerate(LEVELS):
+            offset = f"{level * target:.4f}"
+            copies.append({"name": f"cm{index}", "row": "xa", "sign": "+", "offset": offset})
+            copies.append({"name": f"cb{index}", "row": "xb", "sign": "-", "offset": offset})
+
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = environment.from_string(TEMPLATE.read_text())
+    return template.render(
+        header=header, netlists=[str(path) for path in netlists], vdd=vdd,
+        nmos=kit.NMOS, pmos=kit.PMOS,
+        t_fall=timing.t_fall, t_rise=t_rise, edge=timing.edge,
+        t_pre_on=t_rise + timing.sl_off,
+        t_se=t_se, t_se_off=t_rise + timing.se_off, se_edge=timing.se_edge,
+        t_sl=timing.t_fall + timing.sl_delay - timing.sl_edge / 2.0,
+        t_sl_off=t_rise + timing.sl_off - timing.sl_edge, sl_edge=timing.sl_edge,
+        search_lines=_search_lines(bits), c_sl=f"{load.c_sl:.4e}",
+        rows=[{"name": row, "instance": f"x{row}"} for row in names],
+        final=final, row_c="xc", drain_current=DRAIN, t_drain=timing.t_fall + 0.1e-9,
+        bit_ports=_bit_ports(bits), c_ml_wire=f"{load.c_ml_wire:.4e}",
+        initial=_initial(vdd, bits, names),
+        c_err_rows=f"{load.c_err_rows:.4e}", c_perr=f"{load.c_perr:.4e}",
+        err_pre=error_line.get("precharge", 0.84), keeper_w=error_line.get("keeper_w", 0.42),
+        keeper_l=error_line.get("keeper_l", 1.0), nand_n=error_line.get("nand_n", 0.84),
+        nand_p=error_line.get("nand_p", 0.84),
+        copies=copies, bisect=final, span=SPAN, steps=STEPS,
+        t_decided=t_se + timing.se_edge + DECIDE, probe_line=miss_line(bits), row_a="xa",
+        step_time=10e-12, t_stop=t_rise + timing.high * timing.period,
+    )
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+@dataclass
+class WordResult:
+    figures:    dict
+    margin:     float          # V, smaller of the two sides
+    miss_side:  float
+    match_side: float
+    t_low:      float          # s
+    t_high:     float          # s
+    energy:     float          # J of the simulated cycle
+
+
+def _levels(figures, prefix, vdd, target, want_high):
+    """Largest share of the target at which every copy up to it decides as its row should."""
+    largest = 0.0
+    for index, level in enumerate(LEVELS):
+        name = f"d_{prefix}{index}"
+        if name not in figures:
+            raise WordError(f"the word deck printed no {name}")
+        if (figures[name] > vdd / 2.0) != want_high:
+            break
+        largest = level * target
+    return largest
+
+
+def result(figures, vdd, se_delay, target, encoder=0.42e-9, final=False):
+    need = ["vtrip", "miss_ps", "latch_ps", "parity_ps", "mlpre_ps", "pre_ps", "errpre_ps",
+            "energy_fj"]
+    if final:
+        need += ["cml_ff", "miss_mv", "match_mv", "d_fa", "d_fb"]
+    missing = [name for name in need if name not in figures]
+    if missing:
+        raise WordError(f"the word deck printed no {', '.join(missing)}")
+    for name in need:
+        if not math.isfinite(figures[name]):
+            raise WordError(f"the word deck printed {name} = {figures[name]}")
+
+    # row A misses, so its copies must hold a miss (OUT_H low); row B must hold a match
+    if final:
+        # the first run has both offsets at 0; a wrong decision there is a negative margin
+        miss_side = figures["miss_mv"] * 1e-3 if figures["d_fa"] < vdd / 2.0 else -1.0
+        match_side = figures["match_mv"] * 1e-3 if figures["d_fb"] > vdd / 2.0 else -1.0
+    else:
+        miss_side = _levels(figures, "cm", vdd, target, want_high=False)
+        match_side = _levels(figures, "cb", vdd, target, want_high=True)
+    t_low = se_delay + (figures["latch_ps"] + figures["parity_ps"]) * 1e-12
+    t_high = max(figures["mlpre_ps"] * 1e-12, figures["errpre_ps"] * 1e-12, encoder)
+    return WordResult(figures, min(miss_side, match_side), miss_side, match_side,
+                      t_low, t_high, figures["energy_fj"] * 1e-15)
+
+
+def cycle(word, high):
+    return max(word.t_high / high, word.t_low / (1.0 - high))

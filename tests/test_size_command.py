@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# test_size_command.py
+# Limits and bad inputs of jonmatchsizer size
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = ["--kit", "sky130", "--words", "16", "--bits", "8", "--valid", "--parity"]
+
+
+@pytest.fixture
+def sizes_copy(tmp_path):
+    path = tmp_path / "sky130.json"
+    shutil.copy(ROOT / "sizes" / "sky130.json", path)
+    return path
+
+
+def size(arguments, sizes_path, environment=None):
+    return subprocess.run(
+        [sys.executable, "-m", "jonmatchsizer.cli", "size", *arguments, "--sizes", str(sizes_path)],
+        capture_output=True, text=True, cwd=ROOT, env=environment or dict(os.environ))
+
+
+def replace(arguments, flag, value):
+    arguments = list(arguments)
+    arguments[arguments.index(flag) + 1] = value
+    return arguments
+
+
+def check_refused(result, sizes_path, before, words):
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("jonmatchsizer: ")
+    for word in words:
+        assert word in lines[0]
+    assert sizes_path.read_bytes() == before
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flag, value", [
+    ("--words", "1"), ("--words", "65"), ("--bits", "0"), ("--bits", "17")])
+def test_value_just_past_a_bound_is_refused(sizes_copy, flag, value):
+    before = sizes_copy.read_bytes()
+    result = size(replace(GOOD, flag, value), sizes_copy)
+    check_refused(result, sizes_copy, before, [flag, value])
+
+
+def test_unknown_kit_is_refused(sizes_copy):
+    before = sizes_copy.read_bytes()
+    result = size(replace(GOOD, "--kit", "nokit"), sizes_copy)
+    check_refused(result, sizes_copy, before, ["nokit", "sky130", "ihp-sg13g2"])
+
+
+def test_word_without_its_valid_and_parity_cells_is_refused(sizes_copy):
+    before = sizes_copy.read_bytes()
+    arguments = [argument for argument in GOOD if argument != "--parity"]
+    check_refused(size(arguments, sizes_copy), sizes_copy, before, ["--valid --parity"])
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled inputs
+# ------------------------------------------------------------------------------
+
+def test_garbled_sizes_file_is_refused_and_kept(sizes_copy):
+    sizes_copy.write_text('{"kit": "sky130", "cam_bit": ')
+    before = sizes_copy.read_bytes()
+    check_refused(size(GOOD, sizes_copy), sizes_copy, before, ["sky130.json", "not valid JSON"])
+
+
+def test_missing_ngspice_is_refused(sizes_copy, tmp_path):
+    before = sizes_copy.read_bytes()
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    environment = dict(os.environ, PATH=str(empty))
+    check_refused(size(GOOD, sizes_copy, environment), sizes_copy, before, ["ngspice"])
+
+
+def test_missing_model_library_is_refused(sizes_copy, tmp_path):
+    before = sizes_copy.read_bytes()
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nopdk"))
+    check_refused(size(GOOD, sizes_copy, environment), sizes_copy, before,
+                  ["sky130.lib.spice"])

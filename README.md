@@ -4,14 +4,14 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) are built on SKY130, from netlist and layout to sign-off. The rest of the macro, the sizing command and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) are built on SKY130, from netlist and layout to sign-off. The row periphery (`ml_pre`, `ml_sense`, `perr_gate`) and the word row `cam_word` exist as netlists, and `jonmatchsizer size` sizes them on SKY130. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
-Two commands are needed on a fresh machine, from the repository root. The first runs the main job on the SKY130 default, which for now builds the cells and prints their sign-off table. The second sets up, builds and runs the tests and the sign-off, as CI does.
+Two commands are needed on a fresh machine, from the repository root. The first runs the main job on the SKY130 default: it sizes the word with `jonmatchsizer size`, builds the cells from the new sizes and prints their sign-off table. The second sets up, builds and runs the tests and the sign-off, as CI does, on the committed sizes.
 
 ```
-make setup build signoff
+make setup size build signoff
 make check
 ```
 
@@ -30,12 +30,21 @@ The make targets are listed below.
 | Target | Result |
 |---|---|
 | `make setup` | `.venv` with the package and pytest |
+| `make size KIT=sky130` | `jonmatchsizer size` for the 16 by 8 word with valid and parity cells |
 | `make netlist KIT=sky130` | cell netlists in `build/<kit>/netlist` |
 | `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` |
 | `make build KIT=sky130` | netlists and layouts |
 | `make test` | the pytest suite |
 | `make signoff KIT=sky130` | `signoff run signoff/cam16x10_<kit>.toml` |
 | `make check` | set-up, build, tests and sign-off on SKY130, with stage times |
+
+`make size` runs the sizing command, which can also be called from the venv after `make setup`:
+
+```
+.venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
+```
+
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 327 s on 2026-12-20. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
 
 ## 3. Kits
 
