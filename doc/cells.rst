@@ -94,17 +94,17 @@ are the access and pull-down devices. Every device has the minimum length of
      - ``access``
    * - compare, bit
      - ct0, ct1
-     - 0.59
+     - 0.62
      - 0.15
      - ``compare_bit``
    * - compare, search
      - cs0, cs1
-     - 0.59
+     - 0.62
      - 0.15
      - ``compare_search``
    * - reset
      - rst
-     - 0.59
+     - 0.62
      - 0.15
      - ``reset``
 
@@ -118,7 +118,7 @@ n-well at the top. The two cross-coupled gate lines run straight through all
 three rows, so the stored-bit gates of the compare stacks need no contact.
 Each cell ties its own substrate under VSS and its own well under VDD.
 
-The pitch is 2.73 um by 5.57 um at the present widths, and every drawn shape, wells and implants
+The pitch is 2.73 um by 5.60 um at the present widths, and every drawn shape, wells and implants
 included, stays inside it. Rows are mirrored about their rails and columns
 abut without mirroring. ``tests/test_tiling.py`` runs Magic's full DRC on a
 2 by 2 tile of each cell and finds no error, also with the compare row at
@@ -131,7 +131,7 @@ row.
 
 ``make signoff`` (``signoff run signoff/cam16x10_sky130.toml``) passes DRC in
 the kit's KLayout deck and Magic's full rules, LVS and extraction on all three
-cells. The area row ``bit_cell_area`` reads 15.206 um2 against the limit of
+cells. The area row ``bit_cell_area`` reads 15.288 um2 against the limit of
 25 um2. This misses the plan's budget of 12 um2 by 27 %. With the starting
 widths of 0.42 um the cell was 14.742 um2.
 
@@ -153,9 +153,9 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
      - ff
      - Command
    * - Write time, WL at 50 % to Q crossing QB (ps)
-     - 37.9
-     - 63.5
-     - 26.2
+     - 38.1
+     - 63.9
+     - 26.4
      - ``signoff sim signoff/cam16x10_sky130.toml cell --corner C``
    * - Write margin, WL voltage at which a slow write flips the cell (V)
      - 1.142
@@ -168,14 +168,14 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
      - 0.813
      - same run, less VDD
    * - One-miss stack current, line at VDD (uA)
-     - 155.5
-     - 82.6
-     - 261.0
+     - 165.8
+     - 88.3
+     - 276.0
      - same run
    * - Reset time of ``cam_vbit``, VRST at 50 % to Q crossing QB (ps)
-     - 58.5
-     - 94.3
-     - 39.6
+     - 56.3
+     - 90.1
+     - 38.4
      - same run
    * - Hold noise margin, butterfly (mV)
      - 722.4
@@ -186,13 +186,13 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
 The stack current is the same on the parity cell's other stack (QB and SL),
 because the two stacks are drawn alike. At ss the hand estimate of the
 sizing notes (single-device current times width times the stack ratio)
-gives 93 uA against the 82.6 uA simulated. The same figures are printed as
+gives 97.7 uA against the 88.3 uA simulated. The same figures are printed as
 stretch rows by every ``signoff run``.
 
 The hold margin is the side of the largest square in the smaller lobe of the
 butterfly. The two half cells are swept with their input node forced, WL low
 and the bitlines high. ``jonmatchsizer.measure.butterfly`` finds the square in
-45-degree rotated axes, and its tests compare it with hand results for ramp
+45-degree rotated axes, and its tests compare it with worked results for ramp
 transfer curves.
 
 6. Tap study

@@ -11,9 +11,9 @@ Design review record
 1. Findings of the first review
 ===============================
 
-The plan was reviewed once before any design work, and eleven failing cases
-were found. Each row below gives the case, its severity, the fix that the
-design carries and the test or sign-off run that covers it. A part that does
+Before any design work, a review of the plan found eleven failing cases.
+Each row below gives the case, its severity, the fix that the design carries
+and the test or sign-off run that covers it. A part that does
 not exist yet is marked "not built yet", and its open item stands in
 ``signoff/pending``.
 
@@ -51,7 +51,7 @@ not exist yet is marked "not built yet", and its open item stands in
      - Each row's 2-high stack (MATCH at the line, PE at VSS) is the dynamic
        NAND on one of two 8-row error lines, merged by a NAND2.
      - ``perr_gate`` is the 2-high stack (``tests/test_periphery.py``). The
-       sizing deck measures MATCH to PERR through it and a NAND2, 168.8 ps at
+       sizing deck measures MATCH to PERR through it and a NAND2, 185.1 ps at
        ss. The ``parity_after_match`` row and the fault are not built yet.
    * - R4
      - The serial search path at ss needs at least 2.54 ns at code 0.
@@ -135,8 +135,9 @@ the same form.
        ``cam_pbit`` each carry the reset device), so a cleared word holds
        all zeros with the correct parity of 0.
      - ``tests/test_netlist.py`` writes and clears every cell in ngspice,
-       and the ``cell_reset_time`` row of the sign-off. The pattern case
-       that flips a cleared valid bit is not built yet.
+       ``tests/test_word_cases.py`` upsets the valid bit of a cleared word
+       and sees PE rise at ss and ff, and the ``cell_reset_time`` row of the
+       sign-off. The pattern case is not built yet.
    * - C2
      - Precharge time was measured after an all-miss search, although a
        parity-error search leaves the error line low and MATCH and PE high
@@ -147,8 +148,8 @@ the same form.
        in the pattern.
      - ``ml_sense`` gates OUT and MISS with CLK, and its ngspice test holds
        OUT's fall within 150 ps of CLK rising at tt. The sizing deck
-       precharges the error line after row B's parity error (561 ps at ss
-       from CLK rising, which sets t_high). At ss MATCH falls only 2.5 ps
+       precharges the error line after row B's parity error (622 ps at ss
+       from CLK rising, which sets t_high). At ss MATCH falls only 1.8 ps
        before that precharge starts, so this case is still open. The
        pattern case is not built yet.
    * - C3
@@ -163,10 +164,14 @@ the same form.
        charge sharing with eight rows' inner nodes, and latches a false
        PERR.
      - serious
-     - A keeper on each error line, sized for leakage and eight shared
-       inner nodes.
-     - The sizing deck's error line carries a keeper; the cell that will
-       hold it (``ctrl``) and its cases are not built yet.
+     - A keeper on each error line for leakage, and a precharge of every
+       row's inner node against the eight shared inner nodes.
+     - The charge sharing held: ``benches/err_share.sp`` at ss pulled the
+       line to 0.54 of VDD with ``perr_gate`` as first drawn. Its inner node
+       is now precharged with the line, and
+       ``tests/test_word_cases.py`` keeps the line above 0.9 of VDD at ss
+       and ff, also after a 1 us low phase with a keeper on the line. The
+       keeper's cell (``ctrl``) and the pattern cases are not built yet.
    * - C5
      - SRCH selects the parity tree's input but had no set-up time of its
        own, so a late SRCH after a write drives the wrong search parity.

@@ -35,7 +35,7 @@ def curves(forward_transfer, backward_transfer):
 
 
 # ------------------------------------------------------------------------------
-# Against hand results
+# Against worked results
 # ------------------------------------------------------------------------------
 
 def test_symmetric_ramp_matches_hand_result():
@@ -47,7 +47,7 @@ def test_symmetric_ramp_matches_hand_result():
 
 
 def test_smaller_lobe_wins_in_both_orders():
-    # thresholds 0.8 V and 0.9 V: lobes of 0.8 V and 0.9 V, by hand
+    # step thresholds of 0.8 V and 0.9 V leave lobes of 0.8 V and 0.9 V
     early = ramp_inverter(0.8 - 0.001, 0.8 + 0.001)
     late = ramp_inverter(0.9 - 0.001, 0.9 + 0.001)
     for first, second in ((early, late), (late, early)):

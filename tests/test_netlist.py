@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import kits, netlist, sizes
+from jonmatchsizer import kits, netlist, sizes, spice
 from jonmatchsizer.netlist import readback
 
 PORTS = {
@@ -190,17 +190,8 @@ run
 .end
 """)
 
-    result = subprocess.run(["ngspice", "-b", str(deck)],
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "error" not in output.lower(), output
-
-    values = {}
-    for text in output.splitlines():
-        words = text.split()
-        if len(words) >= 3 and words[1] == "=" and words[0].startswith("cam_"):
-            values[words[0]] = float(words[2])
+    names = [f"{cell}_{state}" for cell in written for state in ("written", "cleared")]
+    values = spice.run(deck.read_text(), tmp_path / "run", expect=names)
     for cell in written:
         assert values[f"{cell}_written"] > 0.9 * kit.VDD, cell
         assert values[f"{cell}_cleared"] < 0.1 * kit.VDD, cell

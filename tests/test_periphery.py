@@ -6,12 +6,11 @@
 import json
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import kits, netlist, sizes
+from jonmatchsizer import kits, netlist, sizes, spice
 from jonmatchsizer.netlist import readback
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -19,14 +18,14 @@ PFET = "sky130_fd_pr__pfet_01v8"
 
 PORTS = {
     "ml_pre":    ("PCB", "ML", "PL", "VDD"),
-    "perr_gate": ("ERR", "MATCH", "PE", "VSS"),
+    "perr_gate": ("ERR", "MATCH", "PE", "PCB", "VDD", "VSS"),
     "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "MISS", "VDD", "VSS"),
 }
 
 # PMOS and NMOS count per cell
 COUNTS = {
     "ml_pre":    (2, 0),
-    "perr_gate": (0, 2),
+    "perr_gate": (1, 2),
     "ml_sense":  (22, 22),
 }
 
@@ -39,6 +38,7 @@ PRECHARGE = (
 ERROR_GATE = (
     ("xem",     NFET, "ERR",  "MATCH", "NE",   "VSS", "match"),
     ("xep",     NFET, "NE",   "PE",    "VSS",  "VSS", "parity"),
+    ("xepre",   PFET, "NE",   "PCB",   "VDD",  "VDD", "inner"),
 )
 
 # Sense devices outside the logic sizes
@@ -208,7 +208,7 @@ def test_word_connections(written):
     assert word.device("xpre").nets == ("PCB", "ML", "PL", "VDD")
     match = word.device("xsm").nets
     assert match[:5] == ("ML", "SE", "CLK", "MATCH", "MATCH_H") and match[6:] == ("VDD", "VSS")
-    assert word.device("xerr").nets == ("ERR", "MATCH", "PE", "VSS")
+    assert word.device("xerr").nets == ("ERR", "MATCH", "PE", "PCB", "VDD", "VSS")
 
     # PE is the parity line's miss output; the unused outputs are nets of their own
     parity = word.device("xsp").nets
@@ -232,9 +232,6 @@ def test_sense_in_ngspice(written, tmp_path):
     library = Path(pdk_root) / kit.MODEL_LIBRARY
     assert library.is_file(), f"{library} not found"
     assert shutil.which("ngspice"), "ngspice not found"
-
-    # One thread, so parallel test runs do not oversubscribe the machine
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
 
     # Cycle 1 searches a matching line (lm) and a missing one (lx). In cycle 2
     # lm misses and lx matches, so the held outputs must keep cycle 1 until SE.
@@ -282,22 +279,10 @@ meas tran mx_search  find v(mx) at=2.6n
 .end
 """)
 
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "error" not in output.lower(), output
-
-    values = {}
-    for text in output.splitlines():
-        words = text.split()
-        if len(words) >= 3 and words[1] == "=" and words[0][:3] in ("om_", "ox_", "hm_", "hx_"):
-            values[words[0]] = float(words[2])
-    missing = [name for name in (
+    values = spice.run(deck.read_text(), tmp_path / "run", expect=(
         "om_before", "ox_before", "om_search", "ox_search", "om_reset", "om_idle", "ox_idle",
         "hm_search", "hx_search", "hm_held", "hx_held", "om_next", "ox_next", "hm_next",
-        "hx_next") if name not in values]
-    assert not missing, output
+        "hx_next", "mm_before", "mx_before", "mm_search", "mx_search"))
 
     # Return-to-zero output
     assert values["om_before"] < low
@@ -305,6 +290,8 @@ meas tran mx_search  find v(mx) at=2.6n
     assert values["om_search"] > high
     assert values["ox_search"] < low
     assert 0 < values["om_reset"] < 150e-12
+    assert values["mm_before"] < low and values["mx_before"] < low
+    assert values["mm_search"] < low and values["mx_search"] > high
     assert values["om_idle"] < low
     assert values["ox_idle"] < low
     assert values["om_next"] < low

@@ -11,13 +11,13 @@ VDD = 1.6
 TARGET = 0.1
 
 
-def result(margin, t_low=1.4e-9, t_high=0.6e-9, energy=1.2e-12):
-    return word.WordResult({}, margin, margin, margin, t_low, t_high, energy)
+def result(margin, t_low=1.4e-9, t_high=0.6e-9, energy=1.2e-12, parity=180.0):
+    return word.WordResult({"parity_ps": parity}, margin, margin, margin, t_low, t_high, energy)
 
 
-def candidate(margin, energy, t_low=1.4e-9, t_high=0.6e-9):
+def candidate(margin, energy, t_low=1.4e-9, t_high=0.6e-9, parity=180.0):
     chosen = refine.Candidate(widths=(0.42,) * len(refine.VARIABLES), se_delay=1e-9)
-    chosen.word = result(margin, t_low, t_high, energy)
+    chosen.word = result(margin, t_low, t_high, energy, parity)
     return refine.judge(chosen, TARGET, high=0.33)
 
 
@@ -44,6 +44,14 @@ def test_best_passes_over_a_candidate_just_over_the_cycle_limit():
     # t_low / (1 - h) just past 2.5 ns
     slow = candidate(0.2, 0.5e-12, t_low=2.5e-9 * 0.67 + 1e-12)
     fast = candidate(0.2, 1.5e-12, t_low=2.5e-9 * 0.67 - 1e-12)
+    assert not slow.feasible and fast.feasible
+    assert refine.best([slow, fast]) is fast
+    assert refine.best([fast, slow]) is fast
+
+
+def test_best_passes_over_a_candidate_just_over_the_parity_delay():
+    slow = candidate(0.2, 0.5e-12, parity=200.1)
+    fast = candidate(0.2, 1.5e-12, parity=199.9)
     assert not slow.feasible and fast.feasible
     assert refine.best([slow, fast]) is fast
     assert refine.best([fast, slow]) is fast

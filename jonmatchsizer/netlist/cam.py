@@ -62,8 +62,13 @@ def build(cell, sizes):
     for signal in INTERNAL:
         module.add(h.Signal(name=signal))
 
-    section = sizes["cam_bit"]
-    for name, kind, drain, gate, source, bulk, size in devices(cell):
+    place(module, devices(cell), sizes["cam_bit"])
+    return module
+
+
+def place(module, table, section):
+    """Add one transistor per row of a device table, sized from a sizes section."""
+    for name, kind, drain, gate, source, bulk, size in table:
         params = sky.Sky130MosParams(w=section[size].w, l=section[size].l)
         instance = PRIMITIVES[kind](params)(
             d=getattr(module, drain),
@@ -72,5 +77,3 @@ def build(cell, sizes):
             b=getattr(module, bulk),
         )
         module.add(instance, name=name)
-
-    return module

@@ -4,15 +4,14 @@
 # ------------------------------------------------------------------------------
 
 import hdl21 as h
-import sky130_hdl21 as sky
 
-from .cam import PRIMITIVES
+from .cam import place
 
 CELLS = ("ml_pre", "perr_gate", "ml_sense")
 
 PORTS = {
     "ml_pre":    ("PCB", "ML", "PL", "VDD"),
-    "perr_gate": ("ERR", "MATCH", "PE", "VSS"),
+    "perr_gate": ("ERR", "MATCH", "PE", "PCB", "VDD", "VSS"),
     "ml_sense":  ("LINE", "SE", "CLK", "OUT", "OUT_H", "MISS", "VDD", "VSS"),
 }
 
@@ -34,10 +33,14 @@ PRECHARGE = (
     ("pre_pl", "p", "PL",    "PCB",   "VDD",   "VDD", "pl"),
 )
 
-# MATCH at the line side, PE at VSS
+# MATCH at the line side, PE at VSS. The inner node is precharged with the
+# line, because a row whose parity failed in an earlier search leaves it low,
+# and eight such rows matching at once would share it down below the NAND2's
+# threshold.
 ERROR_GATE = (
     ("em",     "n", "ERR",   "MATCH", "NE",    "VSS", "match"),
     ("ep",     "n", "NE",    "PE",    "VSS",   "VSS", "parity"),
+    ("epre",   "p", "NE",    "PCB",   "VDD",   "VDD", "inner"),
 )
 
 SENSE = (
@@ -126,15 +129,5 @@ def build(cell, sizes):
     for signal in INTERNAL[cell]:
         module.add(h.Signal(name=signal))
 
-    section = sizes[cell]
-    for name, kind, drain, gate, source, bulk, size in DEVICES[cell]:
-        params = sky.Sky130MosParams(w=section[size].w, l=section[size].l)
-        instance = PRIMITIVES[kind](params)(
-            d=getattr(module, drain),
-            g=getattr(module, gate),
-            s=getattr(module, source),
-            b=getattr(module, bulk),
-        )
-        module.add(instance, name=name)
-
+    place(module, DEVICES[cell], sizes[cell])
     return module

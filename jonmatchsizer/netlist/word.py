@@ -78,7 +78,8 @@ def build(bits=BITS):
                        **shared), name="sp")
 
     # Parity error
-    error = cells["perr_gate"]()(ERR=module.ERR, MATCH=module.MATCH, PE=module.PE, VSS=module.VSS)
+    error = cells["perr_gate"]()(ERR=module.ERR, MATCH=module.MATCH, PE=module.PE,
+                                 PCB=module.PCB, VDD=module.VDD, VSS=module.VSS)
     module.add(error, name="err")
 
     return module

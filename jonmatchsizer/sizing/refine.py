@@ -16,12 +16,15 @@ from scipy.optimize import differential_evolution
 from .. import kits, netlist, spice
 from . import word
 
-CYCLE_LIMIT = 2.5e-9
+CYCLE_LIMIT  = 2.5e-9
+PARITY_LIMIT = 200e-12    # MATCH to PERR, the parity_after_match row
 GRID        = 0.01      # um, the layout grid of a width
 
 # Widths that the refinement moves: section, devices, least, greatest (um).
 # The layout draws the compare row at one width, so the two compare devices
-# and the reset device that shares their row move together.
+# and the reset device that shares their row move together. The NAND2 that
+# merges the error lines belongs to ctrl, which is not drawn yet; its PMOS is
+# sized here because it sets how soon PERR follows a falling error line.
 VARIABLES = (
     ("ml_pre",    ("ml",),                                    0.42, 3.00),
     ("ml_pre",    ("pl",),                                    0.42, 1.50),
@@ -30,6 +33,7 @@ VARIABLES = (
     ("ml_sense",  ("sense_n",),                               0.42, 1.50),
     ("perr_gate", ("match",),                                 0.42, 2.00),
     ("perr_gate", ("parity",),                                0.42, 2.00),
+    ("perr_merge", ("nand_p",),                               0.84, 4.00),
 )
 SE_BOUNDS = (0.8e-9, 1.5e-9)    # CLK falling to SE at 50 %
 
@@ -68,13 +72,19 @@ def apply(base, widths):
 
 
 def judge(candidate, target, high, limit=CYCLE_LIMIT):
-    """Objective energy times t_low; candidates short of the margin or the cycle fail."""
+    """Objective energy times t_low; candidates short of the margin, the cycle or the
+    parity delay fail."""
     result = candidate.word
     cycle = word.cycle(result, high)
+    parity = result.figures.get("parity_ps", 0.0) * 1e-12
     candidate.extra["cycle"] = cycle
+    candidate.extra["parity"] = parity
     if result.margin < target:
         candidate.feasible = False
         candidate.reason = f"margin {result.margin * 1e3:.1f} mV under {target * 1e3:.1f} mV"
+    elif parity > PARITY_LIMIT:
+        candidate.feasible = False
+        candidate.reason = f"MATCH to PERR {parity * 1e12:.1f} ps over {PARITY_LIMIT * 1e12:.0f} ps"
     elif cycle > limit:
         candidate.feasible = False
         candidate.reason = f"cycle {cycle * 1e9:.3f} ns over {limit * 1e9:.3f} ns"
@@ -100,6 +110,7 @@ def penalised(candidate, target, high, limit=CYCLE_LIMIT):
         return min(score, PENALTY)
     shortfall = max(0.0, target - candidate.word.margin) / target
     overrun = max(0.0, candidate.extra.get("cycle", 0.0) - limit) / 1e-10
+    overrun += max(0.0, candidate.extra.get("parity", 0.0) - PARITY_LIMIT) / 1e-11
     return PENALTY * (1.0 + shortfall + overrun) + score
 
 

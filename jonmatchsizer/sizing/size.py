@@ -98,9 +98,17 @@ def hand_figures(corner, table, bits, words):
                               ramp=word.Timing().sl_edge)
 
     load = word.loads(corner, table, bits=bits, rows=words)
+    # error line: the simulated rows' stack drains, its precharge, the keeper's
+    # inverter and the NAND2 input, and the precharged inner node of the row in error
+    nand_n = _width(table, "perr_merge", "nand_n")
+    nand_p = _width(table, "perr_merge", "nand_p")
     c_err = load.c_err_rows + 3 * corner.nmos.cdrain * _width(table, "perr_gate", "match") \
-        + corner.pmos.cdrain * 0.84 + corner.nmos.cgate * (0.42 + 0.84) \
-        + corner.pmos.cgate * (0.42 + 0.84)
+        + corner.pmos.cdrain * _width(table, "perr_merge", "precharge") \
+        + corner.pmos.cdrain * _width(table, "perr_merge", "keeper") \
+        + corner.nmos.cgate * (0.42 + nand_n) + corner.pmos.cgate * (0.42 + nand_p) \
+        + corner.nmos.cdrain * (_width(table, "perr_gate", "match")
+                                + _width(table, "perr_gate", "parity")) \
+        + corner.pmos.cdrain * _width(table, "perr_gate", "inner")
     # MATCH: the sense's output inverter drives the stack's gate
     match = _width(table, "perr_gate", "match")
     c_match = corner.nmos.cgate * match \
@@ -108,9 +116,9 @@ def hand_figures(corner, table, bits, words):
         + corner.nmos.cdrain * _width(table, "ml_sense", "drive_n")
     match_ramp = equations.ramp(corner, c_match, _width(table, "ml_sense", "drive_p"))
     t_err = equations.t_err(corner, c_err, match, _width(table, "perr_gate", "parity"),
-                            (0.84, 0.84),
-                            load.c_perr + 2 * corner.nmos.cdrain * 0.84
-                            + 2 * corner.pmos.cdrain * 0.84, match_ramp=match_ramp)
+                            (nand_n, nand_p),
+                            load.c_perr + corner.nmos.cdrain * nand_n
+                            + 2 * corner.pmos.cdrain * nand_p, match_ramp=match_ramp)
 
     # lines that the deck's cycle charges from the supply
     c_pl = equations.c_ml(corner, 1, _width(table, "cam_bit", "compare_bit"),
@@ -227,6 +235,10 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
         raise refine.RefineError(
             f"the chosen sizes give {checked.margin * 1e3:.1f} mV in the final run, "
             f"under the {target * 1e3:.1f} mV target")
+    if checked.figures["parity_ps"] * 1e-12 > refine.PARITY_LIMIT:
+        raise refine.RefineError(
+            f"the chosen sizes give {checked.figures['parity_ps']:.1f} ps from MATCH to PERR "
+            f"in the final run, over {refine.PARITY_LIMIT * 1e12:.0f} ps")
 
     hand = hand_figures(corner, final, bits, words)
     measured = ngspice_figures(checked)

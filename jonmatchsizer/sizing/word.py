@@ -143,7 +143,7 @@ def loads(corner, sizes, bits=BITS, rows=ROWS, simulated=SIMULATED):
 
 
 def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Timing(),
-         error_line=None, bits=BITS, rows=ROWS, final=False):
+         bits=BITS, rows=ROWS, final=False):
     """Text of the word-row deck for one candidate.
 
     se_delay runs from CLK falling to SE at 50 %. Row A misses by one bit and
@@ -151,8 +151,11 @@ def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Tim
     of the margin target; a final deck adds row C, which reads the match-line
     load, and bisects one copy's offset on each side.
     """
-    error_line = error_line or {}
-    names = ("a", "b", "c") if final else ("a", "b")
+    # error-line periphery of the future ctrl cell, sized in its own section
+    merge = sizes["perr_merge"]
+    # row C matches with a good parity, so its stack joins the error line as in
+    # an array where other rows match; the final deck also drains its ML
+    names = ("a", "b", "c")
     load = loads(corner, sizes, bits, rows, simulated=len(names))
     t_se = timing.t_fall + se_delay - timing.se_edge / 2.0
     t_rise = timing.t_rise
@@ -182,9 +185,8 @@ def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Tim
         bit_ports=_bit_ports(bits), c_ml_wire=f"{load.c_ml_wire:.4e}",
         initial=_initial(vdd, bits, names),
         c_err_rows=f"{load.c_err_rows:.4e}", c_perr=f"{load.c_perr:.4e}",
-        err_pre=error_line.get("precharge", 0.84), keeper_w=error_line.get("keeper_w", 0.42),
-        keeper_l=error_line.get("keeper_l", 1.0), nand_n=error_line.get("nand_n", 0.84),
-        nand_p=error_line.get("nand_p", 0.84),
+        err_pre=merge["precharge"]["w"], keeper_w=merge["keeper"]["w"],
+        keeper_l=merge["keeper"]["l"], nand_n=merge["nand_n"]["w"], nand_p=merge["nand_p"]["w"],
         copies=copies, bisect=final, span=SPAN, steps=STEPS,
         t_decided=t_se + timing.se_edge + DECIDE, probe_line=miss_line(bits), row_a="xa",
         step_time=10e-12, t_stop=t_rise + timing.high * timing.period,

@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 327 s on 2026-12-20. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 469 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
 
 ## 3. Kits
 
@@ -82,8 +82,8 @@ The cells and their port orders are listed below.
 | `cam_vbit` | `WL BL BLB SL SLB ML VRST VDD VSS` |
 | `cam_pbit` | `WL BL BLB SL SLB PL VRST VDD VSS` |
 | `ml_pre` | `PCB ML PL VDD` |
-| `perr_gate` | `ERR MATCH PE VSS` |
-| `ml_sense` | `LINE SE CLK OUT OUT_H VDD VSS` |
+| `perr_gate` | `ERR MATCH PE PCB VDD VSS` |
+| `ml_sense` | `LINE SE CLK OUT OUT_H MISS VDD VSS` |
 | `cam_word` | given in section 5.4 |
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
@@ -112,7 +112,7 @@ The reset device is placed in all three cells, so VRST clears the data and parit
 
 ### 5.2 Precharge and parity error gate
 
-`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS.
+`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and eight such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of `doc/design_review.rst`).
 
 The devices are listed below (drain, gate, source, bulk).
 
@@ -122,16 +122,17 @@ The devices are listed below (drain, gate, source, bulk).
 | `ml_pre` | `pre_pl` | PMOS | PL | PCB | VDD | VDD | `pl` |
 | `perr_gate` | `em` | NMOS | ERR | MATCH | NE | VSS | `match` |
 | `perr_gate` | `ep` | NMOS | NE | PE | VSS | VSS | `parity` |
+| `perr_gate` | `epre` | PMOS | NE | PCB | VDD | VDD | `inner` |
 
 ### 5.3 Row sense
 
-One `ml_sense` instance senses one line. In a row, the ML instance gives MATCH and MATCH_H, and the PL instance gives PE.
+One `ml_sense` instance senses one line. In a row, the ML instance gives MATCH and MATCH_H, and the PL instance gives PE from its MISS output, because a failing parity is a discharged PL.
 
-LINE is precharged high, and the skewed inverter `sp`/`sn` drives X high when the line has been pulled down by a miss. A master latch, transparent while SE is low, holds Y (the inverse of X) from the rising edge of SE. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. Each latch keeper is a clocked inverter that is off while its latch is transparent. SEB and CLKB are made inside the cell.
+LINE is precharged high, and the skewed inverter `sp`/`sn` drives X high when the line has been pulled down by a miss. A master latch, transparent while SE is low, holds Y (the inverse of X) from the rising edge of SE. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. MISS is the same AND with YB in place of Y, so it rises after SE only for a discharged line. Each latch keeper is a clocked inverter that is off while its latch is transparent. SEB and CLKB are made inside the cell.
 
 With 5 fF on each output at tt, OUT must fall within 150 ps of CLK rising while SE is still high. `tests/test_periphery.py` checks this in ngspice along with the rest of the behaviour above.
 
-The 36 devices are listed below (drain, gate, source, bulk). Every size key belongs to the `ml_sense` section.
+The 44 devices are listed below (drain, gate, source, bulk). Every size key belongs to the `ml_sense` section.
 
 | Device | Type | D | G | S | B | Size |
 |---|---|---|---|---|---|---|
@@ -166,13 +167,21 @@ The 36 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `nap0` | PMOS | OUTB | SE | VDD | VDD | `logic_p` |
 | `nap1` | PMOS | OUTB | CLKB | VDD | VDD | `logic_p` |
 | `nap2` | PMOS | OUTB | Y | VDD | VDD | `logic_p` |
-| `nan0` | NMOS | OUTB | SE | NA1 | VSS | `logic_n` |
-| `nan1` | NMOS | NA1 | CLKB | NA2 | VSS | `logic_n` |
-| `nan2` | NMOS | NA2 | Y | VSS | VSS | `logic_n` |
+| `nan0` | NMOS | OUTB | SE | NA1 | VSS | `nand_n` |
+| `nan1` | NMOS | NA1 | CLKB | NA2 | VSS | `nand_n` |
+| `nan2` | NMOS | NA2 | Y | VSS | VSS | `nand_n` |
 | `outp` | PMOS | OUT | OUTB | VDD | VDD | `drive_p` |
 | `outn` | NMOS | OUT | OUTB | VSS | VSS | `drive_n` |
+| `nmp0` | PMOS | MISSB | SE | VDD | VDD | `logic_p` |
+| `nmp1` | PMOS | MISSB | CLKB | VDD | VDD | `logic_p` |
+| `nmp2` | PMOS | MISSB | YB | VDD | VDD | `logic_p` |
+| `nmn0` | NMOS | MISSB | SE | NM1 | VSS | `nand_n` |
+| `nmn1` | NMOS | NM1 | CLKB | NM2 | VSS | `nand_n` |
+| `nmn2` | NMOS | NM2 | YB | VSS | VSS | `nand_n` |
+| `missp` | PMOS | MISS | MISSB | VDD | VDD | `drive_p` |
+| `missn` | NMOS | MISS | MISSB | VSS | VSS | `drive_n` |
 
-SE arrives last at the NAND3, so `nan0` is placed at the output end of its stack.
+SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end of their stacks. The three NMOS in series have a width of their own, `nand_n`.
 
 ### 5.4 Word row
 
