@@ -123,7 +123,7 @@ def best(candidates):
         if chosen is None or candidate.objective < chosen.objective:
             chosen = candidate
     if chosen is None:
-        raise RefineError("no candidate met the margin target and the cycle limit")
+        raise RefineError("no candidate met the margin target, the parity delay and the cycle limit")
     return chosen
 
 

@@ -190,7 +190,7 @@ def hand_start(corner, table, bits, words, target):
 # ------------------------------------------------------------------------------
 
 def _vector(table, se_delay):
-    values = [table[section][devices[0]]["w"] for section, devices, _, _ in refine.VARIABLES]
+    values = [table[section][names[0]]["w"] for section, names, _, _ in refine.VARIABLES]
     bounded = [min(max(value, low), high)
                for value, (_, _, low, high) in zip(values, refine.VARIABLES)]
     return bounded + [min(max(se_delay, refine.SE_BOUNDS[0]), refine.SE_BOUNDS[1])]
