@@ -51,7 +51,7 @@ not exist yet is marked "not built yet", and its open item stands in
      - Each row's 2-high stack (MATCH at the line, PE at VSS) is the dynamic
        NAND on one of two 8-row error lines, merged by a NAND2.
      - ``perr_gate`` is the 2-high stack (``tests/test_periphery.py``). The
-       sizing deck measures MATCH to PERR through it and a NAND2, 185.1 ps at
+       sizing deck measures MATCH to PERR through it and a NAND2, 185.7 ps at
        ss. The ``parity_after_match`` row and the fault are not built yet.
    * - R4
      - The serial search path at ss needs at least 2.54 ns at code 0.
@@ -147,10 +147,10 @@ the same form.
        measured after a parity-error search, and a clean match follows one
        in the pattern.
      - ``ml_sense`` gates OUT and MISS with CLK, and its ngspice test holds
-       OUT's fall within 150 ps of CLK rising at tt. The sizing deck
-       precharges the error line after row B's parity error (622 ps at ss
-       from CLK rising, which sets t_high). At ss MATCH falls only 1.8 ps
-       before that precharge starts, so this case is still open. The
+       OUT's fall within 150 ps of CLK rising at tt. In the sizing deck at
+       ss MATCH falls 155 ps after CLK rises, 55 ps before the error line's
+       precharge starts, and the line is back at 95 % 622 ps after CLK
+       rises following row B's parity error, which sets t_high. The
        pattern case is not built yet.
    * - C3
      - Stepping the margin offset with alterparam and reset could redraw the

@@ -139,12 +139,12 @@ NAND2 output at 50 %.
      - 0.96
    * - t_err
      - 211.9
-     - 185.1
+     - 185.7
      - ps
      - 1.14
    * - E of the cycle
-     - 1696
-     - 1583
+     - 1730
+     - 1615
      - fJ
      - 1.07
 
@@ -191,8 +191,8 @@ The widths below are those of ``sizes/sky130.json``. Every length is
    * - ``perr_merge`` precharge, keeper (L 1.0 um) and NAND2 NMOS
      - 0.84, 0.42, 0.84
      - no
-   * - ``ml_sense`` logic, drive and NAND3 NMOS
-     - 0.84/0.42, 1.26/0.64, 0.64
+   * - ``ml_sense`` logic, drive, clock inverter and NAND3 NMOS
+     - 0.84/0.42, 1.26/0.64, 1.26/0.84, 0.64
      - no
 
 The ``perr_merge`` section sizes the error-line periphery of the testbench.
@@ -201,16 +201,18 @@ refined because it sets how soon PERR follows a falling error line.
 
 At these widths the final run at ss gives a margin of 181.1 mV on the miss
 side and 778.1 mV on the match side against the target of 105 mV, with SE
-1.022 ns after CLK falls. MATCH to PERR takes 185.1 ps against the 200 ps
-of ``parity_after_match``. t_low is 1.335 ns and t_high 0.622 ns, so the
-cycle of the word row is 1.992 ns at h = 0.33. t_high is set by the error
+1.022 ns after CLK falls. MATCH to PERR takes 185.7 ps against the 200 ps
+of ``parity_after_match``. t_low is 1.340 ns and t_high 0.622 ns, so the
+cycle of the word row is 2.000 ns at h = 0.33. t_high is set by the error
 line, back at 95 % 622 ps after CLK rises following row B's parity error,
 and by ML at 621 ps; the encoder's budget is 420 ps. SE to MATCH takes
-127.7 ps against the plan's 100 ps for the row latch.
+132.3 ps against the plan's 100 ps for the row latch.
 
-MATCH of row B falls 208.2 ps after CLK rises, only 1.8 ps before the
-precharge of the error line starts. The two barely overlap at these
-widths, so case C2 of the design review record stays open on this point.
+MATCH of row B falls 155.3 ps after CLK rises, 55 ps before the precharge of
+the error line starts (case C2 of the design review record). With the clock
+inverter and NAND3 PMOS of ``ml_sense`` at the logic widths it fell after
+208 ps, 2 ps before the precharge, which is why they have widths of their
+own.
 
 The margin target is 60 mV plus three sigma. No Monte Carlo study has been
 run yet, so sigma is an estimate of 15 mV for the threshold of the sense
@@ -219,7 +221,7 @@ inverter from its area, and the target is 105 mV. The sizes file says so.
 5. Run time and ngspice start-up
 ================================
 
-On the 8-core machine the command took 469 s of wall time on 2026-12-20,
+On the 8-core machine the command took 542 s of wall time on 2026-12-20,
 against an aim of 60 s. An ngspice run of the refinement deck takes about
 50 s alone and 90 s with eight running. ngspice's own accounting
 (``rusage``) puts most of it in the expansion of the SKY130 device

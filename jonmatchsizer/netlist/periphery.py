@@ -51,8 +51,8 @@ SENSE = (
     # Local clock inverters
     ("sebp",   "p", "SEB",   "SE",    "VDD",   "VDD", "logic_p"),
     ("sebn",   "n", "SEB",   "SE",    "VSS",   "VSS", "logic_n"),
-    ("clkbp",  "p", "CLKB",  "CLK",   "VDD",   "VDD", "logic_p"),
-    ("clkbn",  "n", "CLKB",  "CLK",   "VSS",   "VSS", "logic_n"),
+    ("clkbp",  "p", "CLKB",  "CLK",   "VDD",   "VDD", "clock_p"),
+    ("clkbn",  "n", "CLKB",  "CLK",   "VSS",   "VSS", "clock_n"),
 
     # Master, transparent while SE is low
     ("mfp0",   "p", "MFP",   "X",     "VDD",   "VDD", "logic_p"),
@@ -89,7 +89,7 @@ SENSE = (
     # Return-to-zero output. SE arrives last, so it is placed at the output
     # end of the NAND stack, whose three NMOS in series get a width of their own.
     ("nap0",   "p", "OUTB",  "SE",    "VDD",   "VDD", "logic_p"),
-    ("nap1",   "p", "OUTB",  "CLKB",  "VDD",   "VDD", "logic_p"),
+    ("nap1",   "p", "OUTB",  "CLKB",  "VDD",   "VDD", "clock_p"),
     ("nap2",   "p", "OUTB",  "Y",     "VDD",   "VDD", "logic_p"),
     ("nan0",   "n", "OUTB",  "SE",    "NA1",   "VSS", "nand_n"),
     ("nan1",   "n", "NA1",   "CLKB",  "NA2",   "VSS", "nand_n"),
@@ -99,7 +99,7 @@ SENSE = (
 
     # Return-to-zero miss output, which the parity line uses as PE
     ("nmp0",   "p", "MISSB", "SE",    "VDD",   "VDD", "logic_p"),
-    ("nmp1",   "p", "MISSB", "CLKB",  "VDD",   "VDD", "logic_p"),
+    ("nmp1",   "p", "MISSB", "CLKB",  "VDD",   "VDD", "clock_p"),
     ("nmp2",   "p", "MISSB", "YB",    "VDD",   "VDD", "logic_p"),
     ("nmn0",   "n", "MISSB", "SE",    "NM1",   "VSS", "nand_n"),
     ("nmn1",   "n", "NM1",   "CLKB",  "NM2",   "VSS", "nand_n"),

@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 469 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 542 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
 
 ## 3. Kits
 
@@ -140,8 +140,8 @@ The 44 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `sn` | NMOS | X | LINE | VSS | VSS | `sense_n` |
 | `sebp` | PMOS | SEB | SE | VDD | VDD | `logic_p` |
 | `sebn` | NMOS | SEB | SE | VSS | VSS | `logic_n` |
-| `clkbp` | PMOS | CLKB | CLK | VDD | VDD | `logic_p` |
-| `clkbn` | NMOS | CLKB | CLK | VSS | VSS | `logic_n` |
+| `clkbp` | PMOS | CLKB | CLK | VDD | VDD | `clock_p` |
+| `clkbn` | NMOS | CLKB | CLK | VSS | VSS | `clock_n` |
 | `mfp0` | PMOS | MFP | X | VDD | VDD | `logic_p` |
 | `mfp1` | PMOS | Y | SE | MFP | VDD | `logic_p` |
 | `mfn1` | NMOS | Y | SEB | MFN | VSS | `logic_n` |
@@ -165,7 +165,7 @@ The 44 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `ohp` | PMOS | OUT_H | ZB | VDD | VDD | `drive_p` |
 | `ohn` | NMOS | OUT_H | ZB | VSS | VSS | `drive_n` |
 | `nap0` | PMOS | OUTB | SE | VDD | VDD | `logic_p` |
-| `nap1` | PMOS | OUTB | CLKB | VDD | VDD | `logic_p` |
+| `nap1` | PMOS | OUTB | CLKB | VDD | VDD | `clock_p` |
 | `nap2` | PMOS | OUTB | Y | VDD | VDD | `logic_p` |
 | `nan0` | NMOS | OUTB | SE | NA1 | VSS | `nand_n` |
 | `nan1` | NMOS | NA1 | CLKB | NA2 | VSS | `nand_n` |
@@ -173,7 +173,7 @@ The 44 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `outp` | PMOS | OUT | OUTB | VDD | VDD | `drive_p` |
 | `outn` | NMOS | OUT | OUTB | VSS | VSS | `drive_n` |
 | `nmp0` | PMOS | MISSB | SE | VDD | VDD | `logic_p` |
-| `nmp1` | PMOS | MISSB | CLKB | VDD | VDD | `logic_p` |
+| `nmp1` | PMOS | MISSB | CLKB | VDD | VDD | `clock_p` |
 | `nmp2` | PMOS | MISSB | YB | VDD | VDD | `logic_p` |
 | `nmn0` | NMOS | MISSB | SE | NM1 | VSS | `nand_n` |
 | `nmn1` | NMOS | NM1 | CLKB | NM2 | VSS | `nand_n` |
@@ -181,7 +181,7 @@ The 44 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `missp` | PMOS | MISS | MISSB | VDD | VDD | `drive_p` |
 | `missn` | NMOS | MISS | MISSB | VSS | VSS | `drive_n` |
 
-SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end of their stacks. The three NMOS in series have a width of their own, `nand_n`.
+SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end of their stacks. The three NMOS in series have a width of their own, `nand_n`. The CLKB inverter and the NAND3 PMOS that CLKB drives have theirs too (`clock_p`, `clock_n`), because they set how soon MATCH and PE return to zero after CLK rises, before the error line's precharge starts (case C2).
 
 ### 5.4 Word row
 
