@@ -4,20 +4,21 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
 ROWS      = 16
 BITS      = 8
-SIMULATED = 3         # rows in the final deck
+SIMULATED = 3         # rows in the deck
 DRAIN     = 20e-6     # A, the current that reads row C's match-line load
 DECIDE    = 0.35e-9   # s after SE, when a copy's held output is read
-TEMPLATE = Path(__file__).with_name("word_row.sp.j2")
+TEMPLATE  = Path(__file__).with_name("word_row.sp.j2")
 
-# Wiring per cell of the drawn cam_bit, from `signoff extract` of its layout:
-# the sum of every coupling capacitance on the net.
+# Wiring per cell of the drawn cam_bit: the sum of every coupling capacitance
+# on the net, from `signoff extract` of its layout at the starting widths of 0.42 um
+
 WIRE_ML_PER_CELL = 0.45e-15
 WIRE_SL_PER_CELL = 1.20e-15
 
