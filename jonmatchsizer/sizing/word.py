@@ -18,7 +18,6 @@ TEMPLATE  = Path(__file__).with_name("word_row.sp.j2")
 
 # Wiring per cell of the drawn cam_bit: the sum of every coupling capacitance
 # on the net, from `signoff extract` of its layout at the starting widths of 0.42 um
-
 WIRE_ML_PER_CELL = 0.45e-15
 WIRE_SL_PER_CELL = 1.20e-15
 
