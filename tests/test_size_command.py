@@ -3,6 +3,7 @@
 # Limits and bad inputs of jonmatchsizer size
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -90,3 +91,11 @@ def test_missing_model_library_is_refused(sizes_copy, tmp_path):
     environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nopdk"))
     check_refused(size(GOOD, sizes_copy, environment), sizes_copy, before,
                   ["sky130.lib.spice"])
+
+
+def test_missing_error_line_section_is_refused(sizes_copy):
+    data = json.loads(sizes_copy.read_text())
+    del data["perr_merge"]["nand_p"]
+    sizes_copy.write_text(json.dumps(data))
+    before = sizes_copy.read_bytes()
+    check_refused(size(GOOD, sizes_copy), sizes_copy, before, ["perr_merge.nand_p is missing"])

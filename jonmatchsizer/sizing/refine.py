@@ -131,6 +131,15 @@ def best(candidates):
 # Evaluation
 # ------------------------------------------------------------------------------
 
+def _netlists(kit_name, folder, sizes, bits):
+    """The cell netlists of one set of sizes, written into a run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes_path = folder / "sizes.json"
+    sizes_path.write_text(json.dumps(sizes, indent=2))
+    return netlist.write(kit_name, folder / "netlist", sizes_path, bits=bits)
+
+
 class Evaluator:
     """Runs candidates, one run folder per worker thread, and keeps every result."""
 
@@ -175,13 +184,10 @@ class Evaluator:
             count = len(self.candidates)
 
         folder = self._worker_folder()
-        folder.mkdir(parents=True, exist_ok=True)
         sizes = apply(self.base, widths)
-        sizes_path = folder / "sizes.json"
-        sizes_path.write_text(json.dumps(sizes, indent=2))
         # Hdl21 elaboration keeps module state, so netlists are written one at a time
         with self._lock:
-            paths = netlist.write(self.kit.NAME, folder / "netlist", sizes_path, bits=self.bits)
+            paths = _netlists(self.kit.NAME, folder, sizes, self.bits)
         text = word.deck(self.kit, self.header, paths, self.vdd, sizes, self.corner, se_delay,
                          self.target, bits=self.bits, rows=self.words)
         try:
@@ -230,13 +236,9 @@ def refine(evaluator, start, workers, seed=1, generations=3, population=8):
 
 def final_run(kit_name, corner_name, corner, sizes, se_delay, target, folder,
               bits=word.BITS, words=word.ROWS):
-    """One set of sizes with row C and the offsets bisected to 1 mV."""
+    """One set of sizes with row C's load read and the offsets bisected."""
     kit = kits.load(kit_name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    sizes_path = folder / "sizes.json"
-    sizes_path.write_text(json.dumps(sizes, indent=2))
-    paths = netlist.write(kit.NAME, folder / "netlist", sizes_path, bits=bits)
+    paths = _netlists(kit.NAME, folder, sizes, bits)
     vdd = kit.CORNERS[corner_name].vdd
     text = word.deck(kit, spice.header(kit.NAME, corner_name), paths, vdd, sizes, corner,
                      se_delay, target, bits=bits, rows=words, final=True)

@@ -203,6 +203,11 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     path = Path(out) if out else sizes.default_path(kit.NAME)
     sizes.load(kit.NAME, path)
     table = json.loads(path.read_text())
+    # the error-line periphery is not a netlist cell, so the netlist writer
+    # does not check its section; the testbench needs it
+    for device in ("precharge", "keeper", "nand_n", "nand_p"):
+        if device not in table.get("perr_merge", {}):
+            raise SizeError(f"{sizes.shown(path)}: perr_merge.{device} is missing")
     workers = workers or os.cpu_count() or 1
     folder = sizes.ROOT / "build" / kit.NAME / "size"
 
