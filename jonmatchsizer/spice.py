@@ -91,9 +91,10 @@ def run(deck, folder, expect=(), hsa=False):
     # Deck and start-up file
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(deck)
-    init = "set num_threads=1\n"
-    if hsa:
-        init += "set ngbehavior=hsa\n"
+    # spe lets ngspice pick the size bin of a plain-number instance while it
+    # reads the deck; hsa does too, but restarts the operating point at every
+    # point of a DC sweep
+    init = "set num_threads=1\n" + ("set ngbehavior=hsa\n" if hsa else "set ngbehavior=spe\n")
     (folder / INIT).write_text(init)
 
     # Run

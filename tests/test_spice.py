@@ -66,7 +66,8 @@ def test_rc_step_time(tmp_path):
     # 50 % of a step through RC is reached at R C ln 2
     assert values["t50"] == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.02)
     assert (tmp_path / "rc" / "deck.sp").read_text() == rc_deck()
-    assert (tmp_path / "rc" / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / "rc" / ".spiceinit").read_text().splitlines() == [
+        "set num_threads=1", "set ngbehavior=spe"]
     assert "t50" in (tmp_path / "rc" / "deck.log").read_text()
 
 

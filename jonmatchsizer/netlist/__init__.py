@@ -3,12 +3,13 @@
 # SPICE netlists of the drawn cells
 # ------------------------------------------------------------------------------
 
+import io
 from pathlib import Path
 
 import hdl21 as h
 
 from .. import kits, sizes
-from . import cam, periphery, word
+from . import cam, periphery, plain, word
 
 CELLS = cam.CELLS + periphery.CELLS + (word.CELL,)
 
@@ -41,8 +42,12 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
     written = []
     for module in modules:
         path = out_dir / f"{module.name}.spice"
-        with path.open("w") as file:
-            h.netlist(module, file, fmt="spice")
+        text = io.StringIO()
+        h.netlist(module, text, fmt="spice")
+        try:
+            path.write_text(plain.rewrite(text.getvalue()))
+        except plain.PlainError as error:
+            raise NetlistError(f"{module.name}: {error}") from None
         written.append(path)
     return written
 
