@@ -94,17 +94,17 @@ are the access and pull-down devices. Every device has the minimum length of
      - ``access``
    * - compare, bit
      - ct0, ct1
-     - 0.62
+     - 0.49
      - 0.15
      - ``compare_bit``
    * - compare, search
      - cs0, cs1
-     - 0.62
+     - 0.49
      - 0.15
      - ``compare_search``
    * - reset
      - rst
-     - 0.62
+     - 0.49
      - 0.15
      - ``reset``
 
@@ -118,7 +118,7 @@ n-well at the top. The two cross-coupled gate lines run straight through all
 three rows, so the stored-bit gates of the compare stacks need no contact.
 Each cell ties its own substrate under VSS and its own well under VDD.
 
-The pitch is 2.73 um by 5.60 um at the present widths, and every drawn shape, wells and implants
+The pitch is 2.73 um by 5.47 um at the present widths, and every drawn shape, wells and implants
 included, stays inside it. Rows are mirrored about their rails and columns
 abut without mirroring. ``tests/test_tiling.py`` runs Magic's full DRC on a
 2 by 2 tile of each cell and finds no error, also with the compare row at
@@ -131,9 +131,10 @@ row.
 
 ``make signoff`` (``signoff run signoff/cam16x10_sky130.toml``) passes DRC in
 the kit's KLayout deck and Magic's full rules, LVS and extraction on all three
-cells. The area row ``bit_cell_area`` reads 15.288 um2 against the limit of
-25 um2. This misses the plan's budget of 12 um2 by 27 %. With the starting
-widths of 0.42 um the cell was 14.742 um2.
+cells. The area row ``bit_cell_area`` reads 14.933 um2 against the limit of
+25 um2, with the compare row at 0.49 um. This misses the plan's budget of
+12 um2 by 24 %. With the compare row at 0.62 um the cell was 15.288 um2,
+and with the starting widths of 0.42 um 14.742 um2.
 
 5. Characterisation
 ===================
@@ -153,29 +154,29 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
      - ff
      - Command
    * - Write time, WL at 50 % to Q crossing QB (ps)
-     - 38.1
-     - 63.9
-     - 26.4
+     - 37.2
+     - 62.3
+     - 25.8
      - ``signoff sim signoff/cam16x10_sky130.toml cell --corner C``
    * - Write margin, WL voltage at which a slow write flips the cell (V)
-     - 1.142
+     - 1.141
      - 1.124
-     - 1.137
+     - 1.136
      - same run
    * - Headroom of that voltage below VDD (V)
-     - 0.658
+     - 0.659
      - 0.476
-     - 0.813
+     - 0.814
      - same run, less VDD
    * - One-miss stack current, line at VDD (uA)
-     - 165.8
-     - 88.3
-     - 276.0
+     - 127.1
+     - 65.7
+     - 211.9
      - same run
    * - Reset time of ``cam_vbit``, VRST at 50 % to Q crossing QB (ps)
-     - 56.3
-     - 90.1
-     - 38.4
+     - 66.5
+     - 111.5
+     - 44.8
      - same run
    * - Hold noise margin, butterfly (mV)
      - 722.4
@@ -186,7 +187,7 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
 The stack current is the same on the parity cell's other stack (QB and SL),
 because the two stacks are drawn alike. At ss the hand estimate of the
 sizing notes (single-device current times width times the stack ratio)
-gives 97.7 uA against the 88.3 uA simulated. The same figures are printed as
+gives 76.9 uA against the 65.7 uA simulated. The same figures are printed as
 stretch rows by every ``signoff run``.
 
 The hold margin is the side of the largest square in the smaller lobe of the

@@ -49,10 +49,11 @@ not exist yet is marked "not built yet", and its open item stands in
        error-free row, and four stages miss 200 ps.
      - serious
      - Each row's 2-high stack (MATCH at the line, PE at VSS) is the dynamic
-       NAND on one of two 8-row error lines, merged by a NAND2.
+       NAND on a precharged error line. The plan's two 8-row lines merged by
+       a NAND2 became four 4-row lines merged by a NAND4 (finding R15).
      - ``perr_gate`` is the 2-high stack (``tests/test_periphery.py``). The
-       sizing deck measures MATCH to PERR through it and a NAND2, 185.7 ps at
-       ss. The ``parity_after_match`` row and the fault are not built yet.
+       sizing deck measures MATCH to PERR through it and the NAND4, 182.4 ps
+       at ss. The ``parity_after_match`` row and the fault are not built yet.
    * - R4
      - The serial search path at ss needs at least 2.54 ns at code 0.
      - serious
@@ -66,7 +67,8 @@ not exist yet is marked "not built yet", and its open item stands in
      - The margin is that of a copy of ``ml_sense`` driven by the probed ML
        plus an offset and by the probed SE.
      - ``jonmatchsizer size`` measures the margin this way on the word row
-       (sizing notes, section 1). The ``miss_margin`` row and the trim bench
+       (sizing notes, section 1), and so does the ``row`` bench of the
+       sign-off configuration. The ``miss_margin`` row and the trim bench
        are not built yet.
    * - R6
      - About 85 full-array runs per kit at 90 s of model start-up each break
@@ -75,8 +77,11 @@ not exist yet is marked "not built yet", and its open item stands in
      - ``set ngbehavior=hsa`` once both settings give equal figures, margin
        deck from ``.ic`` states, per-run budget.
      - Both settings were run on the final word deck (sizing notes,
-       section 5). The figures agree and the setting saves no time, so it
-       is not used. The stage times of ``make check`` are printed by CI.
+       section 6). The figures agree and ``hsa`` saved no time there. The
+       cost was the quoted sizes that Hdl21 writes, which made ngspice
+       expand every size bin; the netlister now writes plain numbers and
+       the runner sets ``ngbehavior=spe``. The stage times of ``make check``
+       are printed by CI.
    * - R7
      - Halving the row 1 precharge width hides in the cycle reserve.
      - moderate
@@ -179,3 +184,69 @@ the same form.
      - SRCH has the same set-up time before CLK falls as SD, in the
        interface and the datasheet.
      - not built yet
+
+3. Findings of the review of the sized word row
+================================================
+
+After the word row was first sized, a review of the sized row broke it in
+four places, each shown by ngspice runs on the committed sizes. Each row
+below gives the case, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The miss margin at ss was 7.1 mV at mean minus 3 sigma over 20
+       one-miss rows, against 60 mV, and the sense's trip point alone had a
+       sigma of 26 to 32 mV, where the sizes assumed 15 mV from an area
+       estimate.
+     - serious
+     - ``ml_sense`` senses the line with a low-threshold PMOS that charges a
+       reset node and nothing fights, and the sizes store a sigma measured
+       by a 20-sample run, which ``jonmatchsizer size`` refuses without.
+     - The 20-sample tables at tt, ss and ff of the sizing notes,
+       section 5 (``row`` bench, ``signoff sim ... --samples 20``). The
+       size command's refusal is tested in
+       ``tests/test_size_command.py``. The ``miss_margin`` row on the array
+       is not built yet.
+   * - R13
+     - With SE 0.85 ns after CLK falls at ss, a row one bit off was 450 mV
+       under the trip point, but the master latch still read a match, so its
+       error stack pulled the error line down and PERR rose.
+     - serious
+     - The sense node X is the master's storage node, so the decision is the
+       line at SE. The sizing holds the margin target with SE one trim step
+       (10 %) early.
+     - ``tests/test_word_cases.py``: with SE one step early at ss, a row one
+       bit off with a failing parity latches no MATCH, the error line keeps
+       its charge and PERR stays low. The final sizing run gives 230.0 mV
+       with SE one step early at ss. The pattern cases are not built yet.
+   * - R14
+     - The search lines fell 0.21 ns after CLK rose but rose 0.42 ns after
+       CLK fell, through the same gate and driver, which hid 0.26 ns of the
+       high phase.
+     - serious
+     - Both edges follow CLK by one delay, the final sizes are run at ss
+       100 C and -40 C besides tt and ff, and h is chosen over all four.
+     - ``tests/test_hand_model.py`` holds both edges to one delay, and
+       ``tests/test_word_cases.py`` holds the cycle at the stored h to
+       2.5 ns at ss 100 C and -40 C. The sizing notes, section 4, give
+       2.207 ns at h = 0.35. The ``search_cycle`` row is not built yet.
+   * - R15
+     - The error line had no wire. With 7.2 fF added, MATCH to PERR was
+       231 ps at ss, against 200 ps.
+     - serious
+     - The error lines carry the wire of the outer line of each half at
+       the extracted density of the drawn cells, in the deck and the hand
+       model, and the rows are split over four lines of four, merged by a
+       NAND4.
+     - ``tests/test_error_line.py`` holds the wire to the extraction of the
+       cells, and ``tests/test_word_cases.py`` holds MATCH to PERR to
+       200 ps at ss 100 C and -40 C. The ``parity_after_match`` row is not
+       built yet.

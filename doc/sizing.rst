@@ -23,40 +23,157 @@ misses the search word by its far-end bit, row B matches it with its parity
 inverted, so its error stack discharges the error line, and row C matches
 with a good parity, so its stack's inner node joins the error line as other
 matching rows do in the array. The other 13 rows load every search line
-with their gates and the drawn wiring of the column, and load the error
-line with their stack drains. The error line has its precharge device, a
-keeper and the merging NAND2. Sources and capacitors of the testbench are
-ideal; the cells hold none.
+with their gates and the drawn wiring of the column, and the other row of
+the error line loads it with its stack drain. The error line also carries
+its wire (section 1.2), its precharge device, a keeper and the merging
+NAND4, whose other three inputs stay high. Sources and capacitors of the
+testbench are ideal; the cells hold none.
 
 The decision margin is measured as the plan defines it. A copy of
-``ml_sense`` is driven by the probed ML of a row plus an offset and by the
-probed SE. For row A the offset raises the line and the copy must still
-latch a miss; for row B it lowers the line and the copy must still latch a
-match. The margin is the smaller of the two largest offsets. During the
-refinement three copies per row sit at 0.5, 1.0 and 1.5 times the margin
-target, which tells whether the target is met. The chosen widths are run
-once more with one copy per row whose offset is bisected to 0.6 mV, and
-row C's match line is drained by a fixed current to read its load. The
-offset is a DC source stepped by ``alter``, so no ``reset`` redraws the
-circuit between steps.
+``ml_sense`` is driven by the probed ML of a row plus an offset, by the
+probed SE and by CLK. For row A the offset raises the line and the copy
+must still latch a miss; for row B it lowers the line and the copy must
+still latch a match. The margin is the smaller of the two largest offsets.
+The margin target must hold with SE one trim step (10 % of its delay)
+early, because the trim may sit one code below its default and the
+replica's own spread moves SE as well (finding R13). During the refinement
+three copies per row therefore take the early SE and sit at 0.5, 1.0 and
+1.5 times the margin target. The chosen widths are run once more with four
+copies, one per row at the sized SE and one per row at the early SE, each
+offset bisected to 0.5 mV, and row C's match line is drained by a fixed
+current to read its load. The offset is a DC source stepped by ``alter``,
+so no ``reset`` redraws the circuit between steps.
 
 The refinement is differential evolution from ``scipy.optimize`` over the
-widths of section 4 and the SE delay, seeded with 1 and limited to 37
-evaluations (one starting point, then four generations of nine). It
-minimises the supply energy of the cycle times t_low. A candidate counts
-only if its margin reaches the target, its delay from MATCH to PERR is at
-most 200 ps (the ``parity_after_match`` limit) and its cycle, max(t_high /
-h, t_low / (1 - h)), is at most 2.5 ns. The final run checks the margin and
-the parity delay again, and the command fails if either is missed. Each
-worker thread has a run folder of its own, each ngspice run uses one
-thread, and the runs share the cores.
+widths of section 4 and the SE delay, seeded with 1. Two starting points
+are run first, the hand start and the sizes that the file holds, and the
+better one joins the first generation. Then four generations of ten
+follow, at most 42 evaluations in all. It minimises the supply energy of the cycle
+times the cycle at the high share that balances the candidate's phases. A
+candidate counts only if its margin with SE one step early reaches the
+target, its delay from MATCH to PERR is at most 200 ps (the
+``parity_after_match`` limit) and its cycle, max(t_high / h, t_low /
+(1 - h)), is at most 2.5 ns. The final run checks the margin and the
+parity delay again, and the command fails if either is missed. The final
+sizes are then run at tt, at ss with -40 C and at ff, and the high share h
+is chosen to give the shortest cycle over all four points. Each worker
+thread has a run folder of its own, each ngspice run uses one thread, and
+the runs share the cores.
+
+1.1 Clock and search lines
+--------------------------
+
+The search lines rise 0.42 ns after CLK falls and fall 0.42 ns after CLK
+rises, both at 50 %, because the same clock buffer, clocked gate and
+driver make both edges (finding R14). Each edge takes 60 ps. PCB falls
+once the search lines are low, 0.45 ns after CLK rises, so t_high holds
+the search lines' fall as well as the precharge. The testbench clock has a
+period of 4 ns at a high share of 0.33, longer than the cycle limit, so
+that the slowest phase ends inside the run. The cycle is computed from
+t_low and t_high.
+
+1.2 Wiring of the lines
+-----------------------
+
+The wiring densities below come from ``signoff extract`` of ``cam_bit``
+drawn with the compare row at its committed width of 0.49 um. Each is the
+sum of every coupling capacitance on the net, over the cell's extent along
+the line. The extracted netlist is kept in ``tests/fixtures`` and
+``tests/test_error_line.py`` holds the constants of
+``jonmatchsizer/sizing/word.py`` to it within 3 %, and the fixture to the
+committed compare width. At the earlier width of 0.62 um the densities
+were 0.569 fF (ML) and 1.307 fF (SL) per cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Line
+     - Runs along
+     - Cell extent (um)
+     - Per cell (fF)
+     - Per um (fF)
+   * - ML
+     - row
+     - 2.73
+     - 0.578
+     - 0.212
+   * - SL
+     - column
+     - 5.47
+     - 1.288
+     - 0.235
+
+The error lines run down the sense column like SL and take its density.
+They end at the merging NAND4, which will be placed in ``ctrl`` between
+rows 7 and 8. The outer line of each half therefore passes every row
+between its own and the middle, and takes two more row pitches into
+``ctrl``. It is ten row pitches (54.7 um) long and carries 12.9 fF of
+wire, whether the half holds one line of eight rows or two of four.
+
+1.3 Error lines
+---------------
+
+Two lines of eight rows could not meet the ``parity_after_match`` limit
+once the wire was added (finding R15). With every other width as sized in
+the run before, the MATCH to PERR delays at ss are given below, for the
+widths of ``perr_gate.match``, ``perr_gate.parity`` and
+``perr_merge.nand_p`` in um. These runs merged the lines with a NAND2 and
+took the route as two pitches beyond the line's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 15 15 15
+
+   * - Rows per line
+     - Widths
+     - 100 C
+     - -40 C
+     - Unit
+   * - 8
+     - 1.25, 1.05, 2.45
+     - 265.7
+     - 263.5
+     - ps
+   * - 8
+     - 2.00, 2.00, 3.20
+     - 206.3
+     -
+     - ps
+   * - 8
+     - 2.00, 2.00, 4.00
+     - 203.8
+     - 206.1
+     - ps
+   * - 4
+     - 1.25, 1.05, 2.45
+     - 209.9
+     - 207.7
+     - ps
+   * - 4
+     - 1.60, 1.60, 3.20
+     - 178.0
+     - 178.7
+     - ps
+   * - 4
+     - 2.00, 2.00, 4.00
+     - 165.8
+     - 167.7
+     - ps
+
+A wider stack adds drain capacitance to the line nearly as fast as it adds
+current, so eight rows per line stay above 200 ps at the bounds. The rows
+are therefore split over four lines of four, merged by a NAND4, and the
+testbench carries that NAND4 and the full ten-pitch wire of the outer line.
+At the chosen sizes MATCH to PERR takes 182.4 ps at ss.
 
 2. Hand equations
 =================
 
 The model is in ``jonmatchsizer/sizing/equations.py``. Device data per um of
 width come from single-device ngspice runs at each corner and are stored in
-the sizes file.
+the sizes file. The low-threshold PMOS of the sense is measured at its
+least length, 0.35 um.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +186,9 @@ the sizes file.
        node and the gate-to-channel capacitance of its stored-bit device,
        plus the wiring of the drawn cell. The stored-bit device is off while
        the line is above VDD - Vth, so the inner node counts only for the
-       share of a swing below that. Precharge drain and sense gates are
-       added.
+       share of a swing below that. The precharge drain is added, and the
+       gate of the sense PMOS for the share of the swing below VDD - |Vth|
+       of that device.
    * - t_pre
      - Saturation current of the precharge PMOS up to VDD - Vdsat, then the
        linear-region tail to 95 % of VDD, over C_ML from 0 to 95 % of VDD.
@@ -78,22 +196,31 @@ the sizes file.
      - C_ML over VDD to V_trip times the swing, divided by the current of
        the 2-high stack, plus half of the search-line ramp.
    * - V_trip
-     - Switching point of the sense inverter from its beta ratio, square
-       law with the measured thresholds.
+     - Line level at which the sense PMOS pulls X to half supply against
+       the reset stack (CLK high, SE low). The pass device has its full gate
+       drive, so the sense device alone sets the PMOS current, by the
+       alpha-power law with alpha 1.5. The reset stack is saturated.
    * - E_search
      - C VDD^2 for every line that the cycle charges (two match lines, two
        parity lines, the error line and ten search lines), plus every
        internal net of a sense whose line falls and the clocked nets of a
        sense whose line holds.
+   * - C_err
+     - The wire of section 1.2, the stack drains of every row on the line,
+       the inner node of the row in error, the drains of the precharge and
+       keeper, and the gates of the keeper's inverter and the NAND4.
    * - t_err
      - Error line to VDD/2 through one stack plus half of the MATCH ramp,
-       then the NAND2 by logical effort plus half of the error line's ramp.
+       then the NAND4's output to VDD/2 through the one PMOS whose input
+       fell, plus half of the error line's ramp.
 
-Two findings came out of the comparison with ngspice. The inner node of
-finding R9 does not load the line above VDD - Vth, which at ss lies above
-the trip point, so t_miss sees almost none of it. And the ramps of the
+The comparison with ngspice gave three corrections to the plan's model. The
+inner node of finding R9 does not load the line above VDD - Vth, which at
+ss lies above the trip point, so t_miss sees little of it. The ramps of the
 search line, MATCH and the error line each add about half their length to
-the stage they drive, which logical effort alone leaves out.
+the stage they drive. The NAND4's rising output is driven by one PMOS, and
+its logical effort with a parasitic delay of four counted its own drains
+twice, which put t_err 47 % over ngspice.
 
 3. Hand model against ngspice
 =============================
@@ -102,11 +229,11 @@ The table below compares the two at the chosen widths, at ss, from the
 final run of ``jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid
 --parity`` on 2026-12-20. The same comparison, at the committed widths, is
 the test ``tests/test_hand_model.py``, which fails when a ratio leaves
-0.7 to 1.3. C_ML is read from row C, whose line is drained
-by a 20 uA source from VDD to the trip point in the final run. t_pre runs from the
+0.7 to 1.3. C_ML is read from row C, whose line is drained by a 20 uA
+source from VDD to the trip point in the final run. t_pre runs from the
 precharge clock at 50 % to the line at 95 %, t_miss from the search line at
 50 % to the line at the trip point, and t_err from MATCH at 50 % to the
-NAND2 output at 50 %.
+NAND4 output at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -118,35 +245,39 @@ NAND2 output at 50 %.
      - Unit
      - Ratio
    * - C_ML
-     - 18.73
-     - 15.58
+     - 20.65
+     - 19.29
      - fF
-     - 1.20
-   * - V_trip
-     - 0.819
-     - 0.867
-     - V
-     - 0.94
-   * - t_pre
-     - 311.6
-     - 390.7
-     - ps
-     - 0.80
-   * - t_miss
-     - 179.6
-     - 187.5
-     - ps
-     - 0.96
-   * - t_err
-     - 211.9
-     - 185.7
-     - ps
-     - 1.14
-   * - E of the cycle
-     - 1730
-     - 1615
-     - fJ
      - 1.07
+   * - V_trip
+     - 0.845
+     - 0.785
+     - V
+     - 1.08
+   * - t_pre
+     - 172.1
+     - 220.0
+     - ps
+     - 0.78
+   * - t_miss
+     - 232.7
+     - 325.9
+     - ps
+     - 0.71
+   * - t_err
+     - 193.2
+     - 182.4
+     - ps
+     - 1.06
+   * - E of the cycle
+     - 1781
+     - 1821
+     - fJ
+     - 0.98
+
+t_miss is the figure nearest the bound. The hand model takes the stack's
+saturation current over the whole swing, while the line falls below
+VDD - Vth and its stack leaves saturation before the trip point.
 
 4. Chosen sizes
 ===============
@@ -162,76 +293,245 @@ The widths below are those of ``sizes/sky130.json``. Every length is
      - W (um)
      - Moves in the refinement
    * - ``ml_pre.ml``
-     - 1.34
+     - 2.75
      - yes
    * - ``ml_pre.pl``
-     - 0.59
+     - 0.97
      - yes
    * - ``cam_bit`` compare and reset row
-     - 0.62
+     - 0.49
      - yes, together
-   * - ``ml_sense.sense_p``
-     - 1.42
+   * - ``ml_sense.sense_p``, low threshold, L 0.35 um
+     - 3.47
      - yes
-   * - ``ml_sense.sense_n``
-     - 0.44
+   * - ``ml_sense.pass_p``, low threshold, L 0.35 um
+     - 1.41
      - yes
    * - ``perr_gate.match``
-     - 1.25
+     - 2.46
      - yes
    * - ``perr_gate.parity``
-     - 1.05
+     - 2.13
      - yes
-   * - ``perr_merge.nand_p``, PMOS of the NAND2 that merges the error lines
-     - 2.45
+   * - ``perr_merge.nand_p``, PMOS of the NAND4 that merges the error lines
+     - 2.47
+     - yes
+   * - ``perr_merge.precharge``, error-line precharge
+     - 2.27
      - yes
    * - ``perr_gate.inner``, inner-node precharge
      - 0.42
      - no
-   * - ``perr_merge`` precharge, keeper (L 1.0 um) and NAND2 NMOS
-     - 0.84, 0.42, 0.84
+   * - ``ml_sense.reset_n``, reset stack of X
+     - 0.42
+     - no
+   * - ``perr_merge`` keeper (L 1.0 um) and NAND4 NMOS
+     - 0.42, 0.84
      - no
    * - ``ml_sense`` logic, drive, clock inverter and NAND3 NMOS
      - 0.84/0.42, 1.26/0.64, 1.26/0.84, 0.64
      - no
 
 The ``perr_merge`` section sizes the error-line periphery of the testbench.
-It belongs to ``ctrl``, which is not drawn yet, and its NAND2's PMOS is
-refined because it sets how soon PERR follows a falling error line.
+It belongs to ``ctrl``, which is not drawn yet. Its NAND4's PMOS is refined
+because it sets how soon PERR follows a falling error line, and its
+precharge because it sets how soon the line is back for the next search.
 
-At these widths the final run at ss gives a margin of 181.1 mV on the miss
-side and 778.1 mV on the match side against the target of 105 mV, with SE
-1.022 ns after CLK falls. MATCH to PERR takes 185.7 ps against the 200 ps
-of ``parity_after_match``. t_low is 1.340 ns and t_high 0.622 ns, so the
-cycle of the word row is 2.000 ns at h = 0.33. t_high is set by the error
-line, back at 95 % 622 ps after CLK rises following row B's parity error,
-and by ML at 621 ps; the encoder's budget is 420 ps. SE to MATCH takes
-132.3 ps against the plan's 100 ps for the row latch.
+The final sizes at the four checked points are given below, with SE
+1.102 ns after CLK falls and h = 0.35. The margins are those of the final
+run without mismatch, at the sized SE and with SE one step early.
 
-MATCH of row B falls 155.3 ps after CLK rises, 55 ps before the precharge of
-the error line starts (case C2 of the design review record). With the clock
-inverter and NAND3 PMOS of ``ml_sense`` at the logic widths it fell after
-208 ps, 2 ps before the precharge, which is why they have widths of their
-own.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
 
-The margin target is 60 mV plus three sigma. No Monte Carlo study has been
-run yet, so sigma is an estimate of 15 mV for the threshold of the sense
-inverter from its area, and the target is 105 mV. The sizes file says so.
+   * - Figure
+     - tt
+     - ss
+     - ss, -40 C
+     - ff
+   * - t_low (ns)
+     - 1.317
+     - 1.427
+     - 1.419
+     - 1.259
+   * - t_high (ns)
+     - 0.674
+     - 0.735
+     - 0.773
+     - 0.642
+   * - Cycle at h = 0.35 (ns)
+     - 2.026
+     - 2.196
+     - 2.207
+     - 1.937
+   * - MATCH to PERR (ps)
+     - 120.9
+     - 182.4
+     - 178.8
+     - 88.0
+   * - SE to MATCH (ps)
+     - 93.8
+     - 142.8
+     - 138.5
+     - 69.0
+   * - Miss margin (mV)
+     - 934.1
+     - 372.1
+     - 448.7
+     - 1307.6
+   * - Miss margin, SE one step early (mV)
+     - 768.1
+     - 230.0
+     - 300.3
+     - 1200.7
+   * - Match margin (mV)
+     - 485.4
+     - 467.3
+     - 691.4
+     - 492.7
 
-5. Run time and ngspice start-up
+The cycle of the word row is 2.207 ns, set by the cold ss point. t_high is
+set by the error line after row B's parity error, back at 95 % 735 ps after
+CLK rises at ss and 773 ps at -40 C. The miss margins at tt and ff are
+large because the testbench keeps the ss SE delay at every corner, while
+the replica of ``se_gen`` will move SE with the corner. SE to MATCH takes
+142.8 ps at ss against the plan's 100 ps for the row latch.
+
+MATCH of row B falls 166.8 ps after CLK rises at ss, 283 ps before PCB
+starts the precharge of the error line (case C2 of the design review
+record).
+
+5. Margin under mismatch
+========================
+
+The margin target is 60 mV plus three times the sigma stored with the
+sizes, 41.5 mV, so the target is 184.5 mV. That sigma is the miss side's in
+a 20-sample run at ss on the device sizes that the last ``jonmatchsizer
+size`` started from and chose again, made before the wiring densities were
+read at the 0.49 um compare width. The run of the table below, with those
+densities, gives the same 41.5 mV.
+
+The tables come from the ``row`` bench, one word row on its schematic
+with two decision copies, run as::
+
+    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner C
+
+for C in tt, ss and ff, on 2026-12-20, with the committed sizes. Each
+sample has its own mismatch draw of every device of the row and of both
+copies, and the offsets are bisected inside the sample's run. The bench
+keeps the ss SE delay at every corner, as the sizing testbench does. The
+offsets are bisected over 2.0 V in 12 steps. An earlier run at ff with a
+1.2 V span gave every miss-side sample at the span, which ``signoff``
+rightly refused as a figure on which mismatch did not act.
+
+The margins are given below, one table per corner, in mV. The least
+sample is the smallest of the 20.
+
+.. list-table:: tt, 20 samples
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Side
+     - Nominal
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Least sample
+   * - Miss
+     - 932.1
+     - 935.2
+     - 27.3
+     - 853.4
+     - 900.4
+   * - Match
+     - 485.4
+     - 488.2
+     - 14.3
+     - 445.4
+     - 458.0
+
+.. list-table:: ss, 20 samples
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Side
+     - Nominal
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Least sample
+   * - Miss
+     - 367.7
+     - 369.5
+     - 41.5
+     - 245.0
+     - 287.1
+   * - Match
+     - 467.3
+     - 473.7
+     - 16.0
+     - 425.8
+     - 438.0
+
+.. list-table:: ff, 20 samples
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Side
+     - Nominal
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Least sample
+   * - Miss
+     - 1306.2
+     - 1307.7
+     - 15.8
+     - 1260.3
+     - 1283.7
+   * - Match
+     - 492.7
+     - 494.8
+     - 13.2
+     - 455.3
+     - 466.8
+
+Both margins reach 60 mV at mean minus 3 sigma at every corner, and the
+project's goal of 150 mV at the worst corner is met with the miss side at
+ss as the worst figure.
+
+The bench's row runs a matching search before the miss, while the sizing
+testbench's row A misses in its first search, starting from its operating
+point. A miss that follows a held match latches a little later, and the
+bench's nominal miss margin at ss is 367.7 mV against the testbench's
+372.1 mV.
+
+The first sizing of the word row used a skewed inverter and a clocked
+latch. Under the same kind of run, with the sense sized for speed alone,
+its margin at ss was 7.1 mV at mean minus 3 sigma (finding R12), and the
+sizes assumed a sigma of 15 mV from an area estimate.
+
+6. Run time and ngspice start-up
 ================================
 
-On the 8-core machine the command took 542 s of wall time on 2026-12-20,
-against an aim of 60 s. An ngspice run of the refinement deck takes about
-50 s alone and 90 s with eight running. ngspice's own accounting
-(``rusage``) puts most of it in the expansion of the SKY130 device
-subcircuits, about 23 ms per transistor, because every instance expands
-its own set of binned models. The transient itself took under 6 s.
+On the 8-core machine the command took 199 s of wall time on 2026-12-20,
+for 41 evaluations, the final run and the three checks, against an aim of
+60 s. The three runs before it, from the first sizing's sizes and then
+from their own results, took 219 s, 305 s and 255 s.
+The command runs no Monte Carlo sample itself. It reads the sigma stored
+with the sizes.
 
-The final word deck of the size run was run once with and once without
-``set ngbehavior=hsa`` in its ``.spiceinit``, on 2026-12-20, with the
-``perr_gate`` of that day, before its inner-node precharge was added. The
-figures and times are given below.
+A refinement deck took about 50 s when every instance carried quoted sizes,
+44 to 49 s of it start-up, because ngspice then expands all 48 size bins of
+each SKY130 device. The netlister now writes plain numbers and the runner
+sets ``ngbehavior=spe``, which lets ngspice keep the bin it needs. A deck of
+six word rows then starts in 7 s instead of 22 s.
+
+The final word deck of an earlier size run was run once with and once
+without ``set ngbehavior=hsa`` in its ``.spiceinit``, on 2026-12-20, with
+the ``perr_gate`` of that day, before its inner-node precharge was added.
+The figures and times are given below.
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +582,8 @@ figures and times are given below.
      - 178
      - s
 
-The figures agree to 0.02 %, and the setting makes the run slower here, so
-the project's own runs leave it out and the sign-off configuration does not
-add it to ``[spice] init``. Note that the ``.spiceinit`` that ``signoff``
-writes for its own runs already holds the setting; that is the tool's
-choice and is left as it is.
+The figures agree to 0.02 %. The ``hsa`` setting restarts the operating
+point at every point of a DC sweep and made that run slower, so the
+project's runner uses ``spe``. The ``.spiceinit`` that ``signoff`` writes
+for its own runs holds ``hsa``; that is the tool's choice and is left as it
+is.

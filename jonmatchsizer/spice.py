@@ -34,7 +34,7 @@ class SpiceError(RuntimeError):
 # Deck header
 # ------------------------------------------------------------------------------
 
-def header(kit, corner):
+def header(kit, corner, temp=None):
     kit = kits.load(kit)
     if kit.NAME not in WIRED:
         raise SpiceError(f"the {kit.TITLE} models are not wired into the runner yet")
@@ -50,8 +50,10 @@ def header(kit, corner):
     if not library.is_file():
         raise SpiceError(f"{library}: model library not found")
 
+    # a crossing of the corner, such as ss at -40 C, changes its temperature only
+    temp = corner.temp if temp is None else temp
     return (f'.lib "{library}" {corner.section}\n'
-            f".temp {corner.temp:g}\n"
+            f".temp {temp:g}\n"
             f".param vdd={corner.vdd:g}\n")
 
 

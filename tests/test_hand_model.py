@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from jonmatchsizer import kits
-from jonmatchsizer.sizing import devices, equations, refine, size
+from jonmatchsizer.sizing import devices, equations, refine, size, word
 
 ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.30
@@ -47,22 +47,55 @@ TABLE = {
              "cgate_ff_per_um": 1.5, "cdrain_ff_per_um": 0.8},
     "pfet": {"idsat_ua_per_um": 120.0, "stack_ratio": 0.45, "vth_v": 0.65, "vdsat_v": 0.8,
              "cgate_ff_per_um": 1.3, "cdrain_ff_per_um": 0.55},
+    "pfet_lvt": {"idsat_ua_per_um": 100.0, "stack_ratio": 0.5, "vth_v": 0.35, "vdsat_v": 0.9,
+                 "cgate_ff_per_um": 2.9, "cdrain_ff_per_um": 0.5},
 }
+
+
+def test_sense_threshold_and_gate_load():
+    corner = equations.Corner.from_table(1.6, TABLE)
+    # reset stack 0.42 * 300 * 0.55 = 69.3 uA against 3 um of 100 uA per um
+    drive = 1.6 - 0.35
+    assert equations.v_trip(corner, 3.0, 0.42) == pytest.approx(
+        drive - drive * (69.3 / 300.0) ** (1 / 1.5), rel=1e-6)
+    # a reset stack stronger than the PMOS leaves no trip point
+    with pytest.raises(equations.ModelError):
+        equations.v_trip(corner, 0.69, 0.42)
+    # the sense adds its low-threshold PMOS gate, 2.9 fF per um, to the line
+    # the sense PMOS gate, 2.9 fF per um, loads the line below 1.25 V only:
+    # over 1.6 V to 0 that is 1.25 / 1.6 of the swing, and none above 1.3 V
+    bare = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0)
+    loaded = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 3.0, 0.0)
+    assert loaded - bare == pytest.approx(3.0 * 2.9e-15 * 1.25 / 1.6)
+    bare = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, low=1.3)
+    loaded = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 3.0, 0.0, low=1.3)
+    assert loaded == pytest.approx(bare)
+
+
+def test_error_path_is_line_then_one_nand_pmos():
+    corner = equations.Corner.from_table(1.6, TABLE)
+    # 30 fF through a 1 um stack of 0.55 * 300 uA, then 10 fF through 2 um of
+    # 120 uA per um, each to half supply, with half of each input ramp
+    current = 0.55 * 300e-6
+    line = 30e-15 * 0.8 / current + 0.5 * 40e-12
+    nand = 10e-15 * 0.8 / (2 * 120e-6) + 0.5 * 30e-15 * 1.6 / current
+    assert equations.t_err(corner, 30e-15, 1.0, 1.0, 2.0, 10e-15, match_ramp=40e-12) \
+        == pytest.approx(line + nand, rel=1e-6)
 
 
 def test_match_line_counts_both_drains_and_the_inner_node():
     corner = equations.Corner.from_table(1.6, TABLE)
     # full swing: two stored-bit drains, and for the share of the swing under
     # VDD - Vth = 1.0 V the inner node's two drains and the channel of the 0.5 um device
-    full = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, 0.0)
+    full = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0)
     drains = 0.8e-15 * 2 * 0.5
     inner = 0.8e-15 * (0.5 + 0.42) + 1.5e-15 * 0.5
     assert full == pytest.approx(drains + inner * 1.0 / 1.6 + 0.55e-15 * 1e-9, rel=1e-6)
     # above VDD - Vth the inner node is held off
-    top = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, 0.0, low=1.1)
+    top = equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, low=1.1)
     assert top == pytest.approx(drains + 0.55e-15 * 1e-9, rel=1e-6)
     with pytest.raises(equations.ModelError):
-        equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, 0.0, low=1.6)
+        equations.c_ml(corner, 1, 0.5, 0.42, 1e-9, 0.0, 0.0, low=1.6)
 
 
 def test_miss_time_is_charge_over_stack_current():
@@ -86,12 +119,50 @@ def test_precharge_tail_adds_to_the_saturated_part():
 
 
 def test_garbled_device_data_fail():
-    broken = {"nfet": dict(TABLE["nfet"]), "pfet": dict(TABLE["pfet"])}
+    broken = {"nfet": dict(TABLE["nfet"]), "pfet": dict(TABLE["pfet"]),
+              "pfet_lvt": TABLE["pfet_lvt"]}
     del broken["pfet"]["vdsat_v"]
     with pytest.raises(equations.ModelError, match="vdsat_v"):
         equations.Corner.from_table(1.6, broken)
-    broken = {"nfet": dict(TABLE["nfet"], idsat_ua_per_um=-1.0), "pfet": TABLE["pfet"]}
+    broken = {"nfet": dict(TABLE["nfet"], idsat_ua_per_um=-1.0), "pfet": TABLE["pfet"],
+              "pfet_lvt": TABLE["pfet_lvt"]}
     with pytest.raises(equations.ModelError):
         equations.Corner.from_table(1.6, broken)
     with pytest.raises(equations.ModelError, match="pfet"):
         equations.Corner.from_table(1.6, {"nfet": TABLE["nfet"]})
+    with pytest.raises(equations.ModelError, match="pfet_lvt"):
+        equations.Corner.from_table(1.6, {"nfet": TABLE["nfet"], "pfet": TABLE["pfet"]})
+
+
+# ------------------------------------------------------------------------------
+# Deck timing
+# ------------------------------------------------------------------------------
+
+def pwl_points(text, source):
+    """Time and level pairs of a PWL source in a deck, levels as written."""
+    for line in text.splitlines():
+        if line.split()[:1] == [source]:
+            inside = line[line.index("pwl(") + 4:line.rindex(")")].split()
+            return [(float(inside[index]), inside[index + 1]) for index in range(0, len(inside), 2)]
+    raise AssertionError(f"no {source} in the deck")
+
+
+def test_search_lines_follow_both_clock_edges_by_one_delay():
+    table = json.loads((ROOT / "sizes" / "sky130.json").read_text())
+    corner = equations.Corner.from_table(1.6, table["device_data"]["ss"])
+    timing = word.Timing()
+    text = word.deck(kits.load("sky130"), "", [], 1.6, table, corner, 1.0e-9, 0.105)
+    clock = pwl_points(text, "Vclk")
+    line = pwl_points(text, "Vsl0")
+    precharge = pwl_points(text, "Vpcb")
+
+    # CLK falls at its second point and rises at its fourth; SL is at 50 % mid-ramp
+    rise = (line[1][0] + line[2][0]) / 2.0 - clock[1][0]
+    fall = (line[3][0] + line[4][0]) / 2.0 - clock[3][0]
+    assert rise == pytest.approx(timing.sl_delay, abs=1e-15)
+    assert fall == pytest.approx(timing.sl_delay, abs=1e-15)
+
+    # PCB starts to fall once the search lines are low
+    assert line[2][1] == "{vdd}" and line[4][1] == "0"
+    assert precharge[3][0] >= line[4][0] - 1e-15
+    assert precharge[3][0] - line[4][0] < timing.edge

@@ -5,15 +5,19 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from jonmatchsizer import kits, netlist, sizes, spice
 from jonmatchsizer.netlist import readback
+from jonmatchsizer.sizing import equations, refine, size
+from jonmatchsizer.sizing import word as word_deck
 
 PORTS = {
     "cam_bit":  ("WL", "BL", "BLB", "SL", "SLB", "ML", "VRST", "VDD", "VSS"),
@@ -118,6 +122,104 @@ def test_sizes_reach_netlist(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Row testbench parameters
+# ------------------------------------------------------------------------------
+
+def row_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\.param (\w+) += (\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def committed_with(tmp_path, change):
+    data = json.loads((sizes.ROOT / "sizes" / "sky130.json").read_text())
+    change(data)
+    sizes_path = tmp_path / "sky130.json"
+    sizes_path.write_text(json.dumps(data))
+    return sizes_path
+
+
+def test_row_parameters_follow_the_sizes_and_the_word_testbench(tmp_path):
+    def change(data):
+        data["clock"] = {"se_delay_ns": 1.1, "high_share": 0.4}
+    sizes_path = committed_with(tmp_path, change)
+
+    netlist.write("sky130", tmp_path / "out", sizes_path)
+    values = row_parameters(tmp_path / "out" / netlist.ROW_PARAMETERS)
+
+    table = json.loads(sizes_path.read_text())
+    corner = equations.Corner.from_table(
+        kits.load("sky130").CORNERS[size.CORNER].vdd, table["device_data"][size.CORNER])
+    load = word_deck.loads(corner, table, simulated=1)
+    timing = word_deck.Timing()
+    expected = {
+        "row_period":    refine.CYCLE_LIMIT,
+        "row_high":      0.4,
+        "row_se_delay":  1.1e-9,
+        "row_sl_delay":  timing.sl_delay,
+        "row_pre_on":    timing.pre_on,
+        "row_decide":    word_deck.DECIDE,
+        "row_steps":     word_deck.STEPS,
+        "row_c_sl":      load.c_sl,
+        "row_c_err":     load.c_err_rows + load.c_err_wire,
+    }
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_row_bench_reads_only_written_parameters(tmp_path):
+    netlist.write("sky130", tmp_path)
+    written = set(row_parameters(tmp_path / netlist.ROW_PARAMETERS))
+    lines = (sizes.ROOT / "benches" / "row.sp").read_text().splitlines()
+    deck = "\n".join(line for line in lines if not line.startswith("*"))
+
+    # a .param of the deck's own would win over the written one
+    assert not re.findall(r"(?im)^\.param\s+row_", deck)
+    used = set(re.findall(r"\brow_\w+", deck))
+    assert used and used <= written, sorted(used - written)
+
+
+def test_signoff_loads_the_row_parameters():
+    config = tomllib.loads((sizes.ROOT / "signoff" / "cam16x10_sky130.toml").read_text())
+    path = netlist.default_dir("sky130") / netlist.ROW_PARAMETERS
+
+    assert str(path.relative_to(sizes.ROOT)) in config["spice"]["include"]
+
+
+@pytest.mark.parametrize("change, expected", [
+    (lambda data: data.pop("clock"),
+     "clock.se_delay_ns is missing or not a positive number"),
+    (lambda data: data["clock"].update(high_share=0),
+     "clock.high_share is missing or not a positive number"),
+    (lambda data: data["clock"].update(se_delay_ns="1.0"),
+     "clock.se_delay_ns is missing or not a positive number"),
+    (lambda data: data["clock"].update(high_share=1.0),
+     "clock.high_share = 1.0 is not below 1"),
+    (lambda data: data["device_data"].pop(size.CORNER), f"device_data.{size.CORNER} is missing"),
+    (lambda data: data["device_data"][size.CORNER]["nfet"].pop("cgate_ff_per_um"),
+     f"device_data.{size.CORNER}.nfet: device data lack cgate_ff_per_um"),
+])
+def test_row_parameters_refuse_missing_or_garbled_input(tmp_path, change, expected):
+    sizes_path = committed_with(tmp_path, change)
+
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.write("sky130", tmp_path / "out", sizes_path)
+    assert str(error.value) == f"{sizes_path}: {expected}"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("share", [0.001, 0.999])
+def test_row_parameters_take_a_high_share_just_inside_its_limits(tmp_path, share):
+    sizes_path = committed_with(tmp_path, lambda data: data["clock"].update(high_share=share))
+
+    netlist.write("sky130", tmp_path / "out", sizes_path)
+    assert row_parameters(tmp_path / "out" / netlist.ROW_PARAMETERS)["row_high"] == share
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -126,7 +228,7 @@ def test_cli_writes_cells(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
-        f"{cell}.spice" for cell in list(PORTS) + list(ROW_CELLS))
+        [f"{cell}.spice" for cell in list(PORTS) + list(ROW_CELLS)] + [netlist.ROW_PARAMETERS])
 
 
 def test_cli_sg13g2_not_built(tmp_path):

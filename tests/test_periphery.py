@@ -15,6 +15,7 @@ from jonmatchsizer.netlist import readback
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 PORTS = {
     "ml_pre":    ("PCB", "ML", "PL", "VDD"),
@@ -44,7 +45,9 @@ ERROR_GATE = (
 # Sense devices outside the logic sizes
 SENSE_SIZES = {
     "xsp":   "sense_p",
-    "xsn":   "sense_n",
+    "xsep":  "pass_p",
+    "xxr1":  "reset_n",
+    "xxr0":  "reset_n",
     "xohp":  "drive_p",
     "xohn":  "drive_n",
     "xoutp": "drive_p",
@@ -92,10 +95,18 @@ def subckt(written, cell):
     return cells[cell]
 
 
+# The line sense's PMOS pair is the low-threshold device
+LOW_THRESHOLD = ("xsp", "xsep")
+
+
 def sense_key(device):
     if device.name.lower() in SENSE_SIZES:
         return SENSE_SIZES[device.name.lower()]
     return "logic_p" if device.model == PFET else "logic_n"
+
+
+def is_pmos(device):
+    return device.model in (PFET, PFET_LVT)
 
 
 # ------------------------------------------------------------------------------
@@ -109,7 +120,7 @@ def test_cell_ports_and_devices(written, cell):
 
     assert cell_subckt.ports == PORTS[cell]
     assert len(cell_subckt.devices) == pmos + nmos
-    assert sum(device.model == PFET for device in cell_subckt.devices) == pmos
+    assert sum(is_pmos(device) for device in cell_subckt.devices) == pmos
     assert sum(device.model == NFET for device in cell_subckt.devices) == nmos
     for device in cell_subckt.devices:
         assert readback.number(device.params["m"]) == 1, device.name
@@ -137,6 +148,8 @@ def test_sense_uses_committed_sizes(written):
 
     assert len(cell_subckt.devices) == 44
     for device in cell_subckt.devices:
+        low = device.name.lower() in LOW_THRESHOLD
+        assert (device.model == PFET_LVT) == low, device.name
         key = sense_key(device)
         assert readback.number(device.params["w"]) == pytest.approx(section[key].w), device.name
         assert readback.number(device.params["l"]) == pytest.approx(section[key].l), device.name
@@ -146,7 +159,7 @@ def test_sense_uses_every_size_key(tmp_path):
     data = json.loads((sizes.ROOT / "sizes" / "sky130.json").read_text())
     keys = sorted(data["ml_sense"])
     for index, key in enumerate(keys):
-        data["ml_sense"][key] = {"w": 1.0 + 0.1 * index, "l": 0.15 + 0.01 * index}
+        data["ml_sense"][key] = {"w": 1.0 + 0.1 * index, "l": 0.35 + 0.01 * index}
     sizes_path = tmp_path / "sky130.json"
     sizes_path.write_text(json.dumps(data))
 
@@ -161,6 +174,20 @@ def test_sense_uses_every_size_key(tmp_path):
         assert readback.number(device.params["l"]) == pytest.approx(size["l"]), device.name
         used.add(key)
     assert sorted(used) == keys
+
+
+@pytest.mark.parametrize("length, refused", [(0.34, True), (0.35, False)])
+def test_low_threshold_length_limit(tmp_path, length, refused):
+    data = json.loads((sizes.ROOT / "sizes" / "sky130.json").read_text())
+    data["ml_sense"]["pass_p"]["l"] = length
+    sizes_path = tmp_path / "sky130.json"
+    sizes_path.write_text(json.dumps(data))
+
+    if refused:
+        with pytest.raises(netlist.NetlistError, match="pass_p.l = 0.34 is below 0.35 um"):
+            netlist.write("sky130", tmp_path / "out", sizes_path)
+    else:
+        netlist.write("sky130", tmp_path / "out", sizes_path)
 
 
 @pytest.mark.parametrize("section, key", [

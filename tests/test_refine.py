@@ -85,13 +85,71 @@ def test_copies_give_the_largest_level_that_every_smaller_one_also_passes():
     # row A copies must hold a miss (low), row B copies a match (high)
     low, high = 0.0, VDD
     read = word.result(figures((low, low, high), (high, high, high)), VDD, 1e-9, TARGET)
-    assert read.miss_side == pytest.approx(1.0 * TARGET)
-    assert read.match_side == pytest.approx(1.5 * TARGET)
+    assert read.early_miss == pytest.approx(1.0 * TARGET)
+    assert read.early_match == pytest.approx(1.5 * TARGET)
     assert read.margin == pytest.approx(1.0 * TARGET)
 
     read = word.result(figures((low, low, low), (high, low, high)), VDD, 1e-9, TARGET)
-    assert read.match_side == pytest.approx(0.5 * TARGET)
+    assert read.early_match == pytest.approx(0.5 * TARGET)
     assert read.margin == pytest.approx(0.5 * TARGET)
+
+
+def final_figures(**decisions):
+    values = figures((), ())
+    values.update({"cml_ff": 16.0, "miss_mv": 300.0, "match_mv": 480.0,
+                   "early_miss_mv": 180.0, "early_match_mv": 490.0,
+                   "d_fa": 0.0, "d_fb": VDD, "d_ea": 0.0, "d_eb": VDD})
+    values.update(decisions)
+    return values
+
+
+def test_final_margin_is_the_early_one_and_a_wrong_first_decision_is_negative():
+    read = word.result(final_figures(), VDD, 1e-9, TARGET, final=True)
+    assert (read.miss_side, read.match_side) == pytest.approx((0.300, 0.480))
+    assert read.margin == pytest.approx(0.180)
+
+    # the early miss copy latched a match with no offset at all
+    read = word.result(final_figures(d_ea=VDD), VDD, 1e-9, TARGET, final=True)
+    assert read.early_miss == -1.0 and read.margin == -1.0
+    read = word.result(final_figures(d_fb=0.0), VDD, 1e-9, TARGET, final=True)
+    assert read.match_side == -1.0 and read.margin == pytest.approx(0.180)
+
+    values = final_figures()
+    del values["d_eb"]
+    with pytest.raises(word.WordError, match="d_eb"):
+        word.result(values, VDD, 1e-9, TARGET, final=True)
+
+
+# ------------------------------------------------------------------------------
+# Clock high share
+# ------------------------------------------------------------------------------
+
+def phases(t_high, t_low):
+    return word.WordResult({}, 0.2, 0.2, 0.2, t_low, t_high, 1e-12)
+
+
+def test_balanced_share_takes_the_worst_result_in_both_orders():
+    hot = phases(0.90e-9, 1.40e-9)
+    cold = phases(1.00e-9, 1.35e-9)
+    for results in ([hot, cold], [cold, hot]):
+        share, cycle = word.balanced_share(results)
+        # cold sets the high phase, hot the low phase: 1.0 / h = 1.4 / (1 - h)
+        assert share == pytest.approx(0.42)
+        assert cycle == pytest.approx(max(1.00e-9 / 0.42, 1.40e-9 / 0.58))
+
+
+def test_balanced_cycle_just_past_the_limit_fails_the_candidate():
+    over = refine.Candidate(widths=(0.42,) * len(refine.VARIABLES), se_delay=1e-9)
+    over.word = result(0.2, t_low=1.5e-9 + 1e-12, t_high=1.0e-9)
+    under = refine.Candidate(widths=(0.42,) * len(refine.VARIABLES), se_delay=1e-9)
+    under.word = result(0.2, t_low=1.5e-9 - 1e-12, t_high=1.0e-9)
+    assert not refine.judge(over, TARGET, high=None).feasible
+    assert refine.judge(under, TARGET, high=None).feasible
+
+
+def test_no_result_to_balance_fails():
+    with pytest.raises(word.WordError):
+        word.balanced_share([])
 
 
 def test_a_copy_that_fails_at_the_first_level_gives_no_margin():

@@ -99,3 +99,35 @@ def test_missing_error_line_section_is_refused(sizes_copy):
     sizes_copy.write_text(json.dumps(data))
     before = sizes_copy.read_bytes()
     check_refused(size(GOOD, sizes_copy), sizes_copy, before, ["perr_merge.nand_p is missing"])
+
+
+# ------------------------------------------------------------------------------
+# Margin sigma
+# ------------------------------------------------------------------------------
+
+RUN = "signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner ss"
+
+
+@pytest.mark.parametrize("margin, words", [
+    ({"sigma_mv": 40.0}, ["margin.sigma_run"]),
+    ({"sigma_mv": 40.0, "sigma_source": "Pelgrom estimate"}, ["margin.sigma_run"]),
+    ({"sigma_mv": 40.0, "sigma_run": RUN.replace("20", "19")}, ["19 samples", "under 20"]),
+    ({"sigma_mv": 40.0, "sigma_run": "area estimate, --samples 20"}, ["signoff sim"]),
+    ({"sigma_mv": 0.0, "sigma_run": RUN}, ["margin.sigma_mv = 0.0"]),
+    ({"sigma_mv": "40", "sigma_run": RUN}, ["margin.sigma_mv"]),
+    ({"sigma_run": RUN}, ["margin.sigma_mv is missing"]),
+])
+def test_sigma_without_its_monte_carlo_run_is_refused(sizes_copy, margin, words):
+    data = json.loads(sizes_copy.read_text())
+    data["margin"] = margin
+    sizes_copy.write_text(json.dumps(data))
+    before = sizes_copy.read_bytes()
+    check_refused(size(GOOD, sizes_copy), sizes_copy, before, words)
+
+
+def test_stored_sigma_sets_the_target():
+    from jonmatchsizer.sizing import size as command
+    table = {"margin": {"sigma_mv": 40.0, "sigma_run": RUN}}
+    sigma, run = command.margin_sigma(table, "sizes/sky130.json")
+    assert sigma == pytest.approx(0.040)
+    assert run == RUN

@@ -3,11 +3,13 @@
 # Review cases run on the generated word row
 # ------------------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import netlist, spice
+from jonmatchsizer import kits, netlist, spice
+from jonmatchsizer.sizing import equations, refine, word
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("cam_bit", "cam_vbit", "cam_pbit", "ml_pre", "ml_sense", "perr_gate", "cam_word")
@@ -40,3 +42,48 @@ def test_eight_matching_rows_keep_the_error_line_up(tmp_path, corner):
     figures = run_bench("err_share.sp", tmp_path, corner, expect=("err_share", "held_share"))
     assert figures["err_share"] > 0.9
     assert figures["held_share"] > 0.9
+
+
+# ------------------------------------------------------------------------------
+# Word deck at the committed sizes
+# ------------------------------------------------------------------------------
+
+def committed(corner_name):
+    table = json.loads((ROOT / "sizes" / "sky130.json").read_text())
+    corner = equations.Corner.from_table(kits.load("sky130").CORNERS[corner_name].vdd,
+                                         table["device_data"][corner_name], corner_name)
+    return table, corner
+
+
+def test_early_sense_enable_latches_no_false_match(tmp_path):
+    # case R13: SE one trim step early at ss. Row A misses by its far-end bit
+    # and its parity line fails with it; rows B and C match with a good
+    # parity. Row A must not latch MATCH, so the error line keeps its charge
+    # and PERR stays low. Its PE does rise, because its parity line did fail.
+    table, corner = committed("ss")
+    kit = kits.load("sky130")
+    vdd = kit.CORNERS["ss"].vdd
+    se_delay = table["clock"]["se_delay_ns"] * 1e-9 * (1.0 - word.TRIM_STEP)
+    paths = netlist.write("sky130", tmp_path / "netlist")
+    text = word.deck(kit, spice.header("sky130", "ss"), paths, vdd, table, corner, se_delay,
+                     table["margin"]["target_mv"] * 1e-3, clean=True)
+    figures = spice.run(text, tmp_path / "run",
+                        expect=("matcha_max", "err_min", "perr_max", "pea_max"))
+
+    assert figures["matcha_max"] < 0.1 * vdd
+    assert figures["err_min"] > 0.9 * vdd
+    assert figures["perr_max"] < 0.1 * vdd
+    assert figures["pea_max"] > 0.9 * vdd
+
+
+@pytest.mark.parametrize("temp", [100.0, -40.0])
+def test_cycle_and_parity_delay_at_both_ss_temperatures(tmp_path, temp):
+    # cases R14 and R15: both search-line edges through one delay, and the
+    # error line with its wire, at the committed high share
+    table, corner = committed("ss")
+    result = refine.final_run("sky130", "ss", corner, table,
+                              table["clock"]["se_delay_ns"] * 1e-9,
+                              table["margin"]["target_mv"] * 1e-3, tmp_path, temp=temp)
+
+    assert word.cycle(result, table["clock"]["high_share"]) <= refine.CYCLE_LIMIT
+    assert result.figures["parity_ps"] * 1e-12 <= refine.PARITY_LIMIT

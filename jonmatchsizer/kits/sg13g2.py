@@ -10,10 +10,12 @@ TITLE      = "SG13G2"
 PDK_FOLDER = "ihp-sg13g2"
 NMOS       = "sg13_lv_nmos"
 PMOS       = "sg13_lv_pmos"
+PMOS_LVT   = "sg13_lv_pmos"    # no low-threshold core PMOS in the kit
 VDD        = 1.2
 
 # Device bounds in um
 BOUNDS = Bounds(w_min=0.15, w_max=20.0, l_min=0.13, l_max=4.0)
+LVT_L_MIN = 0.13
 
 # Model library, relative to $PDK_ROOT
 MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/ngspice/models/cornerMOSlv.lib"

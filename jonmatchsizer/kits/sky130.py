@@ -10,10 +10,14 @@ TITLE      = "SKY130"
 PDK_FOLDER = "sky130A"
 NMOS       = "sky130_fd_pr__nfet_01v8"
 PMOS       = "sky130_fd_pr__pfet_01v8"
+PMOS_LVT   = "sky130_fd_pr__pfet_01v8_lvt"
 VDD        = 1.8
 
 # Device bounds in um
 BOUNDS = Bounds(w_min=0.42, w_max=20.0, l_min=0.15, l_max=4.0)
+
+# The low-threshold PMOS has no model under this length
+LVT_L_MIN = 0.35
 
 # Model library, relative to $PDK_ROOT
 MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/combined/sky130.lib.spice"

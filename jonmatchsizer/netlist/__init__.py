@@ -4,6 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import io
+import json
+import math
 from pathlib import Path
 
 import hdl21 as h
@@ -15,6 +17,9 @@ CELLS = cam.CELLS + periphery.CELLS + (word.CELL,)
 
 # Kits whose generators exist
 GENERATED = ("sky130",)
+
+# Timing and loads of benches/row.sp, written beside the netlists
+ROW_PARAMETERS = "row_params.spice"
 
 
 class NetlistError(Exception):
@@ -31,9 +36,13 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
         raise NetlistError(f"the {kit.TITLE} generators are not built yet")
     cell_sizes = sizes.load(kit.NAME, sizes_path)
     _check_sizes(cell_sizes)
+    row_parameters = _row_parameters(kit, cell_sizes, bits)
 
-    modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
-    modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
+    try:
+        modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
+        modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
+    except cam.SizeRuleError as error:
+        raise NetlistError(f"{sizes.shown(cell_sizes.path)}: {error}") from None
     modules.append(word.build(bits))
 
     out_dir = Path(out_dir) if out_dir is not None else default_dir(kit.NAME)
@@ -49,6 +58,8 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
         except plain.PlainError as error:
             raise NetlistError(f"{module.name}: {error}") from None
         written.append(path)
+
+    (out_dir / ROW_PARAMETERS).write_text(row_parameters)
     return written
 
 
@@ -62,3 +73,62 @@ def _check_sizes(cell_sizes):
         for key in periphery.size_keys(cell):
             if key not in cell_sizes[cell]:
                 raise NetlistError(f"{label}: {cell}.{key} is missing")
+
+
+# ------------------------------------------------------------------------------
+# Row testbench parameters
+# ------------------------------------------------------------------------------
+
+# benches/row.sp runs at the cycle limit, with the clock of the sizes file and
+# the word testbench's edges. Its loads stand for the rows that it leaves out,
+# at the sizing corner. The sizing imports this package, so the sizing modules
+# are imported here rather than at the top.
+def _row_parameters(kit, cell_sizes, bits):
+    from ..sizing import equations, refine, size
+    from ..sizing import word as word_deck
+
+    label = sizes.shown(cell_sizes.path)
+    table = json.loads(cell_sizes.path.read_text())
+    clock = table.get("clock")
+    for key in ("se_delay_ns", "high_share"):
+        value = clock.get(key) if isinstance(clock, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise NetlistError(f"{label}: clock.{key} is missing or not a positive number")
+    if clock["high_share"] >= 1:
+        raise NetlistError(f"{label}: clock.high_share = {clock['high_share']} is not below 1")
+    device_data = table.get("device_data")
+    data = device_data.get(size.CORNER) if isinstance(device_data, dict) else None
+    if not isinstance(data, dict):
+        raise NetlistError(f"{label}: device_data.{size.CORNER} is missing")
+    try:
+        corner = equations.Corner.from_table(kit.CORNERS[size.CORNER].vdd, data,
+                                             f"{label}: device_data.{size.CORNER}")
+    except equations.ModelError as error:
+        raise NetlistError(str(error)) from None
+
+    timing = word_deck.Timing()
+    load = word_deck.loads(corner, table, bits=bits, simulated=1)
+    values = (
+        ("row_period",    refine.CYCLE_LIMIT),
+        ("row_high",      clock["high_share"]),
+        ("row_start",     timing.start),
+        ("row_edge",      timing.edge),
+        ("row_se_delay",  clock["se_delay_ns"] * 1e-9),
+        ("row_se_edge",   timing.se_edge),
+        ("row_se_off",    timing.se_off),
+        ("row_sl_delay",  timing.sl_delay),
+        ("row_sl_edge",   timing.sl_edge),
+        ("row_pre_on",    timing.pre_on),
+        ("row_decide",    word_deck.DECIDE),
+        ("row_span",      word_deck.SPAN),
+        ("row_steps",     word_deck.STEPS),
+        ("row_c_sl",      load.c_sl),
+        ("row_c_ml_wire", load.c_ml_wire),
+        ("row_c_err",     load.c_err_rows + load.c_err_wire),
+    )
+    lines = [f"* {ROW_PARAMETERS}",
+             f"* Written by `jonmatchsizer netlist --kit {kit.NAME}` from {label}; "
+             f"loads at {size.CORNER}"]
+    lines += [f".param {name:<13} = {value:.6g}" for name, value in values]
+    return "\n".join(lines) + "\n"

@@ -7,6 +7,8 @@ import hdl21 as h
 import sky130_hdl21 as sky
 import sky130_hdl21.primitives as prim
 
+from ..kits import sky130
+
 CELLS = ("cam_bit", "cam_vbit", "cam_pbit")
 
 # Line that each cell discharges on a miss
@@ -38,9 +40,14 @@ DEVICES = (
 )
 
 PRIMITIVES = {
-    "n": prim.NMOS_1p8V_STD,
-    "p": prim.PMOS_1p8V_STD,
+    "n":  prim.NMOS_1p8V_STD,
+    "p":  prim.PMOS_1p8V_STD,
+    "pl": prim.PMOS_1p8V_LOW,
 }
+
+
+class SizeRuleError(ValueError):
+    pass
 
 
 def ports(cell):
@@ -69,6 +76,9 @@ def build(cell, sizes):
 def place(module, table, section):
     """Add one transistor per row of a device table, sized from a sizes section."""
     for name, kind, drain, gate, source, bulk, size in table:
+        if kind == "pl" and section[size].l < sky130.LVT_L_MIN:
+            raise SizeRuleError(f"{size}.l = {section[size].l:g} is below {sky130.LVT_L_MIN:g} um, "
+                                f"the least length of the low-threshold PMOS")
         params = sky.Sky130MosParams(w=section[size].w, l=section[size].l)
         instance = PRIMITIVES[kind](params)(
             d=getattr(module, drain),

@@ -18,8 +18,8 @@ PORTS = {
 INTERNAL = {
     "ml_pre":    (),
     "perr_gate": ("NE",),
-    "ml_sense":  ("X", "SEB", "CLKB", "Y", "YB", "Z", "ZB", "OUTB",
-                  "MFP", "MFN", "MKP", "MKN", "SFP", "SFN", "SKP", "SKN",
+    "ml_sense":  ("X", "SPX", "XR", "SEB", "CLKB", "Y", "YB", "Z", "ZB", "OUTB",
+                  "MKP", "MKN", "SFP", "SFN", "SKP", "SKN",
                   "NA1", "NA2", "MISSB", "NM1", "NM2"),
 }
 
@@ -44,9 +44,15 @@ ERROR_GATE = (
 )
 
 SENSE = (
-    # Skewed line inverter, X high on a miss
-    ("sp",     "p", "X",     "LINE",  "VDD",   "VDD", "sense_p"),
-    ("sn",     "n", "X",     "LINE",  "VSS",   "VSS", "sense_n"),
+    # Line sense. X is reset low while CLK is high and SE is low, and the
+    # low-threshold PMOS charges it while the line is low and SE is low. Nothing
+    # pulls X down during the evaluation, because a ratioed inverter has both
+    # devices barely on near its trip point at ss and lags the line by 200 ps.
+    # X is the master's storage node, so the decision is the line at SE.
+    ("sp",     "pl", "SPX",  "LINE",  "VDD",   "VDD", "sense_p"),
+    ("sep",    "pl", "X",    "SE",    "SPX",   "VDD", "pass_p"),
+    ("xr1",    "n", "X",     "CLK",   "XR",    "VSS", "reset_n"),
+    ("xr0",    "n", "XR",    "SEB",   "VSS",   "VSS", "reset_n"),
 
     # Local clock inverters
     ("sebp",   "p", "SEB",   "SE",    "VDD",   "VDD", "logic_p"),
@@ -54,19 +60,15 @@ SENSE = (
     ("clkbp",  "p", "CLKB",  "CLK",   "VDD",   "VDD", "clock_p"),
     ("clkbn",  "n", "CLKB",  "CLK",   "VSS",   "VSS", "clock_n"),
 
-    # Master, transparent while SE is low
-    ("mfp0",   "p", "MFP",   "X",     "VDD",   "VDD", "logic_p"),
-    ("mfp1",   "p", "Y",     "SE",    "MFP",   "VDD", "logic_p"),
-    ("mfn1",   "n", "Y",     "SEB",   "MFN",   "VSS", "logic_n"),
-    ("mfn0",   "n", "MFN",   "X",     "VSS",   "VSS", "logic_n"),
-
-    # Master keeper
+    # Master: Y follows X inverted, and the keeper closes the loop while SE is high
+    ("yp",     "p", "Y",     "X",     "VDD",   "VDD", "logic_p"),
+    ("yn",     "n", "Y",     "X",     "VSS",   "VSS", "logic_n"),
+    ("mkp0",   "p", "MKP",   "Y",     "VDD",   "VDD", "logic_p"),
+    ("mkp1",   "p", "X",     "SEB",   "MKP",   "VDD", "logic_p"),
+    ("mkn1",   "n", "X",     "SE",    "MKN",   "VSS", "logic_n"),
+    ("mkn0",   "n", "MKN",   "Y",     "VSS",   "VSS", "logic_n"),
     ("ybp",    "p", "YB",    "Y",     "VDD",   "VDD", "logic_p"),
     ("ybn",    "n", "YB",    "Y",     "VSS",   "VSS", "logic_n"),
-    ("mkp0",   "p", "MKP",   "YB",    "VDD",   "VDD", "logic_p"),
-    ("mkp1",   "p", "Y",     "SEB",   "MKP",   "VDD", "logic_p"),
-    ("mkn1",   "n", "Y",     "SE",    "MKN",   "VSS", "logic_n"),
-    ("mkn0",   "n", "MKN",   "YB",    "VSS",   "VSS", "logic_n"),
 
     # Slave, transparent while SE is high
     ("sfp0",   "p", "SFP",   "YB",    "VDD",   "VDD", "logic_p"),

@@ -17,10 +17,12 @@ VTH_CURRENT = 1e-7
 VTH_VDS     = 0.05
 SWEEP_STEP  = 1e-3
 
-#   polarity  tag  source and bulk  sign of the terminal voltages
+# The low-threshold PMOS of the line sense is measured at its own least length
+#   polarity    tag  source and bulk  sign  kit device
 POLARITIES = (
-    ("nfet",  "n", "0",   1),
-    ("pfet",  "p", "vdd", -1),
+    ("nfet",     "n", "0",   1,  "NMOS"),
+    ("pfet",     "p", "vdd", -1, "PMOS"),
+    ("pfet_lvt", "l", "vdd", -1, "PMOS_LVT"),
 )
 
 # Printed figure, reported name and scale to the reported unit
@@ -32,6 +34,10 @@ FIGURES = {
     "cgate":   ("cgate_ff_per_um",  1e15 / WIDTH),
     "cdrain":  ("cdrain_ff_per_um", 1e15 / WIDTH),
 }
+
+
+def length(kit, polarity):
+    return kit.LVT_L_MIN if polarity == "pfet_lvt" else LENGTH
 
 
 def _geometry(width=WIDTH, length=LENGTH):
@@ -54,15 +60,14 @@ def deck(kit_name, corner_name):
     kit = kits.load(kit_name)
     models = spice.header(kit_name, corner_name)
     corner = kit.CORNERS[corner_name]
-    lines = [f"* {kit.NAME} {corner_name}: single nfet and pfet figures",
+    lines = [f"* {kit.NAME} {corner_name}: single-device figures",
              models,
              "Vdd vdd 0 {vdd}"]
     control = ["op"]
     sweeps = []
-    geometry = _geometry()
-
-    for polarity, tag, rail, sign in POLARITIES:
-        model = kit.NMOS if polarity == "nfet" else kit.PMOS
+    for polarity, tag, rail, sign, device in POLARITIES:
+        model = getattr(kit, device)
+        geometry = _geometry(length=length(kit, polarity))
         on = "{vdd}" if sign > 0 else "{-vdd}"
         half = "{vdd/2}" if sign > 0 else "{-vdd/2}"
         lines += [
@@ -101,7 +106,7 @@ def deck(kit_name, corner_name):
             f"print idsat_{tag} stack_{tag} vdsat_{tag} cgate_{tag} cdrain_{tag}",
         ]
 
-        threshold = VTH_CURRENT * WIDTH / LENGTH
+        threshold = VTH_CURRENT * WIDTH / length(kit, polarity)
         sweeps += [
             f"dc vg{tag}vt 0 {sign * corner.vdd:g} {sign * SWEEP_STEP:g}",
             f"let ivt_{tag} = abs(i(vd{tag}vt))",
@@ -113,7 +118,7 @@ def deck(kit_name, corner_name):
 
 
 def expected():
-    return tuple(f"{name}_{tag}" for _, tag, _, _ in POLARITIES for name in FIGURES)
+    return tuple(f"{name}_{tag}" for _, tag, *_ in POLARITIES for name in FIGURES)
 
 
 # ------------------------------------------------------------------------------
@@ -137,6 +142,6 @@ def device_data(kit, corners=None, workers=None, folder=None):
                 name: abs(values[f"{figure}_{tag}"]) * scale
                 for figure, (name, scale) in FIGURES.items()
             }
-            for polarity, tag, _, _ in POLARITIES
+            for polarity, tag, *_ in POLARITIES
         }
     return data

@@ -45,31 +45,35 @@ class Device:
 
 @dataclass(frozen=True)
 class Corner:
-    vdd:  float
-    nmos: Device
-    pmos: Device
+    vdd:      float
+    nmos:     Device
+    pmos:     Device
+    pmos_lvt: Device
 
     @classmethod
     def from_table(cls, vdd, table, name="device data"):
-        for kind in ("nfet", "pfet"):
+        for kind in ("nfet", "pfet", "pfet_lvt"):
             if kind not in table:
                 raise ModelError(f"{name}: no {kind} entry")
         return cls(vdd, Device.from_table(table["nfet"], f"{name}.nfet"),
-                   Device.from_table(table["pfet"], f"{name}.pfet"))
+                   Device.from_table(table["pfet"], f"{name}.pfet"),
+                   Device.from_table(table["pfet_lvt"], f"{name}.pfet_lvt"))
 
 
 # ------------------------------------------------------------------------------
 # Match line
 # ------------------------------------------------------------------------------
 
-def c_ml(corner, cells, compare_bit, compare_search, precharge, sense_p, sense_n,
+def c_ml(corner, cells, compare_bit, compare_search, precharge, sense,
          wire_per_cell, low=0.0, high=None):
     """Match-line load over a swing from high down to low.
 
     Every cell puts both stored-bit drains on the line. The conducting stack's
     stored-bit device is on only while the line is below VDD - Vth, and then
     its inner node and its gate-to-channel capacitance follow the line. Over
-    a swing these count for the share of the swing below VDD - Vth only.
+    a swing these count for the share of the swing below VDD - Vth only. The
+    sense loads the line with the gate of its low-threshold PMOS, likewise for
+    the share of the swing below VDD - |Vth| of that device.
     """
     n = corner.nmos
     high = corner.vdd if high is None else high
@@ -81,7 +85,10 @@ def c_ml(corner, cells, compare_bit, compare_search, precharge, sense_p, sense_n
     share = max(0.0, min(high, reach) - low) / (high - low)
     per_cell = drains + share * inner + wire_per_cell
     precharge_drain = corner.pmos.cdrain * precharge
-    sense_gate = n.cgate * sense_n + corner.pmos.cgate * sense_p
+    # the sense PMOS has a channel only below VDD - |Vth|
+    sense_reach = corner.vdd - corner.pmos_lvt.vth
+    sense_share = max(0.0, min(high, sense_reach) - low) / (high - low)
+    sense_gate = corner.pmos_lvt.cgate * sense * sense_share
     return cells * per_cell + precharge_drain + sense_gate
 
 
@@ -91,13 +98,24 @@ def stack_current(device, top, bottom):
     return device.idsat * width * device.stack
 
 
-def v_trip(corner, sense_p, sense_n):
-    """Switching point of the sense inverter from its beta ratio, square law."""
-    n, p, vdd = corner.nmos, corner.pmos, corner.vdd
-    beta_n = 2.0 * n.idsat * sense_n / (vdd - n.vth) ** 2
-    beta_p = 2.0 * p.idsat * sense_p / (vdd - p.vth) ** 2
-    ratio = math.sqrt(beta_n / beta_p)
-    return (vdd - p.vth + n.vth * ratio) / (1.0 + ratio)
+# Exponent of the alpha-power law for the sense PMOS, between the square law
+# and full velocity saturation
+ALPHA = 1.5
+
+
+def v_trip(corner, sense, reset):
+    """Line level at which the sense PMOS pulls X to half supply against the reset stack.
+
+    The pass device has its full gate drive, so the sense device alone sets the
+    PMOS current. The reset stack is saturated at half supply.
+    """
+    p, vdd = corner.pmos_lvt, corner.vdd
+    pull_down = corner.nmos.idsat * reset * corner.nmos.stack
+    pull_up = p.idsat * sense
+    if pull_down >= pull_up:
+        raise ModelError("the sense PMOS cannot overcome its reset stack")
+    drive = vdd - p.vth
+    return drive - drive * (pull_down / pull_up) ** (1.0 / ALPHA)
 
 
 def t_pre(corner, capacitance, precharge, start=0.0, end_share=0.95):
@@ -134,20 +152,19 @@ def tau(corner):
     return resistance * (n.cgate * 1.0 + p.cgate * 2.0)
 
 
-def t_err(corner, capacitance, match, parity, nand_input, nand_load, match_ramp=0.0):
-    """Error-line discharge to VDD/2 through one stack, then the NAND2 by logical effort.
+def t_err(corner, capacitance, match, parity, nand_p, nand_load, match_ramp=0.0):
+    """Error-line discharge to VDD/2 through one stack, then the merging NAND's output.
 
-    nand_input holds the NMOS and PMOS widths on one NAND2 input, in um, and
-    nand_load is the capacitance that the NAND2 drives. Each stage also waits
-    for half of its input ramp: MATCH for the stack, and the error line, whose
-    ramp is its full swing at the stack current, for the NAND2.
+    The NAND's output rises through the one PMOS (width nand_p) whose input
+    fell, into nand_load, which holds every drain on the output. Each stage
+    also waits for half of its input ramp: MATCH for the stack, and the error
+    line, whose ramp is its full swing at the stack current, for the NAND.
     """
     n = corner.nmos
     current = stack_current(n, match, parity)
     line = capacitance * 0.5 * corner.vdd / current + 0.5 * match_ramp
     line_ramp = capacitance * corner.vdd / current
-    c_in = n.cgate * nand_input[0] + corner.pmos.cgate * nand_input[1]
-    nand = tau(corner) * (2.0 + (4.0 / 3.0) * nand_load / c_in) + 0.5 * line_ramp
+    nand = nand_load * 0.5 * corner.vdd / (corner.pmos.idsat * nand_p) + 0.5 * line_ramp
     return line + nand
 
 

@@ -22,18 +22,20 @@ GRID        = 0.01      # um, the layout grid of a width
 
 # Widths that the refinement moves: section, devices, least, greatest (um).
 # The layout draws the compare row at one width, so the two compare devices
-# and the reset device that shares their row move together. The NAND2 that
-# merges the error lines belongs to ctrl, which is not drawn yet; its PMOS is
-# sized here because it sets how soon PERR follows a falling error line.
+# and the reset device that shares their row move together. The NAND4 that
+# merges the error lines and the lines' precharge belong to ctrl, which is not
+# drawn yet. They are sized here, because the NAND4's PMOS sets how soon PERR
+# follows a falling error line and the precharge sets the high phase.
 VARIABLES = (
     ("ml_pre",    ("ml",),                                    0.42, 3.00),
     ("ml_pre",    ("pl",),                                    0.42, 1.50),
     ("cam_bit",   ("compare_bit", "compare_search", "reset"), 0.42, 0.64),
-    ("ml_sense",  ("sense_p",),                               0.42, 3.00),
-    ("ml_sense",  ("sense_n",),                               0.42, 1.50),
-    ("perr_gate", ("match",),                                 0.42, 2.00),
-    ("perr_gate", ("parity",),                                0.42, 2.00),
+    ("ml_sense",  ("sense_p",),                               1.00, 4.00),
+    ("ml_sense",  ("pass_p",),                                1.00, 4.00),
+    ("perr_gate", ("match",),                                 0.42, 3.00),
+    ("perr_gate", ("parity",),                                0.42, 3.00),
     ("perr_merge", ("nand_p",),                               0.84, 4.00),
+    ("perr_merge", ("precharge",),                            0.84, 3.00),
 )
 SE_BOUNDS = (0.8e-9, 1.5e-9)    # CLK falling to SE at 50 %
 
@@ -72,10 +74,14 @@ def apply(base, widths):
 
 
 def judge(candidate, target, high, limit=CYCLE_LIMIT):
-    """Objective energy times t_low; candidates short of the margin, the cycle or the
-    parity delay fail."""
+    """Objective energy times cycle; candidates short of the margin, the cycle or the
+    parity delay fail. With high None the cycle is taken at the share that balances
+    the candidate's two phases."""
     result = candidate.word
-    cycle = word.cycle(result, high)
+    if high is None:
+        high, cycle = word.balanced_share([result])
+    else:
+        cycle = word.cycle(result, high)
     parity = result.figures.get("parity_ps", 0.0) * 1e-12
     candidate.extra["cycle"] = cycle
     candidate.extra["parity"] = parity
@@ -91,7 +97,7 @@ def judge(candidate, target, high, limit=CYCLE_LIMIT):
     else:
         candidate.feasible = True
         candidate.reason = ""
-    candidate.objective = result.energy * result.t_low
+    candidate.objective = result.energy * cycle
     return candidate
 
 
@@ -217,30 +223,35 @@ class Evaluator:
         return penalised(candidate, self.target, self.high)
 
 
-def refine(evaluator, start, workers, seed=1, generations=3, population=8):
-    """Differential evolution, limited by a count of generations and members."""
+def refine(evaluator, starts, workers, seed=1, generations=3, population=8):
+    """Differential evolution, limited by a count of generations and members.
+
+    The starting points are run first, and the best of them joins the first
+    generation, so the result is never worse than any of them.
+    """
     bounds = [(low, high) for _, _, low, high in VARIABLES] + [SE_BOUNDS]
     dimension = len(bounds)
     multiplier = max(1, math.ceil(population / dimension))
-    evaluator.budget = multiplier * dimension * (generations + 1) + 1
+    evaluator.budget = multiplier * dimension * (generations + 1) + len(starts)
 
-    # the starting point is evaluated first, so the result is never worse than it
-    evaluator.scalar(start)
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        scores = list(pool.map(evaluator.scalar, starts))
+        first = starts[scores.index(min(scores))]
         differential_evolution(
             evaluator.scalar, bounds, seed=seed, popsize=multiplier, maxiter=generations,
             polish=False, tol=0.0, atol=0.0, init="latinhypercube", updating="deferred",
-            workers=pool.map)
+            workers=pool.map, x0=first)
     return best(evaluator.candidates)
 
 
 def final_run(kit_name, corner_name, corner, sizes, se_delay, target, folder,
-              bits=word.BITS, words=word.ROWS):
+              bits=word.BITS, words=word.ROWS, temp=None):
     """One set of sizes with row C's load read and the offsets bisected."""
     kit = kits.load(kit_name)
     paths = _netlists(kit.NAME, folder, sizes, bits)
     vdd = kit.CORNERS[corner_name].vdd
-    text = word.deck(kit, spice.header(kit.NAME, corner_name), paths, vdd, sizes, corner,
+    text = word.deck(kit, spice.header(kit.NAME, corner_name, temp), paths, vdd, sizes, corner,
                      se_delay, target, bits=bits, rows=words, final=True)
-    figures = spice.run(text, folder, expect=("energy_fj", "miss_mv", "match_mv"))
+    figures = spice.run(text, folder, expect=("energy_fj", "miss_mv", "match_mv",
+                                              "early_miss_mv", "early_match_mv"))
     return word.result(figures, vdd, se_delay, target, final=True)

@@ -7,8 +7,10 @@ import copy
 import json
 import math
 import os
+import re
 import shutil
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kits, sizes, spice
@@ -19,12 +21,20 @@ WORDS = (2, 64)
 BITS  = (1, 16)
 
 MARGIN_FLOOR = 0.060          # V, the specification's margin
-SIGMA_START  = 0.015          # V, Pelgrom estimate of the sense threshold, until a study
-HIGH_SHARE   = 0.33
+SIGMA_SAMPLES = 20            # least Monte Carlo samples behind a stored sigma
 CORNER       = "ss"
 
+# Points at which the final sizes are checked besides the sizing corner: the
+# other corners, and ss at -40 C, where the precharge is slowest
+#   label     corner  temperature
+CHECKS = (
+    ("tt",      "tt",   None),
+    ("ss_cold", "ss",   -40.0),
+    ("ff",      "ff",   None),
+)
+
 # Phase budgets at ss from the stage counts of the plan
-BUDGET_PRE = 0.70e-9 - word.Timing().sl_off
+BUDGET_PRE = 0.85e-9 - word.Timing().pre_on    # high phase less the search lines' fall
 BUDGET_ERR = 0.18e-9
 
 
@@ -53,6 +63,32 @@ def check_arguments(kit_name, words, bits, valid, parity):
     return kit
 
 
+def margin_sigma(table, path):
+    """Sigma of the decision margin and the Monte Carlo run that measured it.
+
+    An estimate is refused: the sigma must name the signoff sim run, with at
+    least SIGMA_SAMPLES samples, that measured it.
+    """
+    label = sizes.shown(path)
+    margin = table.get("margin")
+    if not isinstance(margin, dict) or "sigma_mv" not in margin:
+        raise SizeError(f"{label}: margin.sigma_mv is missing")
+    sigma = margin["sigma_mv"]
+    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) \
+            or not math.isfinite(sigma) or sigma <= 0:
+        raise SizeError(f"{label}: margin.sigma_mv = {json.dumps(sigma)} is not a positive number")
+    run = margin.get("sigma_run")
+    if not isinstance(run, str):
+        raise SizeError(f"{label}: margin.sigma_mv names no Monte Carlo run in margin.sigma_run")
+    found = re.search(r"--samples\s+(\d+)", run)
+    if not run.startswith("signoff sim ") or found is None:
+        raise SizeError(f"{label}: margin.sigma_run is not a signoff sim run with --samples")
+    if int(found.group(1)) < SIGMA_SAMPLES:
+        raise SizeError(f"{label}: margin.sigma_run has {found.group(1)} samples, "
+                        f"under {SIGMA_SAMPLES}")
+    return sigma * 1e-3, run
+
+
 # ------------------------------------------------------------------------------
 # Hand model
 # ------------------------------------------------------------------------------
@@ -67,8 +103,9 @@ def sense_loads(corner, table):
     outside = {"LINE", "SE", "CLK", "VDD", "VSS"}
     steady_nets = {"SEB", "CLKB", "OUTB", "OUT", "MISSB", "MISS"}
     every = steady = 0.0
+    devices = {"n": corner.nmos, "p": corner.pmos, "pl": corner.pmos_lvt}
     for _, kind, drain, gate, _, _, key in periphery.SENSE:
-        device = corner.nmos if kind == "n" else corner.pmos
+        device = devices[kind]
         width = table["ml_sense"][key]["w"]
         if gate not in outside:
             every += device.cgate * width
@@ -79,14 +116,14 @@ def sense_loads(corner, table):
     return every, steady
 
 
-def hand_figures(corner, table, bits, words):
+def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     """Hand figures of the word deck's rows at one corner, SI units."""
     cells = bits + 1
     line = (_width(table, "cam_bit", "compare_bit"), _width(table, "cam_bit", "compare_search"),
             _width(table, "ml_pre", "ml"), _width(table, "ml_sense", "sense_p"),
-            _width(table, "ml_sense", "sense_n"), word.WIRE_ML_PER_CELL)
+            word.WIRE_ML_PER_CELL)
     trip = equations.v_trip(corner, _width(table, "ml_sense", "sense_p"),
-                            _width(table, "ml_sense", "sense_n"))
+                            _width(table, "ml_sense", "reset_n"))
 
     # the line's load over each swing that a figure covers
     c_full = equations.c_ml(corner, cells, *line)
@@ -97,12 +134,13 @@ def hand_figures(corner, table, bits, words):
                               _width(table, "cam_bit", "compare_search"),
                               ramp=word.Timing().sl_edge)
 
-    load = word.loads(corner, table, bits=bits, rows=words)
-    # error line: the simulated rows' stack drains, its precharge, the keeper's
-    # inverter and the NAND2 input, and the precharged inner node of the row in error
+    load = word.loads(corner, table, bits=bits, rows=words, error_rows=error_rows)
+    # error line: its wire, the stack drains of every row on it, its precharge, the
+    # keeper's inverter and the NAND4 input, and the precharged inner node of the row in error
     nand_n = _width(table, "perr_merge", "nand_n")
     nand_p = _width(table, "perr_merge", "nand_p")
-    c_err = load.c_err_rows + 3 * corner.nmos.cdrain * _width(table, "perr_gate", "match") \
+    c_err = load.c_err_wire + load.c_err_rows \
+        + 3 * corner.nmos.cdrain * _width(table, "perr_gate", "match") \
         + corner.pmos.cdrain * _width(table, "perr_merge", "precharge") \
         + corner.pmos.cdrain * _width(table, "perr_merge", "keeper") \
         + corner.nmos.cgate * (0.42 + nand_n) + corner.pmos.cgate * (0.42 + nand_p) \
@@ -116,15 +154,15 @@ def hand_figures(corner, table, bits, words):
         + corner.nmos.cdrain * _width(table, "ml_sense", "drive_n")
     match_ramp = equations.ramp(corner, c_match, _width(table, "ml_sense", "drive_p"))
     t_err = equations.t_err(corner, c_err, match, _width(table, "perr_gate", "parity"),
-                            (nand_n, nand_p),
+                            nand_p,
                             load.c_perr + corner.nmos.cdrain * nand_n
-                            + 2 * corner.pmos.cdrain * nand_p, match_ramp=match_ramp)
+                            + 4 * corner.pmos.cdrain * nand_p, match_ramp=match_ramp)
 
     # lines that the deck's cycle charges from the supply
     c_pl = equations.c_ml(corner, 1, _width(table, "cam_bit", "compare_bit"),
                           _width(table, "cam_bit", "compare_search"),
                           _width(table, "ml_pre", "pl"), _width(table, "ml_sense", "sense_p"),
-                          _width(table, "ml_sense", "sense_n"), word.WIRE_ML_PER_CELL)
+                          word.WIRE_ML_PER_CELL)
     search = _width(table, "cam_bit", "compare_search")
     c_sl = load.c_sl + word.SIMULATED * corner.nmos.cgate * search
     # rows A and C discharge ML, rows A and B discharge PL; a sense whose line
@@ -176,13 +214,14 @@ def hand_start(corner, table, bits, words, target):
     start["perr_gate"]["parity"]["w"] = width
 
     # SE waits for the line to pass the trip point by the target, and for the
-    # sense inverter and latch to follow, taken as two fan-out-of-4 delays
+    # sense and its latch to follow, taken as two fan-out-of-4 delays
     hand = hand_figures(corner, start, bits, words)
     swing = corner.vdd - hand["v_trip"]
     timing = word.Timing()
     lag = 2 * 5 * equations.tau(corner)
     se_delay = timing.sl_delay + hand["t_miss"] * (swing + target) / swing + lag
-    return start, se_delay
+    # the target must hold with SE one trim step early
+    return start, se_delay / (1.0 - word.TRIM_STEP)
 
 
 # ------------------------------------------------------------------------------
@@ -208,6 +247,7 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     for device in ("precharge", "keeper", "nand_n", "nand_p"):
         if device not in table.get("perr_merge", {}):
             raise SizeError(f"{sizes.shown(path)}: perr_merge.{device} is missing")
+    sigma, sigma_run = margin_sigma(table, path)
     workers = workers or os.cpu_count() or 1
     folder = sizes.ROOT / "build" / kit.NAME / "size"
 
@@ -219,8 +259,6 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     corner = corners[CORNER]
 
     # hand model
-    margin = table.get("margin", {})
-    sigma = margin.get("sigma_mv", SIGMA_START * 1e3) * 1e-3
     target = MARGIN_FLOOR + 3.0 * sigma
     start, se_delay = hand_start(corner, table, bits, words, target)
     progress(f"hand start at {CORNER}: SE {se_delay * 1e9:.3f} ns after CLK falls, "
@@ -228,9 +266,13 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
 
     # refinement
     evaluator = refine.Evaluator(kit.NAME, CORNER, start, corner, folder / "refine", target,
-                                 HIGH_SHARE, budget=0, progress=progress, bits=bits,
+                                 None, budget=0, progress=progress, bits=bits,
                                  words=words)
-    chosen = refine.refine(evaluator, _vector(start, se_delay), workers, seed=seed,
+    # the hand start, and the sizes that the file holds now
+    starts = [_vector(start, se_delay)]
+    if "clock" in table:
+        starts.append(_vector(table, table["clock"]["se_delay_ns"] * 1e-9))
+    chosen = refine.refine(evaluator, starts, workers, seed=seed,
                            generations=generations, population=population)
     final = refine.apply(start, chosen.widths)
     progress("final run of the chosen sizes, offsets bisected")
@@ -238,27 +280,50 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
                                folder / "final", bits=bits, words=words)
     if checked.margin < target:
         raise refine.RefineError(
-            f"the chosen sizes give {checked.margin * 1e3:.1f} mV in the final run, "
-            f"under the {target * 1e3:.1f} mV target")
+            f"the chosen sizes give {checked.margin * 1e3:.1f} mV with SE one trim step early "
+            f"in the final run, under the {target * 1e3:.1f} mV target")
     if checked.figures["parity_ps"] * 1e-12 > refine.PARITY_LIMIT:
         raise refine.RefineError(
             f"the chosen sizes give {checked.figures['parity_ps']:.1f} ps from MATCH to PERR "
             f"in the final run, over {refine.PARITY_LIMIT * 1e12:.0f} ps")
+
+    # the other corners and the cold ss crossing, then the high share over all four
+    progress(f"final sizes at {', '.join(label for label, _, _ in CHECKS)}")
+
+    def check(point):
+        label, name, temp = point
+        return refine.final_run(kit.NAME, name, corners[name], final, chosen.se_delay, target,
+                                folder / f"check_{label}", bits=bits, words=words, temp=temp)
+    with ThreadPoolExecutor(max_workers=min(workers, len(CHECKS))) as pool:
+        others = dict(zip((label for label, _, _ in CHECKS), pool.map(check, CHECKS)))
+    points = {CORNER: checked, **others}
+    high, cycle = word.balanced_share(list(points.values()))
+    for label, result in points.items():
+        parity = result.figures["parity_ps"]
+        over = [f"MATCH to PERR {parity:.1f} ps"] if parity * 1e-12 > refine.PARITY_LIMIT else []
+        if word.cycle(result, high) > refine.CYCLE_LIMIT:
+            over.append(f"cycle {word.cycle(result, high) * 1e9:.3f} ns")
+        progress(f"  {label:8} t_low {result.t_low * 1e9:.3f} ns  t_high "
+                 f"{result.t_high * 1e9:.3f} ns  MATCH to PERR {parity:.1f} ps  margin "
+                 f"{result.miss_side * 1e3:.1f}/{result.match_side * 1e3:.1f} mV"
+                 + (f"  over the limit: {', '.join(over)}" if over else ""))
+    progress(f"high share {high:.2f}, cycle {cycle * 1e9:.3f} ns")
 
     hand = hand_figures(corner, final, bits, words)
     measured = ngspice_figures(checked)
     output = copy.deepcopy(final)
     output["note"] = (f"Generated by `jonmatchsizer size --kit {kit.NAME} --words {words} "
                       f"--bits {bits} --valid --parity`. Run the command again to change it.")
-    output["clock"] = {"high_share": HIGH_SHARE,
+    output["clock"] = {"high_share": high,
                        "se_delay_ns": round(chosen.se_delay * 1e9, 3)}
     output["margin"] = {
         "target_mv": round(target * 1e3, 1),
         "sigma_mv": round(sigma * 1e3, 1),
-        "sigma_source": margin.get("sigma_source",
-                                   "Pelgrom estimate of the sense threshold, no study yet"),
+        "sigma_run": sigma_run,
         "miss_side_mv": round(checked.miss_side * 1e3, 1),
         "match_side_mv": round(checked.match_side * 1e3, 1),
+        "early_miss_side_mv": round(checked.early_miss * 1e3, 1),
+        "early_match_side_mv": round(checked.early_match * 1e3, 1),
     }
     output["figures"] = {
         "corner": CORNER,
@@ -266,7 +331,17 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
         "ngspice": _rounded(measured),
         "t_low_ns": round(checked.t_low * 1e9, 3),
         "t_high_ns": round(checked.t_high * 1e9, 3),
-        "cycle_ns": round(word.cycle(checked, HIGH_SHARE) * 1e9, 3),
+        "cycle_ns": round(word.cycle(checked, high) * 1e9, 3),
+    }
+    output["checks"] = {
+        label: {"t_low_ns": round(result.t_low * 1e9, 3),
+                "t_high_ns": round(result.t_high * 1e9, 3),
+                "cycle_ns": round(word.cycle(result, high) * 1e9, 3),
+                "parity_ps": round(result.figures["parity_ps"], 1),
+                "miss_side_mv": round(result.miss_side * 1e3, 1),
+                "match_side_mv": round(result.match_side * 1e3, 1),
+                "early_miss_side_mv": round(result.early_miss * 1e3, 1)}
+        for label, result in points.items()
     }
     output["refinement"] = {"evaluations": len(evaluator.candidates), "seed": seed,
                             "generations": generations, "population": population}

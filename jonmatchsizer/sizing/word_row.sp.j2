@@ -16,12 +16,16 @@ Vss   vss   0 0
 Vclk  clk   0 pwl(0 {vdd} {{ t_fall }} {vdd} {{ t_fall + edge }} 0 {{ t_rise }} 0 {{ t_rise + edge }} {vdd})
 Vpcb  pcb   0 pwl(0 0 {{ t_fall }} 0 {{ t_fall + edge }} {vdd} {{ t_pre_on }} {vdd} {{ t_pre_on + edge }} 0)
 Vse   se    0 pwl(0 0 {{ t_se }} 0 {{ t_se + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0)
+Vsee  see   0 pwl(0 0 {{ t_early }} 0 {{ t_early + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0)
 Vwl   wl    0 0
 Vrst  vrst  0 0
 
 * ------------------------------------------------------------------------------
 * Search lines, with the gates and wire of the other rows
 * ------------------------------------------------------------------------------
+
+* both edges follow their CLK edge by the same delay, as one clock buffer,
+* clocked gate and driver make them
 {% for line in search_lines %}
 V{{ line.name }} {{ line.name }} 0 pwl(0 0 {{ t_sl }} 0 {{ t_sl + sl_edge }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off + sl_edge }} 0)
 C{{ line.name }} {{ line.name }} 0 {{ c_sl }}
@@ -45,35 +49,45 @@ Bdis {{ row_c }}.ml 0 i={{ drain_current }} * u(time - {{ t_drain }}) * (1 - exp
 .ic {{ initial }}
 
 * ------------------------------------------------------------------------------
-* Error line: the other rows' drains, precharge, keeper and merging NAND2
+* Error line: the other rows' drains, wire, precharge, keeper and merging NAND4,
+* whose other three lines stay precharged
 * ------------------------------------------------------------------------------
 
 Cerr  err   0 {{ c_err_rows }}
+Cwire err   0 {{ c_err_wire }}
 Xepre err   pcb  vdd vdd {{ pmos }} w={{ err_pre }} l=0.15
 Xekn  errb  err  vss vss {{ nmos }} w=0.42 l=0.15
 Xekp  errb  err  vdd vdd {{ pmos }} w=0.42 l=0.15
 Xkeep err   errb vdd vdd {{ pmos }} w={{ keeper_w }} l={{ keeper_l }}
 Xna   perr  err  nab vss {{ nmos }} w={{ nand_n }} l=0.15
-Xnb   nab   vdd  vss vss {{ nmos }} w={{ nand_n }} l=0.15
+Xnb   nab   vdd  nac vss {{ nmos }} w={{ nand_n }} l=0.15
+Xnc   nac   vdd  nad vss {{ nmos }} w={{ nand_n }} l=0.15
+Xnd   nad   vdd  vss vss {{ nmos }} w={{ nand_n }} l=0.15
 Xpa   perr  err  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
 Xpb   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
+Xpc   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
+Xpd   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
 Cperr perr  0 {{ c_perr }}
 
 * ------------------------------------------------------------------------------
-* Decision copies of ml_sense: a row's ML plus an offset, and the probed SE
+* Decision copies of ml_sense: a row's ML plus an offset, the probed SE or the
+* SE one trim step early, and CLK
 * ------------------------------------------------------------------------------
 {% for copy in copies %}
 E{{ copy.name }} l{{ copy.name }} 0 vol='v({{ copy.row }}.ml) {{ copy.sign }} {{ copy.offset }}'
-X{{ copy.name }} l{{ copy.name }} se vss o{{ copy.name }} h{{ copy.name }} m{{ copy.name }} vddc vss ml_sense
+X{{ copy.name }} l{{ copy.name }} {{ copy.se }} clk o{{ copy.name }} h{{ copy.name }} m{{ copy.name }} vddc vss ml_sense
 {%- endfor %}
 {%- if bisect %}
-Voffa offa 0 dc 0
-Voffb offb 0 dc 0
+Voffa  offa  0 dc 0
+Voffb  offb  0 dc 0
+Voffea offea 0 dc 0
+Voffeb offeb 0 dc 0
 {%- endif %}
 
-* trip point of the sense inverter
+* sense threshold: the line level at which the sense PMOS pulls X to half
+* supply against the reset stack (CLK high, SE low)
 Vline line 0 {vdd}
-Xtrip line vss vss otrip htrip mtrip vddc vss ml_sense
+Xtrip line vss vddc otrip htrip mtrip vddc vss ml_sense
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -88,42 +102,63 @@ meas tran t_sl     when v({{ probe_line }})={{ vdd / 2 }} rise=1
 meas tran t_ml     when v({{ row_a }}.ml)=$vtrip_text fall=1
 meas tran t_se50   when v(se)={{ vdd / 2 }} rise=1
 meas tran t_match  when v(match_b)={{ vdd / 2 }} rise=1
+{%- if clean %}
+meas tran err_min  min v(err) from={{ t_fall }} to={{ t_rise }}
+meas tran perr_max max v(perr) from={{ t_fall }} to={{ t_rise }}
+meas tran matcha_max max v(match_a) from={{ t_fall }} to={{ t_rise }}
+meas tran pea_max  max v(pe_a) from={{ t_fall }} to={{ t_rise }}
+echo "err_min = $&err_min"
+echo "perr_max = $&perr_max"
+echo "matcha_max = $&matcha_max"
+echo "pea_max = $&pea_max"
+{%- else %}
 meas tran t_perr   when v(perr)={{ vdd / 2 }} rise=1
+{%- endif %}
 meas tran t_pcb    when v(pcb)={{ vdd / 2 }} fall=1 from={{ t_rise }}
 meas tran t_mlpre  when v({{ row_a }}.ml)={{ 0.95 * vdd }} rise=1 from={{ t_rise }}
 {%- if final %}
 meas tran v_cml0   find v({{ row_c }}.ml) at={{ t_drain }}
 meas tran t_cml    when v({{ row_c }}.ml)=$vtrip_text fall=1
 {%- endif %}
+{%- if not clean %}
 meas tran t_errpre when v(err)={{ 0.95 * vdd }} rise=1 from={{ t_rise }}
+{%- endif %}
 meas tran t_mfall  when v(match_b)={{ vdd / 2 }} fall=1 from={{ t_rise }}
 meas tran e_vdd    integ i(vdd) from=0 to={{ t_stop }}
 {%- for line in search_lines %}
 meas tran e_{{ line.name }} integ i(v{{ line.name }}) from=0 to={{ t_rise }}
 {%- endfor %}
 {%- for copy in copies %}
-meas tran d_{{ copy.name }} find v(h{{ copy.name }}) at={{ t_decided }}
+meas tran d_{{ copy.name }} find v(h{{ copy.name }}) at={{ t_decided if copy.se == 'se' else t_decided_early }}
 {%- endfor %}
 let miss_ps   = (t_ml - t_sl) * 1e12
 let latch_ps  = (t_match - t_se50) * 1e12
+{%- if not clean %}
 let parity_ps = (t_perr - t_match) * 1e12
+{%- endif %}
 let mlpre_ps  = (t_mlpre - {{ t_rise }}) * 1e12
 let pre_ps    = (t_mlpre - t_pcb) * 1e12
 {%- if final %}
 let cml_ff    = {{ drain_current }} * (t_cml - {{ t_drain }}) / (v_cml0 - $vtrip_text) * 1e15
 {%- endif %}
+{%- if not clean %}
 let errpre_ps = (t_errpre - {{ t_rise }}) * 1e12
+{%- endif %}
 let mfall_ps  = (t_mfall - {{ t_rise }}) * 1e12
 let energy_fj = -(e_vdd{% for line in search_lines %} + e_{{ line.name }}{% endfor %}) * {{ vdd }} * 1e15
 echo "miss_ps = $&miss_ps"
 echo "latch_ps = $&latch_ps"
+{%- if not clean %}
 echo "parity_ps = $&parity_ps"
+{%- endif %}
 echo "mlpre_ps = $&mlpre_ps"
 echo "pre_ps = $&pre_ps"
 {%- if final %}
 echo "cml_ff = $&cml_ff"
 {%- endif %}
+{%- if not clean %}
 echo "errpre_ps = $&errpre_ps"
+{%- endif %}
 echo "mfall_ps = $&mfall_ps"
 echo "energy_fj = $&energy_fj"
 {%- for copy in copies %}
@@ -138,18 +173,30 @@ let lo_a = 0
 let hi_a = {{ span }}
 let lo_b = 0
 let hi_b = {{ span }}
+let lo_ea = 0
+let hi_ea = {{ span }}
+let lo_eb = 0
+let hi_eb = {{ span }}
 let step = 0
 while step < {{ steps }}
   setplot const
   let mid_a = (lo_a + hi_a) / 2
   let mid_b = (lo_b + hi_b) / 2
+  let mid_ea = (lo_ea + hi_ea) / 2
+  let mid_eb = (lo_eb + hi_eb) / 2
   alter voffa dc = $&mid_a
   alter voffb dc = $&mid_b
+  alter voffea dc = $&mid_ea
+  alter voffeb dc = $&mid_eb
   tran {{ step_time }} {{ t_decided + 50e-12 }}
   meas tran qa find v(hfa) at={{ t_decided }}
   meas tran qb find v(hfb) at={{ t_decided }}
+  meas tran qea find v(hea) at={{ t_decided_early }}
+  meas tran qeb find v(heb) at={{ t_decided_early }}
   set qa_text = "$&qa"
   set qb_text = "$&qb"
+  set qea_text = "$&qea"
+  set qeb_text = "$&qeb"
   destroy
   setplot const
   if $qa_text < {{ vdd / 2 }}
@@ -162,12 +209,26 @@ while step < {{ steps }}
   else
     let hi_b = mid_b
   end
+  if $qea_text < {{ vdd / 2 }}
+    let lo_ea = mid_ea
+  else
+    let hi_ea = mid_ea
+  end
+  if $qeb_text > {{ vdd / 2 }}
+    let lo_eb = mid_eb
+  else
+    let hi_eb = mid_eb
+  end
   let step = step + 1
 end
 let miss_mv = lo_a * 1000
 let match_mv = lo_b * 1000
+let early_miss_mv = lo_ea * 1000
+let early_match_mv = lo_eb * 1000
 echo "miss_mv = $&miss_mv"
 echo "match_mv = $&match_mv"
+echo "early_miss_mv = $&early_miss_mv"
+echo "early_match_mv = $&early_match_mv"
 {%- endif %}
 .endc
 .end

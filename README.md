@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 542 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 199 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
 
 ## 3. Kits
 
@@ -62,6 +62,8 @@ The SG13G2 kit is data only so far, and its netlist command exits with status 2.
 ## 4. Sizes
 
 Device sizes are read from `sizes/<kit>.json`, in um. Every section other than `note` and `kit` whose entries carry `w` or `l` is a device section, and each of its devices must have a numeric `w` and `l` inside the kit bounds (limits included). The `cam_bit` section is required. Any fault names the file and the key on one line, for example `sizes/sky130.json: cam_bit.access.w = 0.41 is below 0.42 um`.
+
+The file also holds the clock (`clock.se_delay_ns`, the SE delay after CLK falls, and `clock.high_share`, the high share h of the cycle) and the margin (`margin.sigma_mv` and `margin.sigma_run`). The sigma is that of the decision margin in a Monte Carlo run of the `row` bench, and `sigma_run` names the `signoff sim` command, with at least 20 samples, that measured it. `jonmatchsizer size` refuses a sigma without such a run with a one-line error and exit status 2, because an area estimate gave a third of the sigma that was later measured (finding R12). The margin target of the sizing is 60 mV plus three times the stored sigma.
 
 The device bounds are given below.
 
@@ -112,7 +114,9 @@ The reset device is placed in all three cells, so VRST clears the data and parit
 
 ### 5.2 Precharge and parity error gate
 
-`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and eight such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of `doc/design_review.rst`).
+`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and several such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of `doc/design_review.rst`).
+
+The 16 rows share four error lines of four rows each, merged in `ctrl` by a NAND4 into PERR. Two lines of eight rows could not bring PERR within 200 ps of MATCH at ss once the lines carried their wire (finding R15). The lines run down the sense column to `ctrl` between rows 7 and 8, so the outer line of each half is ten row pitches long (54.7 um) with its route.
 
 The devices are listed below (drain, gate, source, bulk).
 
@@ -128,30 +132,32 @@ The devices are listed below (drain, gate, source, bulk).
 
 One `ml_sense` instance senses one line. In a row, the ML instance gives MATCH and MATCH_H, and the PL instance gives PE from its MISS output, because a failing parity is a discharged PL.
 
-LINE is precharged high, and the skewed inverter `sp`/`sn` drives X high when the line has been pulled down by a miss. A master latch, transparent while SE is low, holds Y (the inverse of X) from the rising edge of SE. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. MISS is the same AND with YB in place of Y, so it rises after SE only for a discharged line. Each latch keeper is a clocked inverter that is off while its latch is transparent. SEB and CLKB are made inside the cell.
+The sense node X is the master latch's storage node. While CLK is high and SE is low, a two-high NMOS stack resets X to VSS. While CLK is low and SE is low, the low-threshold PMOS `sp`, in series with the pass device `sep`, charges X once the precharged line has fallen below about VDD - |Vth|. Nothing pulls X down during that time, so a matching line leaves it low and a falling line raises it without a fight. When SE rises, `sep` turns off and the clocked keeper closes the loop through the inverter that drives Y, so the decision is the line's state at SE and not the output of a later stage. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. MISS is the same AND with YB in place of Y, so it rises after SE only for a discharged line. SEB and CLKB are made inside the cell.
+
+The sense replaces a skewed inverter followed by a clocked-inverter latch. At ss both devices of that inverter were barely on near its trip point, so its output and the latch lagged the line by about 250 ps, the latch read the line's state from well before SE, and the margin under mismatch fell to 7 mV at mean minus 3 sigma (findings R12 and R13 of `doc/design_review.rst`).
 
 With 5 fF on each output at tt, OUT must fall within 150 ps of CLK rising while SE is still high. `tests/test_periphery.py` checks this in ngspice along with the rest of the behaviour above.
 
-The 44 devices are listed below (drain, gate, source, bulk). Every size key belongs to the `ml_sense` section.
+The 44 devices are listed below (drain, gate, source, bulk). Every size key belongs to the `ml_sense` section. `sp` and `sep` are `sky130_fd_pr__pfet_01v8_lvt`, whose least length is 0.35 um, and the netlist command refuses a shorter one.
 
 | Device | Type | D | G | S | B | Size |
 |---|---|---|---|---|---|---|
-| `sp` | PMOS | X | LINE | VDD | VDD | `sense_p` |
-| `sn` | NMOS | X | LINE | VSS | VSS | `sense_n` |
+| `sp` | PMOS, low threshold | SPX | LINE | VDD | VDD | `sense_p` |
+| `sep` | PMOS, low threshold | X | SE | SPX | VDD | `pass_p` |
+| `xr1` | NMOS | X | CLK | XR | VSS | `reset_n` |
+| `xr0` | NMOS | XR | SEB | VSS | VSS | `reset_n` |
 | `sebp` | PMOS | SEB | SE | VDD | VDD | `logic_p` |
 | `sebn` | NMOS | SEB | SE | VSS | VSS | `logic_n` |
 | `clkbp` | PMOS | CLKB | CLK | VDD | VDD | `clock_p` |
 | `clkbn` | NMOS | CLKB | CLK | VSS | VSS | `clock_n` |
-| `mfp0` | PMOS | MFP | X | VDD | VDD | `logic_p` |
-| `mfp1` | PMOS | Y | SE | MFP | VDD | `logic_p` |
-| `mfn1` | NMOS | Y | SEB | MFN | VSS | `logic_n` |
-| `mfn0` | NMOS | MFN | X | VSS | VSS | `logic_n` |
+| `yp` | PMOS | Y | X | VDD | VDD | `logic_p` |
+| `yn` | NMOS | Y | X | VSS | VSS | `logic_n` |
+| `mkp0` | PMOS | MKP | Y | VDD | VDD | `logic_p` |
+| `mkp1` | PMOS | X | SEB | MKP | VDD | `logic_p` |
+| `mkn1` | NMOS | X | SE | MKN | VSS | `logic_n` |
+| `mkn0` | NMOS | MKN | Y | VSS | VSS | `logic_n` |
 | `ybp` | PMOS | YB | Y | VDD | VDD | `logic_p` |
 | `ybn` | NMOS | YB | Y | VSS | VSS | `logic_n` |
-| `mkp0` | PMOS | MKP | YB | VDD | VDD | `logic_p` |
-| `mkp1` | PMOS | Y | SEB | MKP | VDD | `logic_p` |
-| `mkn1` | NMOS | Y | SE | MKN | VSS | `logic_n` |
-| `mkn0` | NMOS | MKN | YB | VSS | VSS | `logic_n` |
 | `sfp0` | PMOS | SFP | YB | VDD | VDD | `logic_p` |
 | `sfp1` | PMOS | Z | SEB | SFP | VDD | `logic_p` |
 | `sfn1` | NMOS | Z | SE | SFN | VSS | `logic_n` |
@@ -213,4 +219,21 @@ The OUT_H of `xsp` is not used, and the netlister leaves it on a net of its own 
 
 ### 5.5 Netlist format
 
-The SKY130 devices are subcircuits of the PDK, so the netlister writes every instance with an `x` prefix (`xpu0`). The cell instances of `cam_word` get the same prefix. Each device instance also carries the Hdl21 defaults `nf`, `ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `mult` and `m`, some as quoted expressions. ngspice loads these with the `tt` section of `sky130.lib.spice`, and the netgen setup of `sky130A` drops all of them except `w`, `l` and `m` before comparing.
+The SKY130 devices are subcircuits of the PDK, so the netlister writes every instance with an `x` prefix (`xpu0`). The cell instances of `cam_word` get the same prefix. Each device instance also carries the Hdl21 defaults `nf`, `ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `mult` and `m`. Hdl21 writes them quoted, some as expressions of `w` and `nf`, and the netlister evaluates them into plain numbers. With a quoted size ngspice cannot pick the device's size bin while it reads the deck, so every instance expanded all 48 bins of `nfet_01v8`. With plain numbers and `set ngbehavior=spe` in the runner's start-up file, a six-row deck starts in 7 s instead of 22 s. The netgen setup of `sky130A` drops every parameter except `w`, `l` and `m` before comparing.
+
+A device exactly on a bin edge (W = 1 um) can take the other bin under the two settings: the ff PMOS of the device data moved from 205 to 217 uA per um, while at W = 1.01 um both give 219 uA per um. The `spe` value agrees with its neighbours and with the `hsa` setting that `signoff` uses.
+
+### 5.6 Row bench
+
+`benches/row.sp` runs one `cam_word` over two search cycles at the 2.5 ns cycle limit and the stored h. The first cycle matches the stored word, whose parity is inverted, and the second misses by the far-end bit. Two decision copies of `ml_sense` read the row's ML plus an offset, with the row's SE and CLK. Each offset is bisected inside one run to the largest value at which its copy still decides as its row should, so a sample keeps its mismatch draw. The figures are given below.
+
+| Figure | Measured |
+|---|---|
+| `row.miss_mv` | miss-side margin, far-end bit |
+| `row.match_mv` | match-side margin |
+| `row.miss_ps` | search line at 50 % to ML at the sense trip point, far-end bit |
+| `row.latch_ps` | SE at 50 % to MATCH at 50 % |
+| `row.parity_ps` | MATCH at 50 % to ERR at 50 % falling, row with a parity error |
+| `row.energy_fj` | VDD and search-line energy of the miss cycle |
+
+The timing and loads come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. `cam_word` is not drawn yet, so the bench runs on the schematic. The 20-sample margin tables of `doc/sizing.rst` come from `signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner C` at each corner, and a whole `signoff run` prints the same stretch rows.
