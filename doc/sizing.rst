@@ -507,6 +507,41 @@ point. A miss that follows a held match latches a little later, and the
 bench's nominal miss margin at ss is 367.7 mV against the testbench's
 372.1 mV.
 
+The crossings of the corners were run once, without mismatch, with the
+same bench::
+
+    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 0 --corner ss --at temp=-40
+    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 0 --corner ff --at temp=100 --at vdd=1.6
+
+The figures are given below. The match margin is least at ff with 100 C
+and 1.60 V, where the low-threshold PMOS has its lowest threshold and the
+matching line its highest leakage, and it still holds 258 mV. The passive
+corners do not enter these runs, because ``cam_word`` is not drawn and its
+schematic has no wiring. That crossing waits for the extracted row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 C
+     - ff, 100 C, 1.60 V
+   * - Miss margin (mV)
+     - 445.8
+     - 878.9
+   * - Match margin (mV)
+     - 691.4
+     - 257.8
+   * - t_miss of the far-end bit (ps)
+     - 314.6
+     - 283.6
+   * - SE to MATCH (ps)
+     - 138.5
+     - 96.6
+   * - MATCH to ERR (ps)
+     - 96.0
+     - 80.4
+
 The first sizing of the word row used a skewed inverter and a clocked
 latch. Under the same kind of run, with the sense sized for speed alone,
 its margin at ss was 7.1 mV at mean minus 3 sigma (finding R12), and the

@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check takes a few minutes at present. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine, which would exceed the 60-minute CI budget once the array benches exist.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 17.6 minutes on 2026-12-20 from a clean clone (set-up 30 s, build 2 s, tests 191 s, sign-off 834 s), most of the sign-off being the `row` bench's 60 Monte Carlo samples. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine; this check alone would take about 70 minutes there, over the 60-minute CI budget.
 
 ## 2. Tools
 
