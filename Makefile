@@ -9,7 +9,7 @@ KIT    ?= sky130
 VENV   := .venv
 BUILD  := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS  := cam_bit cam_vbit cam_pbit
+CELLS  := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense
 STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
@@ -52,7 +52,7 @@ gds:
 	@echo "make: no layout scripts for kit '$(KIT)' yet" >&2; exit 2
 endif
 
-build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl sizes/sky130.json
+build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl layout/sky130/row_cell.tcl sizes/sky130.json
 	@mkdir -p $(@D)
 	@JMS_SIZES=sizes/sky130.json JMS_GDS_DIR=$(@D) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1 \

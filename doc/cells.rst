@@ -121,8 +121,9 @@ Each cell ties its own substrate under VSS and its own well under VDD.
 The pitch is 2.73 um by 5.47 um at the present widths, and every drawn shape, wells and implants
 included, stays inside it. Rows are mirrored about their rails and columns
 abut without mirroring. ``tests/test_tiling.py`` runs Magic's full DRC on a
-2 by 2 tile of each cell and finds no error, also with the compare row at
-both bounds of the sizing (0.42 and 0.64 um). It finds errors when the column
+2 by 2 tile of each cell, with the rows mirrored about VDD and about VSS,
+and finds no error, also with the compare row at both bounds of the sizing
+(0.42 and 0.64 um). It finds errors when the column
 pitch is cut by 0.01 um, and the layout script refuses unequal widths in one
 row.
 
@@ -232,3 +233,391 @@ strap column per ten bit columns, which keeps every device within 15 um of a
 tap, the row variant costs about 13.1 um2 per bit, so it misses the 12 um2
 budget too. The cells keep their own ties, which meet the limit with 41 % to
 spare and need no strap column.
+
+7. Row periphery cells
+======================
+
+``ml_pre`` and ``perr_gate`` are placed in the word row beside the storage
+cells, at their height, and are drawn by ``layout/sky130/ml_pre.tcl`` and
+``layout/sky130/perr_gate.tcl`` with the helpers of
+``layout/sky130/row_cell.tcl``. Each script draws a scratch storage cell at
+the present sizes and reads the row height and the rail, well and line tracks
+from it, so the periphery cells follow any change of the storage cell widths.
+Their schematics are given in section 5.2 of the README.
+
+The rails, the n-well and the ties follow the storage cells. VSS is metal1
+from the bottom edge up to 0.365 um, VDD is metal1 0.18 um under the top edge,
+and each cell ties its own substrate and well. The substrate ties of every
+cell, the storage cells' included, start 0.135 um above the bottom edge, so
+the ties of two rows mirrored about VSS keep the 0.27 um of diff/tap.3. The
+storage cells' ties first started at 0.125 um, which a tile mirrored about
+VSS showed and a tile mirrored about VDD did not. Every shape, wells and
+implants included, stays inside the pitch.
+
+The Makefile builds each GDS from its own script, ``cam_cell.tcl``,
+``row_cell.tcl`` and the sizes file.
+
+7.1 Precharge, ``ml_pre``
+-------------------------
+
+``ml_pre`` is drawn to sit between ``cam_vbit`` and ``cam_pbit``. ML leaves
+on its left edge and PL on its right edge, both on the storage cells' line
+track, and the word line and the reset line pass through on metal1, so the
+parity cell stays on them. Both PMOS share one diffusion strip in the well,
+with a VDD column between them, and PCB joins their gates through a poly bar
+under the strip. The row leaves 0.995 um of diffusion height in the well, so
+``pre_ml`` is folded into three fingers.
+
+The devices are drawn as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 10 15
+
+   * - Device
+     - Fingers
+     - W per finger (um)
+     - Total W (um)
+     - L (um)
+     - Sizes key
+   * - pre_ml
+     - 3
+     - 0.915
+     - 2.745
+     - 0.15
+     - ``ml``
+   * - pre_pl
+     - 1
+     - 0.97
+     - 0.97
+     - 0.15
+     - ``pl``
+
+The fingers are equal and on the 5 nm grid, so ``pre_ml`` is drawn 0.2 %
+under the 2.75 um of the sizes file, well inside the 1 % that LVS allows.
+
+The ports are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Layer
+     - Place
+   * - PCB
+     - metal2
+     - along the column over the full height, joined between rows
+   * - ML
+     - metal1
+     - left edge, on the line track
+   * - PL
+     - metal1
+     - right edge, on the line track
+   * - VDD
+     - metal1
+     - top rail
+
+The VSS rail carries no port, as the schematic has no VSS. It holds the
+substrate tie and joins the storage cells' VSS in the row. The pitch is
+2.52 um by 5.47 um and the area 13.784 um2, as measured from the GDS.
+
+7.2 Parity error gate, ``perr_gate``
+------------------------------------
+
+The error stack is one diffusion strip from ERR on the left through ``em``,
+NE and ``ep`` to VSS, and ``epre`` lies above it in the well. The row leaves
+2.53 um of diffusion height for the stack, so neither NMOS is folded, and the
+script stops with a message if a device grows past that. Where the strip
+steps from the width of ``em`` to that of ``ep``, the NE column is widened by
+0.05 um, so the taller side keeps 0.25 um of diffusion past its gate and
+0.08 um of space to the other gate's poly. The gate contacts of ``em`` and
+``ep`` sit above the strip, moved outward, and NE rises in li between them to
+the drain of ``epre``.
+
+The devices are drawn as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 10 15
+
+   * - Device
+     - Type
+     - Fingers
+     - W (um)
+     - L (um)
+     - Sizes key
+   * - em
+     - NMOS
+     - 1
+     - 2.46
+     - 0.15
+     - ``match``
+   * - ep
+     - NMOS
+     - 1
+     - 2.13
+     - 0.15
+     - ``parity``
+   * - epre
+     - PMOS
+     - 1
+     - 0.42
+     - 0.15
+     - ``inner``
+
+The ports are listed below in netlist order. Four rows share each error
+line, so ERR is a metal2 pad inside the cell for the line's column route to
+land on, and does not run through the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Layer
+     - Place
+   * - ERR
+     - metal2
+     - pad at the lower left, under the line track
+   * - MATCH
+     - metal1
+     - left edge, on the line track
+   * - PE
+     - metal1
+     - right edge, on the line track
+   * - PCB
+     - metal2
+     - along the column over the full height, joined between rows
+   * - VDD
+     - metal1
+     - top rail
+   * - VSS
+     - metal1
+     - bottom rail
+
+The pitch is 1.66 um by 5.47 um and the area 9.080 um2, as measured from
+the GDS.
+
+7.3 Sign-off and tiling
+-----------------------
+
+The results of ``signoff run signoff/cam16x10_sky130.toml --only
+drc,lvs,pex`` are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 26 16 16
+
+   * - Cell
+     - DRC, KLayout deck and Magic full rules
+     - LVS
+     - Wiring (fF)
+     - Area (um2)
+   * - ``ml_pre``
+     - no violation
+     - 2 devices and 4 ports match
+     - 3.43
+     - 13.784
+   * - ``perr_gate``
+     - no violation
+     - 3 devices and 6 ports match
+     - 2.98
+     - 9.080
+
+``tests/test_row_tiling.py`` runs Magic's full rules on 2 by 2 tiles, each
+cell beside a storage cell (``ml_pre`` with ``cam_vbit`` on its left and with
+``cam_pbit`` on its right, ``perr_gate`` with ``cam_bit`` on either side) and
+beside itself, with the second row mirrored about VDD and, in a second tile,
+about VSS. Every tile is clean but for the storage cells' own pair of ties
+across VSS, and no error reaches a periphery cell. The same test runs each
+script on a garbled sizes file, which stops it with exit status 2 and one
+line of message.
+
+The fault ``nand_input_open`` leaves out the mcon that joins MATCH to the
+poly contact of ``em``, so that gate floats. ``lvs:perr_gate`` catches it
+(port MATCH lacks one ``nfet_01v8`` gate).
+
+8. Row sense, ``ml_sense``
+==========================
+
+``ml_sense`` senses one line of the word row, and its schematic is given in
+section 5.3 of the README. It is drawn by ``layout/sky130/ml_sense.tcl``,
+which draws a scratch storage cell with its own ties at the present sizes and
+takes the row height, the rails and the match line track from it. The cell
+abuts a storage cell on its left, where LINE meets the ML (or PL) line, and
+rows are mirrored about both rails.
+
+8.1 Floorplan
+-------------
+
+The NMOS row stands 0.70 um above the bottom edge and the PMOS row hangs
+from 0.75 um under the top edge, in an n-well. The well reaches down to
+0.18 um under the tallest PMOS, except in the outer 0.3 um of each side,
+where it keeps to the storage cells' well edge and so clears their storage
+NMOS. Between the rows run six metal1 tracks at a pitch of 0.40 um. The
+second is the storage cells' ML track, which carries LINE in from the left
+edge, and every gate contact sits on the track of its net. Gates shared by an
+NMOS and a PMOS run as one poly line with one contact. The clocked inverters
+split their poly, with the NMOS half contacted on the lower track. Drains
+that join the two rows are strapped in li across the tracks.
+
+The stages are placed from left to right as follows:
+
+1. the sense front, with the low-threshold pair above and the reset stack
+   below,
+2. the master keeper and the SEB inverter,
+3. the CLKB inverter,
+4. the Y inverter, the OUT NAND3 and the OUT inverter,
+5. the YB inverter, the MISS NAND3 and the MISS inverter,
+6. the slave latch and the OUT_H driver.
+
+``sp`` and ``sep`` share one diffusion strip in the order VDD, ``sp``, SPX,
+``sep``, X, ``sep``, SPX, ``sp``, VDD, so X has a single contact. The two
+SPX contacts are joined on metal1 over the strip. Where a strip changes width
+between two gates, the step keeps 0.25 um of diffusion past the wider gate
+(poly.7). Next to a strapped drain it moves past the contact, which then
+takes the full width.
+
+The tracks are drawn 0.14 um wide between their contacts to keep coupling
+down. CLK reaches the reset stack along metal1 under the NMOS row. A CLK
+track beside LINE put 0.25 fF between the two, and CLK falls as the search
+starts, when the line is no longer driven. A VDD shield runs on the third
+track over the sense front, between LINE and the SE track.
+
+The devices are drawn as listed below. Every other device of section 5.3 is
+one finger at the width of its sizes key, with a length of 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 20 12 18
+
+   * - Device
+     - Fingers
+     - W per finger (um)
+     - Total W (um)
+     - L (um)
+     - Sizes key
+   * - ``sp``
+     - 2
+     - 1.735
+     - 3.47
+     - 0.35
+     - ``sense_p``
+   * - ``sep``
+     - 2
+     - 0.705
+     - 1.41
+     - 0.35
+     - ``pass_p``
+
+The script stops with exit status 2 and one line of message when the sizes
+file is garbled, when a key is missing, when a logic device is not 0.15 um
+long, or when a width does not fit the row (for example ``clock_n`` above
+0.885 um).
+
+8.2 Ports
+---------
+
+The ports are listed below in netlist order, with the places measured from
+the GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Layer
+     - Place
+   * - LINE
+     - metal1
+     - left edge, on the storage cells' ML track at 1.86 um
+   * - SE
+     - metal2
+     - x = 5.805 um, over the full height, joined between rows
+   * - CLK
+     - metal2
+     - x = 5.065 um, over the full height, joined between rows
+   * - OUT
+     - metal2
+     - x = 11.295 um, from the NMOS drain to the PMOS drain
+   * - OUT_H
+     - metal2
+     - x = 19.065 um, from the NMOS drain to the PMOS drain
+   * - MISS
+     - metal2
+     - x = 15.185 um, from the NMOS drain to the PMOS drain
+   * - VDD
+     - metal1
+     - top rail, 0.18 um to 0.47 um under the top edge
+   * - VSS
+     - metal1
+     - bottom rail, up to 0.365 um
+
+8.3 Sign-off
+------------
+
+The results of ``signoff run signoff/cam16x10_sky130.toml --only
+drc,lvs,pex --out build/signoff/sense`` for this cell are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic full rules
+     - no violation
+   * - LVS
+     - 44 devices and 8 ports match, ``sp`` and ``sep`` as
+       ``sky130_fd_pr__pfet_01v8_lvt``
+   * - Extraction
+     - 33.61 fF of wiring (``ml_sense.wiring_fF``)
+   * - Area
+     - 107.70 um2, 19.69 um by 5.47 um
+
+The wiring capacitance on LINE is 1.32 fF in the netlist of ``signoff
+extract signoff/cam16x10_sky130.toml ml_sense``. Of this, 0.96 fF is to
+the rails. The nodes that switch while the line is sensed add 0.08 fF
+each for SEB and SE, 0.08 fF for X, 0.07 fF for SPX and 0.05 fF for CLK.
+SE and SEB switch in opposite directions, so their effects on the line
+largely cancel.
+
+``tests/test_sense_layout.py`` runs Magic's full rules on three rows of the
+cell, the outer two mirrored about the rails of the middle one, each with
+``cam_bit`` abutting its LINE side, and finds no error. The same test draws
+the cell from a garbled sizes file and from one with ``clock_n`` too wide,
+and both stop with exit status 2 and one line of message.
+
+8.4 Extracted netlist in ngspice
+--------------------------------
+
+``tests/test_sense_layout.py`` extracts the cell with ``signoff extract``
+and runs on it the search cycles of the schematic's check in
+``tests/test_periphery.py``, with 5 fF on each output. Every output level
+is met at tt, ss and ff. The return of OUT to zero after CLK rises is given
+below for both netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - CLK rising to OUT falling (ps)
+     - tt
+     - ss
+     - ff
+   * - extracted netlist
+     - 132.9
+     - 193.4
+     - 100.5
+   * - schematic
+     - 112.6
+     - 160.3
+     - 86.4
+
+The limit of 150 ps applies at tt, where the extracted cell keeps 17 ps of
+it. Each stage of the path (CLKB, OUTB, OUT) is 15 to 30 % slower than on
+the schematic, through the drain areas of the strapped columns and the
+wiring. At ss a held output that changes state has reached 1.51 V of 1.60 V
+550 ps after SE rises. The row bench uses the layout only once ``cam_word``
+is drawn.

@@ -16,22 +16,24 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "sky130" / "tile_check.tcl"
 
 
-def tile_errors(cell, line, sizes, trim=0.0):
+def tile_errors(cell, line, sizes, trim=0.0, rail="VDD"):
     magic = shutil.which("magic")
     assert magic, "magic is not on the path"
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     assert rcfile.is_file(), f"{rcfile} is missing"
     environment = dict(os.environ, JMS_CELL=cell, JMS_LINE=line, JMS_SIZES=str(sizes),
-                       JMS_PITCH_TRIM=str(trim))
+                       JMS_PITCH_TRIM=str(trim), JMS_RAIL=rail)
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
     found = re.findall(r"^tile_check: (\d+) errors$", result.stdout, re.M)
     return result.returncode, (int(found[0]) if found else None), result.stderr
 
 
+# rows mirrored about VDD and about VSS share that rail
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
 @pytest.mark.parametrize("cell, line", [("cam_bit", "ML"), ("cam_vbit", "ML"), ("cam_pbit", "PL")])
-def test_cells_tile_clean(cell, line):
-    status, count, _ = tile_errors(cell, line, ROOT / "sizes" / "sky130.json")
+def test_cells_tile_clean(cell, line, rail):
+    status, count, _ = tile_errors(cell, line, ROOT / "sizes" / "sky130.json", rail=rail)
     assert status == 0 and count == 0
 
 

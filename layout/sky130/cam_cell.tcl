@@ -252,9 +252,9 @@ proc draw_cam_cell {cell line sizes_path {taps own}} {
     # ----------------------------------------------------------------------
 
     if {$taps eq "own"} {
-        # implants grow 0.125 um round a tap, so the tap keeps that far inside
-        # the pitch, and 0.135 um at the sides to keep tap spacing by abutment
-        rect psd 0.135 0.125 [expr {$width - 0.135}] 0.375
+        # implants grow 0.125 um round a tap, so the tap keeps 0.135 um inside
+        # the pitch on every side, and abutting or mirrored ties stay 0.27 um apart
+        rect psd 0.135 0.135 [expr {$width - 0.135}] 0.375
         foreach x [list $vsl $vsr] {
             rect psc [expr {$x - 0.085}] 0.165 [expr {$x + 0.085}] 0.335
             rect li  [expr {$x - 0.165}] 0.165 [expr {$x + 0.165}] 0.335

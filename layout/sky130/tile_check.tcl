@@ -6,16 +6,22 @@
 source [file join [file dirname [info script]] cam_cell.tcl]
 
 # rows are mirrored about their rails; columns abut unmirrored
-proc tile_errors {cell line sizes_path pitch_trim} {
+proc tile_errors {cell line sizes_path pitch_trim rail} {
     lassign [draw_cam_cell $cell $line $sizes_path] width height
     set pitch [expr {$width - $pitch_trim}]
+    switch -- $rail {
+        VDD {set rows [list 0 0 $height 1]}
+        VSS {set rows [list [expr {-$height}] 1 0 0]}
+        default {error "no rail $rail"}
+    }
     load ${cell}_tile -silent
-    foreach {x y mirrored} [list 0 0 0 $pitch 0 0 0 [expr {2 * $height}] 1 $pitch [expr {2 * $height}] 1] {
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        getcell $cell
-        if {$mirrored} {
-            upsidedown
-            move s [format %.3fum $height]
+    foreach x [list 0 $pitch] {
+        foreach {y mirrored} $rows {
+            box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+            getcell $cell
+            if {$mirrored} {
+                upsidedown
+            }
         }
     }
     select top cell
@@ -31,7 +37,8 @@ proc tile_errors {cell line sizes_path pitch_trim} {
 }
 
 set trim [expr {[info exists env(JMS_PITCH_TRIM)] ? $env(JMS_PITCH_TRIM) : 0.0}]
-if {[catch {tile_errors $env(JMS_CELL) $env(JMS_LINE) $env(JMS_SIZES) $trim} count]} {
+set rail [expr {[info exists env(JMS_RAIL)] ? $env(JMS_RAIL) : "VDD"}]
+if {[catch {tile_errors $env(JMS_CELL) $env(JMS_LINE) $env(JMS_SIZES) $trim $rail} count]} {
     puts stderr "tile_check: $count"
     exit 2
 }

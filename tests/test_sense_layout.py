@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------------
+# test_sense_layout.py
+# ml_sense layout: tiling, refused sizes, extracted netlist
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jonmatchsizer import kits, netlist, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYOUT = ROOT / "layout" / "sky130"
+SIZES = ROOT / "sizes" / "sky130.json"
+LIMITS = ROOT / "signoff" / "cam16x10_sky130.limits.toml"
+
+
+def magic(script, sizes, **settings):
+    program = shutil.which("magic")
+    assert program, "magic is not on the path"
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert rcfile.is_file(), f"{rcfile} is missing"
+    environment = dict(os.environ, JMS_SIZES=str(sizes), **settings)
+    return subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+
+
+def draw(sizes, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    return magic(LAYOUT / "ml_sense.tcl", sizes, JMS_GDS_DIR=str(folder))
+
+
+def sizes_with(tmp_path, key, width):
+    data = json.loads(SIZES.read_text())
+    data["ml_sense"][key]["w"] = width
+    path = tmp_path / "sky130.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def test_sense_tiles_clean():
+    result = magic(LAYOUT / "sense_tile_check.tcl", SIZES)
+    found = re.findall(r"^sense_tile_check: (\d+) errors$", result.stdout, re.M)
+    assert result.returncode == 0 and found == ["0"], result.stdout[-2000:] + result.stderr
+
+
+def test_garbled_sizes_fail(tmp_path):
+    sizes = tmp_path / "sky130.json"
+    sizes.write_text("{ not json")
+    result = draw(sizes, tmp_path / "gds")
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1 and lines[0] == f"ml_sense: {sizes}: not valid JSON"
+    assert not (tmp_path / "gds" / "ml_sense.gds").exists()
+
+
+def test_width_beyond_the_row_fails(tmp_path):
+    sizes = sizes_with(tmp_path, "clock_n", 1.2)
+    result = draw(sizes, tmp_path / "gds")
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1 and "ml_sense.clock_n.w = 1.2 does not fit the row" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlist in ngspice
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    assert shutil.which("signoff"), "signoff is not on the path"
+    folder = tmp_path_factory.mktemp("sense")
+    result = draw(SIZES, folder)
+    assert result.returncode == 0, result.stderr
+    netlist.write("sky130", folder)
+
+    # A configuration of this cell alone, so the project's build is not needed
+    config = folder / "sense.toml"
+    config.write_text(f'include = "{LIMITS}"\n'
+                      'name = "ml_sense_check"\n'
+                      "[library]\n"
+                      'cells = ["ml_sense"]\n'
+                      f'layout = "{folder}/{{cell}}.gds"\n'
+                      f'schematic = "{folder}/{{cell}}.spice"\n')
+    result = subprocess.run(["signoff", "extract", str(config), "ml_sense", "--to", str(folder / "out")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    path = folder / "out" / "ml_sense.spice"
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    return path
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss", "ff"])
+def test_extracted_sense_in_ngspice(extracted, tmp_path, corner_name):
+    kit = kits.load("sky130")
+    corner = kit.CORNERS[corner_name]
+    vdd = corner.vdd
+    library = Path(os.environ["PDK_ROOT"]) / kit.MODEL_LIBRARY
+    assert library.is_file(), f"{library} not found"
+
+    # The cycles of the schematic's check in test_periphery.py: lm matches
+    # in cycle 1 and misses in cycle 2, lx does the opposite.
+    high, low = 0.9 * vdd, 0.1 * vdd
+    # OUT falls about 190 ps after CLK at ss, so its idle window opens later
+    # there than at tt.
+    idle = 3.2 if corner_name == "tt" else 3.4
+    deck = f"""ml_sense extracted search cycle check
+.lib {library} {corner.section}
+.include {extracted}
+.temp {corner.temp}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vclk CLK 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 6n 0)
+Vse  SE  0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 5n 0 5.05n {vdd})
+Vlm  LM  0 pwl(0 {vdd} 4.3n {vdd} 4.5n 0)
+Vlx  LX  0 pwl(0 {vdd} 1.2n {vdd} 1.5n 0 3.1n 0 3.3n {vdd})
+Xm LM SE CLK OM HM MM VDD VSS ml_sense
+Xx LX SE CLK OX HX MX VDD VSS ml_sense
+Com OM 0 5f
+Chm HM 0 5f
+Cox OX 0 5f
+Chx HX 0 5f
+.tran 5p 6n
+.control
+run
+meas tran om_before  max v(om) from=0.2n to=1.95n
+meas tran ox_before  max v(ox) from=0.2n to=1.95n
+meas tran om_search  find v(om) at=2.6n
+meas tran ox_search  max v(ox) from=2.05n to=3n
+meas tran om_reset   trig v(clk) val={vdd / 2} rise=1 targ v(om) val={vdd / 2} fall=1
+meas tran om_idle    max v(om) from={idle}n to=4.95n
+meas tran ox_idle    max v(ox) from={idle}n to=4.95n
+meas tran hm_held    min v(hm) from=2.6n to=4.95n
+meas tran hx_held    max v(hx) from=2.6n to=4.95n
+meas tran om_next    max v(om) from=5.05n to=6n
+meas tran ox_next    find v(ox) at=5.6n
+meas tran hm_next    find v(hm) at=5.6n
+meas tran hx_next    find v(hx) at=5.6n
+meas tran mm_search  max v(mm) from=2.05n to=3n
+meas tran mx_search  find v(mx) at=2.6n
+.endc
+.end
+"""
+    names = ("om_before", "ox_before", "om_search", "ox_search", "om_reset", "om_idle", "ox_idle",
+             "hm_held", "hx_held", "om_next", "ox_next", "hm_next", "hx_next", "mm_search",
+             "mx_search")
+    values = spice.run(deck, tmp_path / "run", expect=names)
+
+    assert values["om_before"] < low and values["ox_before"] < low
+    assert values["om_search"] > high and values["ox_search"] < low
+    assert values["mm_search"] < low and values["mx_search"] > high
+    assert values["om_idle"] < low and values["ox_idle"] < low
+    assert values["om_next"] < low and values["ox_next"] > high
+    assert values["hm_held"] > high and values["hx_held"] < low
+    assert values["hm_next"] < low and values["hx_next"] > high
+
+    # The return-to-zero limit is given at tt.
+    if corner_name == "tt":
+        assert 0 < values["om_reset"] < 150e-12

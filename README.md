@@ -4,7 +4,7 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) are built on SKY130, from netlist and layout to sign-off. The row periphery (`ml_pre`, `ml_sense`, `perr_gate`) and the word row `cam_word` exist as netlists, and `jonmatchsizer size` sizes them on SKY130. The rest of the macro and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` exists as a netlist, and the `row` bench measures it on its schematic. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
@@ -32,7 +32,7 @@ The make targets are listed below.
 | `make setup` | `.venv` with the package and pytest |
 | `make size KIT=sky130` | `jonmatchsizer size` for the 16 by 8 word with valid and parity cells |
 | `make netlist KIT=sky130` | cell netlists in `build/<kit>/netlist` |
-| `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` |
+| `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` (storage cells and row periphery) |
 | `make build KIT=sky130` | netlists and layouts |
 | `make test` | the pytest suite |
 | `make signoff KIT=sky130` | `signoff run signoff/cam16x10_<kit>.toml` |
