@@ -621,3 +621,18 @@ the schematic, through the drain areas of the strapped columns and the
 wiring. At ss a held output that changes state has reached 1.51 V of 1.60 V
 550 ps after SE rises. The row bench uses the layout only once ``cam_word``
 is drawn.
+
+8.5 One cell for both lines
+---------------------------
+
+The ML and PL instances of a row use the same cell. The PL instance leaves
+its OUT NAND3 and inverter, its slave latch and its OUT_H driver unused, and
+the ML instance leaves its MISS NAND3 and inverter unused. From the column
+steps of ``layout/sky130/ml_sense.tcl``, the OUT path takes 2.74 um of the
+cell's width, the MISS path 2.74 um and the slave latch with the OUT_H driver
+3.88 um. A parity-line variant without the first and the last would be
+6.62 um narrower, 36.2 um2 less per row, and a match-line variant without
+the MISS path 15.0 um2 less. Together that is about 51 um2 per row, or
+820 um2 over the 16 rows. These are estimates from the script's pitches; no
+variant has been drawn. One cell is kept, so that one layout is signed off
+and one extracted netlist serves the row bench for both lines.
