@@ -9,7 +9,7 @@ KIT    ?= sky130
 VENV   := .venv
 BUILD  := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS  := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense
+CELLS  := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense cam_word
 STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
@@ -59,6 +59,9 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl layout/sk
 	  || { tail -n 5 $(@D)/$*.log >&2; rm -f $@; exit 1; }
 	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 	@echo "wrote $@"
+
+# The word row draws every cell again in its own session.
+build/sky130/gds/cam_word.gds: $(CELLS:%=layout/sky130/%.tcl)
 
 build: netlist gds
 

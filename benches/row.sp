@@ -113,9 +113,6 @@ Xrow  wl vrst pcb se clk err match matchh pe
 + vdd vdd sl4 slb4 vdd vdd sl5 slb5 vdd vdd sl6 slb6 vdd vdd sl7 slb7
 + vdd vdd slv slbv vdd vdd slp slbp vdd vss cam_word
 
-* ML wire
-Cml   xrow.ml 0 {row_c_ml_wire}
-
 * Error line: the stack drains of the other rows on it and its wire, as
 * word.loads() of the sizing gives them for one simulated row. The precharge,
 * keeper and merging NAND of ctrl are left out, so ERR falls faster than in
@@ -142,6 +139,8 @@ Cerr  err   0 {row_c_err}
 
 * Each copy reads the row's ML with an offset: A raises the line of cycle 2's
 * miss, B lowers the line of cycle 1's match. Both take the row's SE and CLK.
+* A copy's decision is read at its master node Y, which closes when SE rises;
+* OUT_H follows it through the slave, which at ss is 0.35 ns too slow.
 Voffa offa  0 dc 0
 Voffb offb  0 dc 0
 Ecpa  linea 0 vol='v(xrow.ml) + v(offa)'
@@ -170,8 +169,8 @@ meas tran t_ml     when v(xrow.ml)=$vtrip_text fall=1 from=$&fall2
 meas tran t_se50   when v(se)=$&half rise=1
 meas tran t_match  when v(match)=$&half rise=1
 meas tran t_err    when v(err)=$&half fall=1
-meas tran d_a      find v(holda) at=$&decide2
-meas tran d_b      find v(holdb) at=$&decide1
+meas tran d_a      find v(xcpa.y) at=$&decide2
+meas tran d_b      find v(xcpb.y) at=$&decide1
 meas tran q_vdd    integ i(vdd) from=$&fall2 to=$&fall3
 meas tran q_sl     integ i(vret) from=$&fall2 to=$&rise2
 let miss_ps   = (t_ml - t_sl) * 1e12
@@ -211,8 +210,8 @@ while step < steps
   alter voffa dc = $&mid_a
   alter voffb dc = $&mid_b
   tran 10p $&stop_bisect
-  meas tran qa find v(holda) at=$&decide2
-  meas tran qb find v(holdb) at=$&decide1
+  meas tran qa find v(xcpa.y) at=$&decide2
+  meas tran qb find v(xcpb.y) at=$&decide1
   set qa_text = "$&qa"
   set qb_text = "$&qb"
   destroy

@@ -636,3 +636,242 @@ the MISS path 15.0 um2 less. Together that is about 51 um2 per row, or
 820 um2 over the 16 rows. These are estimates from the script's pitches; no
 variant has been drawn. One cell is kept, so that one layout is signed off
 and one extracted netlist serves the row bench for both lines.
+
+9. Word row, ``cam_word``
+=========================
+
+``cam_word`` is one row of the array, with the instances and port order of
+section 5.4 of the README. It is drawn by ``layout/sky130/cam_word.tcl``,
+which sources the procedures of the cell scripts, draws every cell from the
+sizes file in the same Magic session and places the cells side by side by
+abutment. Every cell has the storage cells' height, so the VSS and VDD rails
+run through the whole row, and the word line and the reset line run from
+``xb0`` through ``xpre`` to ``xp``. Rows are mirrored about both rails, as
+the cells are. The GDS is written
+hierarchically, and sign-off flattens it for LVS.
+
+9.1 Floorplan
+-------------
+
+The instances are placed from left to right as listed below, bit 0 at the
+far end from the sense. The place is the left edge of each instance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Instance
+     - Cell
+     - Place (um)
+     - Width (um)
+     - Area (um2)
+   * - ``xb0`` to ``xb7``
+     - ``cam_bit``
+     - 0 to 19.11
+     - 2.73 each
+     - 119.465
+   * - ``xv``
+     - ``cam_vbit``
+     - 21.84
+     - 2.73
+     - 14.933
+   * - ``xpre``
+     - ``ml_pre``
+     - 24.57
+     - 2.52
+     - 13.784
+   * - ``xp``
+     - ``cam_pbit``
+     - 27.09
+     - 2.73
+     - 14.933
+   * - ``xsp``
+     - ``ml_sense`` on PL
+     - 29.82
+     - 19.69
+     - 107.704
+   * - ``xsm``
+     - ``ml_sense`` on ML
+     - 49.51
+     - 19.69
+     - 107.704
+   * - ``xerr``
+     - ``perr_gate``
+     - 69.20
+     - 1.66
+     - 9.080
+   * - end strip
+     - rails and well
+     - 70.86
+     - 0.43
+     - 2.352
+
+The pitch is 71.29 um by 5.47 um and the area 389.96 um2. The ten storage
+cells take 149.33 um2 (38.3 %), so the periphery takes 240.63 um2, which is
+61.7 % of the row. The two senses alone take 55.2 %.
+
+ML leaves ``xpre`` on its left edge and PL on its right edge, both on the
+line track at 1.86 um, so ``xpre`` joins ML of ``xv`` and PL of ``xp`` by
+abutment. LINE of ``xsp`` meets PL of ``xp`` in the same way. The two senses
+abut without a spacer, because ``xsp`` draws no metal1 on the line track near
+its right edge. Below the storage cells' well edge each sense keeps its
+n-well 0.3 um in from its sides, so the pair leaves a notch 0.6 um wide
+(nwell.2a), and the row fills it with n-well. The end strip after ``xerr``
+continues the rails and the well and holds the via stack of PE, which has no
+room beside the PCB column of ``xerr``.
+
+9.2 Routing
+-----------
+
+ML cannot pass ``xpre``, ``xp`` and ``xsp`` on metal1, so it is taken up to
+metal3, which no cell uses. A via1 and via2 stack stands on ML in ``xv`` at
+x = 23.32 um, between the SL and SLB metal2 lines, and its metal2 pad keeps
+0.24 um from both. ML runs on metal3 over the VSS rail and drops through a
+second stack onto LINE of ``xsm``, 0.35 um in from that cell's left edge.
+The other joins of the row are made on metal3 tracks at a pitch of 0.65 um,
+with via2 onto the cells' metal2 columns.
+
+The metal3 tracks are listed below. The place is the centre line, and each
+track is 0.33 um wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 36 36
+
+   * - Net
+     - Place (um)
+     - From
+     - To
+   * - ML
+     - 0.33
+     - ``xv``, stack on ML at x = 23.32 um
+     - ``xsm``, stack on LINE at x = 49.86 um
+   * - MATCH
+     - 1.86
+     - OUT of ``xsm`` at x = 60.805 um
+     - stack at x = 69.02 um, metal1 into MATCH of ``xerr``
+   * - PE
+     - 2.51
+     - MISS of ``xsp`` at x = 45.005 um
+     - stack in the end strip at x = 70.96 um, metal1 into PE of ``xerr``
+   * - SE
+     - 3.16
+     - SE of ``xsp`` at x = 35.625 um
+     - SE of ``xsm`` at x = 55.315 um
+   * - CLK
+     - 3.81
+     - CLK of ``xsp`` at x = 34.885 um
+     - CLK of ``xsm`` at x = 54.575 um
+   * - PCB
+     - 4.46
+     - PCB of ``xpre`` at x = 26.26 um
+     - PCB of ``xerr`` at x = 70.39 um
+
+ML keeps 0.165 um off the bottom edge, so the ML tracks of two rows mirrored
+about VSS are 0.33 um apart. It was first routed on the line track, where it
+ran beside PE and SE, which switch while the line is sensed. That route put
+0.71 fF between ML and SE and 0.61 fF between ML and PE. Over the VSS rail
+these are 0.40 fF and 0.24 fF.
+
+OUT and OUT_H of ``xsp`` and MISS of ``xsm`` are left open, as in the
+netlist. Every port of the netlist is labelled in the top cell in netlist
+order, on a patch of the metal under it, and ML and PL carry labels of their
+own. The port layers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - Ports
+     - Layer
+     - Place
+   * - WL, VRST
+     - metal1
+     - along the row from ``xb0`` to ``xp``
+   * - VDD, VSS
+     - metal1
+     - rails over the full width
+   * - BL, BLB, SL, SLB of each column
+     - metal2
+     - along the column in its storage cell
+   * - PCB, SE, CLK, MATCH, PE
+     - metal3
+     - tracks of the table above
+   * - ERR
+     - metal2
+     - pad of ``xerr`` at x = 69.575 um, under the line track
+   * - MATCH_H
+     - metal2
+     - OUT_H of ``xsm`` at x = 68.575 um
+
+9.3 Line capacitance
+--------------------
+
+The wiring capacitance of the two lines in the netlist of the sign-off
+extraction is given below, beside the sum of the same line in the cells'
+own extractions (nine storage cells, ``xpre`` and one sense for ML, and one
+storage cell, ``xpre`` and one sense for PL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Line
+     - In the row (fF)
+     - Sum of the cells (fF)
+     - Added by the row (fF)
+   * - ML
+     - 10.89
+     - 7.28
+     - 3.61
+   * - PL
+     - 2.45
+     - 2.35
+     - 0.10
+
+Of the capacitance of ML, 4.06 fF is to VSS. The nets that switch during a
+search add 0.40 fF for SE, 0.35 fF for PCB, 0.24 fF for PE and 0.15 fF for
+CLK. The sizing's word testbench puts the same 10.89 fF and 2.45 fF on the
+ML and PL of its schematic rows, and ``tests/test_error_line.py`` holds
+those constants to a fresh extraction of the row.
+
+9.4 Sign-off and tiling
+-----------------------
+
+The results of ``signoff run signoff/cam16x10_sky130.toml --only
+drc,lvs,pex --out build/signoff/word -j 3`` for the row are given below. LVS
+compares the flattened layout with ``build/sky130/netlist/cam_word.spice``,
+whose cells come from their own netlist files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic full rules
+     - no violation
+   * - LVS
+     - 203 devices and 51 ports match
+   * - Extraction
+     - 158.13 fF of wiring (``cam_word.wiring_fF``)
+   * - Area
+     - 389.96 um2, 71.29 um by 5.47 um
+
+``tests/test_word_layout.py`` runs Magic's full rules on two rows, the
+second mirrored about VDD and, in a second tile, about VSS, and finds no
+error in either. The same test runs the script on a garbled sizes file,
+which stops it with exit status 2 and one line of message.
+``layout/sky130/word_tile_check.tcl`` draws the tiles.
+
+9.5 Row bench on the extracted row
+----------------------------------
+
+With a layout in the configuration, ``signoff run`` and ``signoff sim`` run
+``benches/row.sp`` on the extracted ``cam_word`` and on extracted decision
+copies of ``ml_sense``. The copies' decisions are read at their master node
+Y, 0.35 ns after SE. Read at OUT_H, as first written, the extracted copies
+were not yet through their slave at ss and both margins came out negative,
+although the row itself searched correctly. The figures at ss, beside those
+of the schematic, and the 20-sample margins are given in the sizing notes,
+section 5.

@@ -211,7 +211,8 @@ below gives the case, the fix and the test or run that covers it.
        reset node and nothing fights, and the sizes store a sigma measured
        by a 20-sample run, which ``jonmatchsizer size`` refuses without.
      - The 20-sample tables at tt, ss and ff of the sizing notes,
-       section 5 (``row`` bench, ``signoff sim ... --samples 20``). The
+       section 5 (``row`` bench on the drawn and extracted row,
+       ``signoff sim ... --samples 20``). The
        size command's refusal is tested in
        ``tests/test_size_command.py``. The ``miss_margin`` row on the array
        is not built yet.
@@ -225,8 +226,11 @@ below gives the case, the fix and the test or run that covers it.
        (10 %) early.
      - ``tests/test_word_cases.py``: with SE one step early at ss, a row one
        bit off with a failing parity latches no MATCH, the error line keeps
-       its charge and PERR stays low. The final sizing run gives 230.0 mV
-       with SE one step early at ss. The pattern cases are not built yet.
+       its charge and PERR stays low. The sizing run gave 260.7 mV with SE
+       one step early at ss with the storage cells' own ML wiring. With
+       the drawn row's wiring the testbench gives 147.0 mV, under the
+       184.5 mV target (sizing notes, section 4.1). The pattern cases are
+       not built yet.
    * - R14
      - The search lines fell 0.21 ns after CLK rose but rose 0.42 ns after
        CLK fell, through the same gate and driver, which hid 0.26 ns of the
@@ -237,7 +241,7 @@ below gives the case, the fix and the test or run that covers it.
      - ``tests/test_hand_model.py`` holds both edges to one delay, and
        ``tests/test_word_cases.py`` holds the cycle at the stored h to
        2.5 ns at ss 100 C and -40 C. The sizing notes, section 4, give
-       2.207 ns at h = 0.35. The ``search_cycle`` row is not built yet.
+       2.206 ns at h = 0.35. The ``search_cycle`` row is not built yet.
    * - R15
      - The error line had no wire. With 7.2 fF added, MATCH to PERR was
        231 ps at ss, against 200 ps.

@@ -33,7 +33,9 @@ The decision margin is measured as the plan defines it. A copy of
 ``ml_sense`` is driven by the probed ML of a row plus an offset, by the
 probed SE and by CLK. For row A the offset raises the line and the copy
 must still latch a miss; for row B it lowers the line and the copy must
-still latch a match. The margin is the smaller of the two largest offsets.
+still latch a match. The copy's decision is read at its master node Y
+0.35 ns after SE, because the master closes when SE rises and OUT_H only
+follows it through the slave. The margin is the smaller of the two largest offsets.
 The margin target must hold with SE one trim step (10 % of its delay)
 early, because the trim may sit one code below its default and the
 replica's own spread moves SE as well (finding R13). During the refinement
@@ -78,11 +80,10 @@ t_low and t_high.
 The wiring densities below come from ``signoff extract`` of ``cam_bit``
 drawn with the compare row at its committed width of 0.49 um. Each is the
 sum of every coupling capacitance on the net, over the cell's extent along
-the line. The extracted netlist is kept in ``tests/fixtures`` and
-``tests/test_error_line.py`` holds the constants of
-``jonmatchsizer/sizing/word.py`` to it within 3 %, and the fixture to the
-committed compare width. At the earlier width of 0.62 um the densities
-were 0.569 fF (ML) and 1.307 fF (SL) per cell.
+the line. ``tests/test_error_line.py`` extracts the built cells again and
+holds the constants of ``jonmatchsizer/sizing/word.py`` to them within 3 %,
+and the extracted compare width to the sizes file. At the earlier width of
+0.62 um the densities were 0.569 fF (ML) and 1.307 fF (SL) per cell.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +104,12 @@ were 0.569 fF (ML) and 1.307 fF (SL) per cell.
      - 5.47
      - 1.288
      - 0.235
+
+The drawn row puts more on ML than its nine cells' own wiring. Its
+periphery, the metal3 route of ML past the parity cell to its sense and the
+neighbouring lines add 5.69 fF, so the extracted ``cam_word`` carries
+10.89 fF of wiring on ML and 2.45 fF on PL. The testbench's rows carry
+both, and the same test holds them to the extraction of ``cam_word``.
 
 The error lines run down the sense column like SL and take its density.
 They end at the merging NAND4, which will be placed in ``ctrl`` between
@@ -225,15 +232,14 @@ twice, which put t_err 47 % over ngspice.
 3. Hand model against ngspice
 =============================
 
-The table below compares the two at the chosen widths, at ss, from the
-final run of ``jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid
---parity`` on 2026-12-20. The same comparison, at the committed widths, is
-the test ``tests/test_hand_model.py``, which fails when a ratio leaves
-0.7 to 1.3. C_ML is read from row C, whose line is drained by a 20 uA
-source from VDD to the trip point in the final run. t_pre runs from the
-precharge clock at 50 % to the line at 95 %, t_miss from the search line at
-50 % to the line at the trip point, and t_err from MATCH at 50 % to the
-NAND4 output at 50 %.
+The table below compares the two at the committed widths, at ss, from one
+final run of the present testbench, whose rows carry the drawn row's wiring
+(section 1.2), on 2026-12-20. The same comparison is the test
+``tests/test_hand_model.py``, which fails when a ratio leaves 0.7 to 1.3.
+C_ML is read from row C, whose line is drained by a 20 uA source from VDD
+to the trip point. t_pre runs from the precharge clock at 50 % to the line
+at 95 %, t_miss from the search line at 50 % to the line at the trip point,
+and t_err from MATCH at 50 % to the NAND4 output at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -245,35 +251,35 @@ NAND4 output at 50 %.
      - Unit
      - Ratio
    * - C_ML
-     - 20.65
-     - 19.29
+     - 26.34
+     - 25.80
      - fF
-     - 1.07
+     - 1.02
    * - V_trip
      - 0.845
      - 0.785
      - V
      - 1.08
    * - t_pre
-     - 172.1
-     - 220.0
+     - 204.3
+     - 263.5
      - ps
      - 0.78
    * - t_miss
-     - 232.7
-     - 325.9
+     - 288.5
+     - 405.8
      - ps
      - 0.71
    * - t_err
-     - 193.2
+     - 193.3
      - 182.4
      - ps
      - 1.06
    * - E of the cycle
-     - 1781
-     - 1821
+     - 1820
+     - 1867
      - fJ
-     - 0.98
+     - 0.97
 
 t_miss is the figure nearest the bound. The hand model takes the stack's
 saturation current over the whole swing, while the line falls below
@@ -308,7 +314,7 @@ The widths below are those of ``sizes/sky130.json``. Every length is
      - 1.41
      - yes
    * - ``perr_gate.match``
-     - 2.46
+     - 2.45
      - yes
    * - ``perr_gate.parity``
      - 2.13
@@ -332,14 +338,21 @@ The widths below are those of ``sizes/sky130.json``. Every length is
      - 0.84/0.42, 1.26/0.64, 1.26/0.84, 0.64
      - no
 
+The refinement's greatest widths of ``ml_sense.pass_p`` (3.15 um) and of
+the parity gate's two devices (2.45 um) are the most that the drawn cells
+hold at the row height of the narrowest compare row, 3.17 um and 2.46 um.
+The parity gate's match device sits on that bound.
+
 The ``perr_merge`` section sizes the error-line periphery of the testbench.
 It belongs to ``ctrl``, which is not drawn yet. Its NAND4's PMOS is refined
 because it sets how soon PERR follows a falling error line, and its
 precharge because it sets how soon the line is back for the next search.
 
 The final sizes at the four checked points are given below, with SE
-1.102 ns after CLK falls and h = 0.35. The margins are those of the final
-run without mismatch, at the sized SE and with SE one step early.
+1.102 ns after CLK falls and h = 0.35, from the size run that chose them,
+whose testbench rows carried the storage cells' own ML wiring only. The
+margins are those of the final run without mismatch, at the sized SE and
+with SE one step early.
 
 .. list-table::
    :header-rows: 1
@@ -356,17 +369,17 @@ run without mismatch, at the sized SE and with SE one step early.
      - 1.419
      - 1.259
    * - t_high (ns)
-     - 0.674
+     - 0.673
      - 0.735
-     - 0.773
+     - 0.772
      - 0.642
    * - Cycle at h = 0.35 (ns)
      - 2.026
      - 2.196
-     - 2.207
+     - 2.206
      - 1.937
    * - MATCH to PERR (ps)
-     - 120.9
+     - 121.0
      - 182.4
      - 178.8
      - 88.0
@@ -376,54 +389,101 @@ run without mismatch, at the sized SE and with SE one step early.
      - 138.5
      - 69.0
    * - Miss margin (mV)
-     - 934.1
-     - 372.1
-     - 448.7
+     - 934.6
+     - 402.3
+     - 471.7
      - 1307.6
    * - Miss margin, SE one step early (mV)
-     - 768.1
-     - 230.0
-     - 300.3
+     - 768.6
+     - 260.7
+     - 324.7
      - 1200.7
    * - Match margin (mV)
      - 485.4
-     - 467.3
-     - 691.4
+     - 464.8
+     - 680.7
      - 492.7
 
-The cycle of the word row is 2.207 ns, set by the cold ss point. t_high is
+The cycle of the word row is 2.206 ns, set by the cold ss point. t_high is
 set by the error line after row B's parity error, back at 95 % 735 ps after
-CLK rises at ss and 773 ps at -40 C. The miss margins at tt and ff are
+CLK rises at ss and 772 ps at -40 C. The miss margins at tt and ff are
 large because the testbench keeps the ss SE delay at every corner, while
 the replica of ``se_gen`` will move SE with the corner. SE to MATCH takes
 142.8 ps at ss against the plan's 100 ps for the row latch.
 
-MATCH of row B falls 166.8 ps after CLK rises at ss, 283 ps before PCB
+MATCH of row B falls 166.7 ps after CLK rises at ss, 283 ps before PCB
 starts the precharge of the error line (case C2 of the design review
 record).
+
+With the drawn row's wiring on its rows, the present testbench gives at ss
+a miss margin of 292.5 mV, a match margin of 444.8 mV and, with SE one step
+early, 147.0 mV, under the 184.5 mV target. The cycle stays at 2.196 ns at
+h = 0.35 and MATCH to PERR at 182.4 ps. The sizes that meet the target with
+that wiring are those of section 4.1.
+
+4.1 Sizing at the drawn row's wiring
+------------------------------------
+
+The committed sizes were chosen with the storage cells' own ML wiring,
+5.2 fF for the nine cells. The drawn ``cam_word`` carries 10.89 fF on ML
+(section 1.2), and the testbench now carries that. Run again with it, on
+2026-12-20 in 504 s, the command chose the sizes below, with a cycle of
+2.217 ns at h = 0.38, SE 1.039 ns after CLK falls, MATCH to PERR 193.6 ps
+at ss and 194.5 ps at ss with -40 C, and 184.6 mV with SE one step early
+at ss, on the target. Only one of its 41 evaluations met every limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Committed (um)
+     - At the row's wiring (um)
+   * - ``cam_bit`` compare and reset row
+     - 0.49
+     - 0.63
+   * - ``ml_pre.ml``, ``ml_pre.pl``
+     - 2.75, 0.97
+     - 2.57, 0.66
+   * - ``ml_sense.sense_p``, ``pass_p``
+     - 3.47, 1.41
+     - 3.69, 1.37
+   * - ``perr_gate.match``, ``parity``
+     - 2.45, 2.13
+     - 2.35, 1.82
+   * - ``perr_merge.precharge``, ``nand_p``
+     - 2.27, 2.47
+     - 2.05, 3.67
+
+At those widths the layout scripts of ``ml_pre`` and ``perr_gate`` first
+broke the local-interconnect spacing (li.3, 0.17 um) in one place each,
+where a gate contact was placed at a fixed offset from a diffusion whose
+contacts then sat lower. The scripts now place those contacts from the
+neighbouring contacts, and ``tests/test_row_tiling.py`` draws both cells
+clean from this set (``tests/cases/sky130_taller_row.json``). The set was
+found too late in this run for the extracted row to be run under mismatch
+at it, so the committed sizes stay those of the run before, and the margins
+of section 5 are those of the drawn row at the committed sizes.
 
 5. Margin under mismatch
 ========================
 
 The margin target is 60 mV plus three times the sigma stored with the
 sizes, 41.5 mV, so the target is 184.5 mV. That sigma is the miss side's in
-a 20-sample run at ss on the device sizes that the last ``jonmatchsizer
-size`` started from and chose again, made before the wiring densities were
-read at the 0.49 um compare width. The run of the table below, with those
-densities, gives the same 41.5 mV.
+a 20-sample run of the ``row`` bench at ss on the schematic, on the
+committed device sizes, with the copies' decisions read at OUT_H and the
+sizing's ML wire on the row (the bench as it stood for the sizing).
 
-The tables come from the ``row`` bench, one word row on its schematic
-with two decision copies, run as::
+The tables below come from the ``row`` bench on the drawn and extracted
+``cam_word``, with extracted decision copies, run as::
 
-    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner C
+    signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C
 
 for C in tt, ss and ff, on 2026-12-20, with the committed sizes. Each
 sample has its own mismatch draw of every device of the row and of both
-copies, and the offsets are bisected inside the sample's run. The bench
-keeps the ss SE delay at every corner, as the sizing testbench does. The
-offsets are bisected over 2.0 V in 12 steps. An earlier run at ff with a
-1.2 V span gave every miss-side sample at the span, which ``signoff``
-rightly refused as a figure on which mismatch did not act.
+copies, and the offsets are bisected inside the sample's run, over 2.0 V in
+12 steps. The bench keeps the ss SE delay at every corner, as the sizing
+testbench does.
 
 The margins are given below, one table per corner, in mV. The least
 sample is the smallest of the 20.
@@ -439,17 +499,17 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 932.1
-     - 935.2
-     - 27.3
-     - 853.4
-     - 900.4
+     - 838.4
+     - 824.3
+     - 35.9
+     - 716.5
+     - 738.3
    * - Match
-     - 485.4
-     - 488.2
-     - 14.3
-     - 445.4
-     - 458.0
+     - 554.7
+     - 552.4
+     - 10.5
+     - 520.8
+     - 524.4
 
 .. list-table:: ss, 20 samples
    :header-rows: 1
@@ -462,17 +522,17 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 367.7
-     - 369.5
-     - 41.5
-     - 245.0
-     - 287.1
+     - 245.1
+     - 227.6
+     - 45.8
+     - 90.1
+     - 126.5
    * - Match
-     - 467.3
-     - 473.7
-     - 16.0
-     - 425.8
-     - 438.0
+     - 535.2
+     - 532.5
+     - 11.7
+     - 497.6
+     - 502.4
 
 .. list-table:: ff, 20 samples
    :header-rows: 1
@@ -485,39 +545,78 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 1306.2
-     - 1307.7
-     - 15.8
-     - 1260.3
-     - 1283.7
+     - 1244.1
+     - 1238.0
+     - 17.0
+     - 1187.0
+     - 1196.3
    * - Match
-     - 492.7
-     - 494.8
-     - 13.2
-     - 455.3
-     - 466.8
+     - 555.7
+     - 553.7
+     - 9.7
+     - 524.5
+     - 527.8
 
-Both margins reach 60 mV at mean minus 3 sigma at every corner, and the
-project's goal of 150 mV at the worst corner is met with the miss side at
-ss as the worst figure.
+Both margins reach 60 mV at mean minus 3 sigma at every corner on the
+extracted row. The project's goal of 150 mV at the worst corner is missed
+by the miss side at ss, 90.1 mV, because the drawn row's ML carries
+10.89 fF of wiring where the sizing assumed 5.2 fF. The sizes of section
+4.1, chosen with that wiring, have not been run under mismatch yet.
 
-The bench's row runs a matching search before the miss, while the sizing
-testbench's row A misses in its first search, starting from its operating
-point. A miss that follows a held match latches a little later, and the
-bench's nominal miss margin at ss is 367.7 mV against the testbench's
-372.1 mV.
+The same bench on the schematic, without the drawn wiring, is compared
+with the extracted row at ss, without mismatch, below.
 
-The crossings of the corners were run once, without mismatch, with the
-same bench::
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 0 --corner ss --at temp=-40
-    signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 0 --corner ff --at temp=100 --at vdd=1.6
+   * - Figure at ss, no mismatch
+     - Schematic
+     - Extracted
+     - Ratio
+   * - Miss margin (mV)
+     - 519.5
+     - 245.1
+     - 0.47
+   * - Match margin (mV)
+     - 496.1
+     - 535.2
+     - 1.08
+   * - t_miss of the far-end bit (ps)
+     - 251.9
+     - 384.8
+     - 1.53
+   * - SE to MATCH (ps)
+     - 142.6
+     - 187.5
+     - 1.31
+   * - MATCH to ERR (ps)
+     - 107.3
+     - 135.2
+     - 1.26
+   * - Energy of the miss cycle (fJ)
+     - 1082.5
+     - 1232.4
+     - 1.14
+   * - Sense trip point (V)
+     - 0.785
+     - 0.760
+     - 0.97
 
-The figures are given below. The match margin is least at ff with 100 C
-and 1.60 V, where the low-threshold PMOS has its lowest threshold and the
-matching line its highest leakage, and it still holds 258 mV. The passive
-corners do not enter these runs, because ``cam_word`` is not drawn and its
-schematic has no wiring. That crossing waits for the extracted row.
+The commands were ``signoff sim signoff/cam16x10_sky130.toml row --samples 0
+--corner ss``, with and without ``--schematic``. The extracted row is slower
+in every path, because its ML carries 10.89 fF of wiring and the extracted
+senses and error stack carry their own.
+
+The crossings of the corners were run once on the extracted row, without
+mismatch, with the same bench::
+
+    signoff sim signoff/cam16x10_sky130.toml row --samples 0 --corner ss --at temp=-40
+    signoff sim signoff/cam16x10_sky130.toml row --samples 0 --corner ff --at temp=100 --at vdd=1.6
+
+The figures are given below. The row holds no resistor or capacitor device
+of the kit, whose models are what the passive corners change, so the
+crossing of the passives to the opposite extreme was not run on its own.
 
 .. list-table::
    :header-rows: 1
@@ -527,33 +626,39 @@ schematic has no wiring. That crossing waits for the extracted row.
      - ss, -40 C
      - ff, 100 C, 1.60 V
    * - Miss margin (mV)
-     - 445.8
-     - 878.9
+     - 355.5
+     - 766.6
    * - Match margin (mV)
-     - 691.4
-     - 257.8
+     - 750.5
+     - 317.9
    * - t_miss of the far-end bit (ps)
-     - 314.6
-     - 283.6
+     - 383.1
+     - 318.3
    * - SE to MATCH (ps)
-     - 138.5
-     - 96.6
+     - 179.2
+     - 124.7
    * - MATCH to ERR (ps)
-     - 96.0
-     - 80.4
+     - 126.4
+     - 98.3
 
 The first sizing of the word row used a skewed inverter and a clocked
-latch. Under the same kind of run, with the sense sized for speed alone,
-its margin at ss was 7.1 mV at mean minus 3 sigma (finding R12), and the
-sizes assumed a sigma of 15 mV from an area estimate.
+latch. Under a run of the same kind on the schematic, with the sense sized
+for speed alone, its miss margin at ss was 7.1 mV at mean minus 3 sigma
+(finding R12), and the sizes assumed a sigma of 15 mV from an area
+estimate.
+
+Before the row was drawn, the same 20-sample runs on the schematic, with
+the decisions read at OUT_H and the sizing's ML wire on the row, gave
+853.4, 245.0 and 1260.3 mV at mean minus 3 sigma on the miss side at tt,
+ss and ff, and 445.4, 425.8 and 455.3 mV on the match side.
 
 6. Run time and ngspice start-up
 ================================
 
-On the 8-core machine the command took 199 s of wall time on 2026-12-20,
+On the 8-core machine the command took 351 s of wall time on 2026-12-20,
 for 41 evaluations, the final run and the three checks, against an aim of
-60 s. The three runs before it, from the first sizing's sizes and then
-from their own results, took 219 s, 305 s and 255 s.
+60 s. The four runs before it, from the first sizing's sizes and then from
+their own results, took 219 s, 305 s, 255 s and 199 s.
 The command runs no Monte Carlo sample itself. It reads the sigma stored
 with the sizes.
 

@@ -4,6 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import json
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,16 +14,30 @@ from jonmatchsizer import kits
 from jonmatchsizer.sizing import equations, size, word
 
 ROOT      = Path(__file__).resolve().parents[1]
-FIXTURE   = ROOT / "tests" / "fixtures" / "cam_bit_extracted.spice"
+CONFIG    = ROOT / "signoff" / "cam16x10_sky130.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 TOLERANCE = 0.03
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """cam_bit and cam_word extracted from the built layouts by signoff."""
+    assert shutil.which("signoff"), "signoff is not on the path"
+    for cell in ("cam_bit", "cam_word"):
+        assert (ROOT / "build" / "sky130" / "gds" / f"{cell}.gds").is_file(), \
+            f"{cell}.gds is not built; run make build first"
+    result = subprocess.run(["signoff", "extract", str(CONFIG), "cam_bit", "cam_word"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return {cell: EXTRACTED / f"{cell}.spice" for cell in ("cam_bit", "cam_word")}
 
 
 def net_capacitance(path, nets):
     """Sum of the extracted capacitors on each net in F, and device widths by gate net."""
     lines = Path(path).read_text().splitlines()
-    if not lines or "signoff extract" not in lines[0]:
-        raise ValueError(f"{path}: the first line must name the extraction command")
-    totals = dict.fromkeys(nets, 0.0)
+    if not lines or "extracted by" not in lines[0]:
+        raise ValueError(f"{path}: the first line must name the extraction")
+    totals = {net.lower(): 0.0 for net in nets}
     widths = {}
     for line in lines[1:]:
         fields = line.split()
@@ -33,12 +49,12 @@ def net_capacitance(path, nets):
                 raise ValueError(f"{path}: short capacitor line '{line}'")
             value = float(fields[3])
             for net in fields[1:3]:
-                if net in totals:
-                    totals[net] += value
+                if net.lower() in totals:
+                    totals[net.lower()] += value
         elif name.startswith("X") and len(fields) > 2:
             for field in fields:
                 if field.startswith("w="):
-                    widths[fields[2]] = float(field[2:])
+                    widths[fields[2].lower()] = float(field[2:])
     empty = [net for net, total in totals.items() if total <= 0.0]
     if empty:
         raise ValueError(f"{path}: no capacitance on {', '.join(empty)}")
@@ -59,19 +75,28 @@ def committed():
 # Densities against the extraction
 # ------------------------------------------------------------------------------
 
-def test_wiring_constants_follow_the_extraction():
-    totals, widths = net_capacitance(FIXTURE, ("ML", "SL"))
-    check_density("WIRE_ML_PER_CELL", word.WIRE_ML_PER_CELL, totals["ML"])
-    check_density("WIRE_SL_PER_CELL", word.WIRE_SL_PER_CELL, totals["SL"])
+def test_wiring_constants_follow_the_extraction(extracted):
+    totals, _ = net_capacitance(extracted["cam_bit"], ("ML", "SL"))
+    check_density("WIRE_ML_PER_CELL", word.WIRE_ML_PER_CELL, totals["ml"])
+    check_density("WIRE_SL_PER_CELL", word.WIRE_SL_PER_CELL, totals["sl"])
     assert word.WIRE_COLUMN_PER_UM * word.ROW_PITCH == pytest.approx(word.WIRE_SL_PER_CELL)
     assert word.WIRE_ROW_PER_UM * word.CELL_WIDTH == pytest.approx(word.WIRE_ML_PER_CELL)
 
 
-def test_fixture_was_extracted_at_the_committed_compare_width():
-    # a new compare width redraws the cell, so the fixture and constants must follow
+def test_row_wiring_follows_the_extraction(extracted):
+    # the word testbench puts the drawn row's ML and PL wiring on the schematic rows
+    totals, _ = net_capacitance(extracted["cam_word"], ("ML", "PL"))
+    table, ss = committed()
+    load = word.loads(ss, table)
+    check_density("ML of the row", load.c_ml_wire, totals["ml"])
+    check_density("WIRE_PL_ROW", load.c_pl_wire, totals["pl"])
+
+
+def test_extraction_is_at_the_committed_compare_width(extracted):
+    # a new compare width redraws the cell, so the constants must follow
     table, _ = committed()
-    _, widths = net_capacitance(FIXTURE, ("ML", "SL"))
-    assert widths["SL"] == pytest.approx(table["cam_bit"]["compare_search"]["w"])
+    _, widths = net_capacitance(extracted["cam_bit"], ("ML", "SL"))
+    assert widths["sl"] == pytest.approx(table["cam_bit"]["compare_search"]["w"])
 
 
 @pytest.mark.parametrize("share, passes", [(0.029, True), (0.031, False),
@@ -84,19 +109,19 @@ def test_density_check_just_inside_and_past_its_limit(share, passes):
             check_density("wire", 1e-15 * (1.0 + share), 1e-15)
 
 
-def test_missing_fixture_fails(tmp_path):
+def test_missing_extraction_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         net_capacitance(tmp_path / "cam_bit_extracted.spice", ("ML", "SL"))
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "* cam_bit, extracted by Magic\nCw1 ML SL 5e-17\n",
-    "* signoff extract\nCw1 ML SL five\n",
-    "* signoff extract\nCw1 ML\n",
-    "* signoff extract\nCw1 BL SL 4e-16\n",
+    "* cam_bit\nCw1 ML SL 5e-17\n",
+    "* cam_bit, extracted by Magic\nCw1 ML SL five\n",
+    "* cam_bit, extracted by Magic\nCw1 ML\n",
+    "* cam_bit, extracted by Magic\nCw1 BL SL 4e-16\n",
 ])
-def test_garbled_fixture_fails(tmp_path, text):
+def test_garbled_extraction_fails(tmp_path, text):
     path = tmp_path / "cam_bit_extracted.spice"
     path.write_text(text)
     with pytest.raises(ValueError):

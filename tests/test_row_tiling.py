@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "layout" / "sky130"
 SIZES = ROOT / "sizes" / "sky130.json"
+TALLER_ROW = Path(__file__).parent / "cases" / "sky130_taller_row.json"
 
 # cell, neighbour, neighbour's line, side of the neighbour
 PAIRS = [
@@ -34,9 +35,9 @@ def magic(script, **settings):
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
 
 
-def tile_errors(cell, neighbour, line, side, rail):
+def tile_errors(cell, neighbour, line, side, rail, sizes=SIZES):
     result = magic(LAYOUT / "row_tile_check.tcl", JMS_CELL=cell, JMS_NEIGHBOUR=neighbour,
-                   JMS_LINE=line, JMS_SIDE=side, JMS_RAIL=rail, JMS_SIZES=SIZES)
+                   JMS_LINE=line, JMS_SIDE=side, JMS_RAIL=rail, JMS_SIZES=sizes)
     found = re.search(r"^row_tile_check: (\d+) errors, (\d+) at \S+$", result.stdout, re.M)
     assert result.returncode == 0 and found, result.stderr or result.stdout[-2000:]
     return int(found[1]), int(found[2])
@@ -63,6 +64,19 @@ def test_cell_beside_a_storage_cell_tiles_clean_about_vss(cell, neighbour, line,
 @pytest.mark.parametrize("cell", ["ml_pre", "perr_gate"])
 def test_cell_beside_itself_tiles_clean(cell, rail):
     assert tile_errors(cell, cell, "ML", "left", rail) == (0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Taller row
+# ------------------------------------------------------------------------------
+
+# In this set the contacts of the PL and em fingers reach within 0.17 um of
+# the gate contacts beside them unless those are placed from the columns'
+# contact spans (li.3).
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+@pytest.mark.parametrize("cell", ["ml_pre", "perr_gate"])
+def test_taller_row_tiles_clean(cell, rail):
+    assert tile_errors(cell, cell, "ML", "left", rail, TALLER_ROW) == (0, 0)
 
 
 # ------------------------------------------------------------------------------

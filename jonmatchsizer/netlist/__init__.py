@@ -124,7 +124,6 @@ def _row_parameters(kit, cell_sizes, bits):
         ("row_span",      word_deck.SPAN),
         ("row_steps",     word_deck.STEPS),
         ("row_c_sl",      load.c_sl),
-        ("row_c_ml_wire", load.c_ml_wire),
         ("row_c_err",     load.c_err_rows + load.c_err_wire),
     )
     lines = [f"* {ROW_PARAMETERS}",

@@ -25,15 +25,17 @@ GRID        = 0.01      # um, the layout grid of a width
 # and the reset device that shares their row move together. The NAND4 that
 # merges the error lines and the lines' precharge belong to ctrl, which is not
 # drawn yet. They are sized here, because the NAND4's PMOS sets how soon PERR
-# follows a falling error line and the precharge sets the high phase.
+# follows a falling error line and the precharge sets the high phase. The
+# greatest widths of pass_p and of the parity gate are the most that the drawn
+# cells hold at the row height of the narrowest compare row.
 VARIABLES = (
     ("ml_pre",    ("ml",),                                    0.42, 3.00),
     ("ml_pre",    ("pl",),                                    0.42, 1.50),
     ("cam_bit",   ("compare_bit", "compare_search", "reset"), 0.42, 0.64),
     ("ml_sense",  ("sense_p",),                               1.00, 4.00),
-    ("ml_sense",  ("pass_p",),                                1.00, 4.00),
-    ("perr_gate", ("match",),                                 0.42, 3.00),
-    ("perr_gate", ("parity",),                                0.42, 3.00),
+    ("ml_sense",  ("pass_p",),                                1.00, 3.15),
+    ("perr_gate", ("match",),                                 0.42, 2.45),
+    ("perr_gate", ("parity",),                                0.42, 2.45),
     ("perr_merge", ("nand_p",),                               0.84, 4.00),
     ("perr_merge", ("precharge",),                            0.84, 3.00),
 )

@@ -119,9 +119,10 @@ def sense_loads(corner, table):
 def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     """Hand figures of the word deck's rows at one corner, SI units."""
     cells = bits + 1
+    # the row's ML wire, spread over its cells
     line = (_width(table, "cam_bit", "compare_bit"), _width(table, "cam_bit", "compare_search"),
             _width(table, "ml_pre", "ml"), _width(table, "ml_sense", "sense_p"),
-            word.WIRE_ML_PER_CELL)
+            word.WIRE_ML_PER_CELL + word.WIRE_ML_PERIPHERY / cells)
     trip = equations.v_trip(corner, _width(table, "ml_sense", "sense_p"),
                             _width(table, "ml_sense", "reset_n"))
 
@@ -162,7 +163,7 @@ def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     c_pl = equations.c_ml(corner, 1, _width(table, "cam_bit", "compare_bit"),
                           _width(table, "cam_bit", "compare_search"),
                           _width(table, "ml_pre", "pl"), _width(table, "ml_sense", "sense_p"),
-                          word.WIRE_ML_PER_CELL)
+                          word.WIRE_PL_ROW)
     search = _width(table, "cam_bit", "compare_search")
     c_sl = load.c_sl + word.SIMULATED * corner.nmos.cgate * search
     # rows A and C discharge ML, rows A and B discharge PL; a sense whose line

@@ -13,7 +13,7 @@ ROWS      = 16
 BITS      = 8
 SIMULATED = 3         # rows in the deck
 DRAIN     = 20e-6     # A, the current that reads row C's match-line load
-DECIDE    = 0.35e-9   # s after SE, when a copy's held output is read
+DECIDE    = 0.35e-9   # s after SE, when a copy's master node is read
 TEMPLATE  = Path(__file__).with_name("word_row.sp.j2")
 
 # ------------------------------------------------------------------------------
@@ -32,6 +32,13 @@ WIRE_SL_PER_CELL = 1.288e-15
 
 WIRE_ROW_PER_UM    = WIRE_ML_PER_CELL / CELL_WIDTH    # F per um
 WIRE_COLUMN_PER_UM = WIRE_SL_PER_CELL / ROW_PITCH
+
+# What the drawn cam_word adds to ML beyond its storage cells' own wiring
+# (the periphery, the metal3 route past the parity cell to the sense, and the
+# neighbours), and the whole wiring of PL, from `signoff extract` of cam_word
+# at the committed sizes
+WIRE_ML_PERIPHERY = 5.69e-15
+WIRE_PL_ROW       = 2.45e-15
 
 # The error lines run down the sense column like SL, to the merging NAND4 in
 # ctrl between rows 7 and 8. The outermost line of each half passes every row
@@ -164,6 +171,7 @@ class Loads:
     c_ml_wire:  float
     c_err_rows: float
     c_err_wire: float
+    c_pl_wire:  float = WIRE_PL_ROW
     c_perr:     float = 4e-15
 
 
@@ -178,7 +186,7 @@ def loads(corner, sizes, bits=BITS, rows=ROWS, simulated=SIMULATED, error_rows=E
     """Capacitance of the rows not simulated, from the device data, and the wires."""
     search = sizes["cam_bit"]["compare_search"]["w"]
     c_sl = max(0, rows - simulated) * corner.nmos.cgate * search + rows * WIRE_SL_PER_CELL
-    c_ml_wire = (bits + 1) * WIRE_ML_PER_CELL
+    c_ml_wire = (bits + 1) * WIRE_ML_PER_CELL + WIRE_ML_PERIPHERY
 
     # error line
     per_line = min(error_rows, rows)
@@ -234,6 +242,7 @@ def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Tim
         rows=[{"name": row, "instance": f"x{row}"} for row in names],
         final=final, row_c="xc", drain_current=DRAIN, t_drain=timing.t_fall + 0.1e-9,
         bit_ports=_bit_ports(bits), c_ml_wire=f"{load.c_ml_wire:.4e}",
+        c_pl_wire=f"{load.c_pl_wire:.4e}",
         initial=_initial(vdd, bits, names, clean), clean=clean,
         c_err_rows=f"{load.c_err_rows:.4e}", c_err_wire=f"{load.c_err_wire:.4e}",
         c_perr=f"{load.c_perr:.4e}",

@@ -40,6 +40,7 @@ X{{ row.name }} wl vrst pcb se clk err match_{{ row.name }} matchh_{{ row.name }
 + {{ bit_ports }}
 + vdd vss cam_word
 C{{ row.name }}ml {{ row.instance }}.ml 0 {{ c_ml_wire }}
+C{{ row.name }}pl {{ row.instance }}.pl 0 {{ c_pl_wire }}
 {%- endfor %}
 
 {%- if final %}
@@ -71,7 +72,8 @@ Cperr perr  0 {{ c_perr }}
 
 * ------------------------------------------------------------------------------
 * Decision copies of ml_sense: a row's ML plus an offset, the probed SE or the
-* SE one trim step early, and CLK
+* SE one trim step early, and CLK. A copy's decision is read at its master
+* node Y, which closes when SE rises; OUT_H follows it through the slave.
 * ------------------------------------------------------------------------------
 {% for copy in copies %}
 E{{ copy.name }} l{{ copy.name }} 0 vol='v({{ copy.row }}.ml) {{ copy.sign }} {{ copy.offset }}'
@@ -129,7 +131,7 @@ meas tran e_vdd    integ i(vdd) from=0 to={{ t_stop }}
 meas tran e_{{ line.name }} integ i(v{{ line.name }}) from=0 to={{ t_rise }}
 {%- endfor %}
 {%- for copy in copies %}
-meas tran d_{{ copy.name }} find v(h{{ copy.name }}) at={{ t_decided if copy.se == 'se' else t_decided_early }}
+meas tran d_{{ copy.name }} find v(x{{ copy.name }}.y) at={{ t_decided if copy.se == 'se' else t_decided_early }}
 {%- endfor %}
 let miss_ps   = (t_ml - t_sl) * 1e12
 let latch_ps  = (t_match - t_se50) * 1e12
@@ -189,10 +191,10 @@ while step < {{ steps }}
   alter voffea dc = $&mid_ea
   alter voffeb dc = $&mid_eb
   tran {{ step_time }} {{ t_decided + 50e-12 }}
-  meas tran qa find v(hfa) at={{ t_decided }}
-  meas tran qb find v(hfb) at={{ t_decided }}
-  meas tran qea find v(hea) at={{ t_decided_early }}
-  meas tran qeb find v(heb) at={{ t_decided_early }}
+  meas tran qa find v(xfa.y) at={{ t_decided }}
+  meas tran qb find v(xfb.y) at={{ t_decided }}
+  meas tran qea find v(xea.y) at={{ t_decided_early }}
+  meas tran qeb find v(xeb.y) at={{ t_decided_early }}
   set qa_text = "$&qa"
   set qb_text = "$&qb"
   set qea_text = "$&qea"

@@ -48,15 +48,21 @@ proc draw_ml_pre {cell sizes_path} {
 
     # PCB: gates joined by a poly bar under the strip, contact under a VDD
     # column 0.32 um off the diffusion (licon.9 with psdm.5a)
-    set ypc [expr {$yb - 0.32}]
-    rect poly [expr {[lindex $gates 0] - 0.075}] $ypc [expr {[lindex $gates end] + 0.075}] [expr {$yb - 0.13}]
     set vdd_columns {}
-    foreach x $columns node $nodes {
+    set vdd_spans {}
+    foreach x $columns node $nodes span $spans {
         if {$node eq "VDD"} {
             lappend vdd_columns $x
+            lappend vdd_spans $span
         }
     }
-    set xpcb [lindex $vdd_columns [expr {[llength $vdd_columns] / 2}]]
+    set middle [expr {[llength $vdd_columns] / 2}]
+    set xpcb [lindex $vdd_columns $middle]
+
+    # The contact drops further when the column's contacts sit low in a
+    # short finger, because its li must stay 0.17 um under the column's (li.3).
+    set ypc [expr {min($yb - 0.32, [lindex $vdd_spans $middle 0] - 0.08 - 0.17 - 0.165)}]
+    rect poly [expr {[lindex $gates 0] - 0.075}] $ypc [expr {[lindex $gates end] + 0.075}] [expr {$yb - 0.13}]
     poly_contact $xpcb $ypc
 
     # ----------------------------------------------------------------------
@@ -67,7 +73,19 @@ proc draw_ml_pre {cell sizes_path} {
     for {set x [expr {$x0 + 0.215}]} {$x < $width - 0.3} {set x [expr {$x + 0.86}]} {
         lappend vss_taps $x
     }
-    row_rails $grid $width $vss_taps $vdd_columns
+
+    # A VDD column at either edge of the cell would put its tap contact 0.11 um
+    # inside the end of the tie's implant (licon.7), so it meets the rail
+    # through mcon alone and the inner VDD columns tie the well.
+    set vdd_taps {}
+    foreach x $vdd_columns {
+        if {$x - 0.085 < 0.30 - 1e-9 || $x + 0.085 > $width - 0.30 + 1e-9} {
+            mcon_line $x $yvdd
+        } else {
+            lappend vdd_taps $x
+        }
+    }
+    row_rails $grid $width $vss_taps $vdd_taps
 
     # ----------------------------------------------------------------------
     # Wiring

@@ -37,15 +37,17 @@ proc draw_perr_gate {cell sizes_path} {
     set width [expr {ceil(($x_vss + 0.375) * 100.0 - 1e-6) / 100.0}]
 
     # Gate contacts sit above the stack, pushed out sideways so NE can rise
-    # in li between them.
+    # in li between them. Each one also clears the li of the outer column
+    # below it by 0.17 um (li.3), which a full column of contacts reaches.
+    set clear [expr {0.08 + 0.17 + 0.165}]
     set x_match [expr {$g_em - 0.145}]
-    set y_match [expr {$yb + $w_em + 0.295}]
+    set y_match [expr {max($yb + $w_em + 0.295, [lindex $span_err 1] + $clear)}]
     rect poly [expr {$g_em - 0.075}] [expr {$yb + $w_em}] [expr {$g_em + 0.075}] $y_match
     poly_contact $x_match $y_match
     mcon_line $x_match $y_match
 
     set x_pe [expr {$g_ep + 0.145}]
-    set y_pe [expr {$yb + $w_ep + 0.295}]
+    set y_pe [expr {max($yb + $w_ep + 0.295, [lindex $span_vss 1] + $clear)}]
     rect poly [expr {$g_ep - 0.075}] [expr {$yb + $w_ep}] [expr {$g_ep + 0.075}] $y_pe
     poly_contact $x_pe $y_pe
     mcon_line $x_pe $y_pe

@@ -4,7 +4,7 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` exists as a netlist, and the `row` bench measures it on its schematic. The rest of the macro and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 199 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 351 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
 
 ## 3. Kits
 
@@ -191,7 +191,7 @@ SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end
 
 ### 5.4 Word row
 
-`cam_word` is one row of the array. Its file holds the row alone and instantiates the cells by name, so a testbench includes the cell files with it. ML and PL keep their names inside the row, so a testbench can probe them (`v(xrow.ml)` for an instance `xrow`).
+`cam_word` is one row of the array, drawn by placing the drawn cells (`doc/cells.rst`, section 9). Its file holds the row alone and instantiates the cells by name, so a testbench includes the cell files with it. ML and PL keep their names inside the row, so a testbench can probe them (`v(xrow.ml)` for an instance `xrow`).
 
 The ports are listed below in netlist order, with `<i>` running from 0 to 7.
 
@@ -225,7 +225,7 @@ A device exactly on a bin edge (W = 1 um) can take the other bin under the two s
 
 ### 5.6 Row bench
 
-`benches/row.sp` runs one `cam_word` over two search cycles at the 2.5 ns cycle limit and the stored h. The first cycle matches the stored word, whose parity is inverted, and the second misses by the far-end bit. Two decision copies of `ml_sense` read the row's ML plus an offset, with the row's SE and CLK. Each offset is bisected inside one run to the largest value at which its copy still decides as its row should, so a sample keeps its mismatch draw. The figures are given below.
+`benches/row.sp` runs one `cam_word` over two search cycles at the 2.5 ns cycle limit and the stored h. The first cycle matches the stored word, whose parity is inverted, and the second misses by the far-end bit. Two decision copies of `ml_sense` read the row's ML plus an offset, with the row's SE and CLK, and each copy's decision is read at its master node Y 0.35 ns after SE. Each offset is bisected inside one run to the largest value at which its copy still decides as its row should, so a sample keeps its mismatch draw. The figures are given below.
 
 | Figure | Measured |
 |---|---|
@@ -236,4 +236,4 @@ A device exactly on a bin edge (W = 1 um) can take the other bin under the two s
 | `row.parity_ps` | MATCH at 50 % to ERR at 50 % falling, row with a parity error |
 | `row.energy_fj` | VDD and search-line energy of the miss cycle |
 
-The timing and loads come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. `cam_word` is not drawn yet, so the bench runs on the schematic. The 20-sample margin tables of `doc/sizing.rst` come from `signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner C` at each corner, and a whole `signoff run` prints the same stretch rows.
+The timing and the loads of the other rows come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. The bench runs on the extracted `cam_word`, whose ML carries its drawn wire. With `--schematic` it runs on the netlist, which has no wire on ML. The 20-sample margin tables of `doc/sizing.rst` come from `signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C` at each corner. A whole `signoff run` prints the same stretch rows, with the margins' 20 samples at tt only. With the samples at ss and ff as well, the whole check took 17.6 minutes on the 8-core machine, past the 15 minutes that the row's samples may take in CI, so the ss and ff samples are run outside CI with `signoff sim`.
