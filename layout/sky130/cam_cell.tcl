@@ -89,6 +89,29 @@ proc via1_pad {x y} {
     rect m2   [expr {$x - 0.13}]  [expr {$y - 0.16}]  [expr {$x + 0.13}]  [expr {$y + 0.16}]
 }
 
+# Rows of a tile mirrored onto one rail: y and mirrored, for each of the two
+proc rows_about {rail height} {
+    switch -- $rail {
+        VDD {return [list 0 0 $height 1]}
+        VSS {return [list [expr {-$height}] 1 0 0]}
+        default {error "no rail $rail"}
+    }
+}
+
+# Magic's full rules on the top cell; prints each rule under tag, returns the count
+proc full_drc_count {tag} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        puts "$tag: $why ([llength $boxes])"
+        incr count [llength $boxes]
+    }
+    return $count
+}
+
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------

@@ -29,11 +29,7 @@ proc row_tile_errors {cell neighbour line side rail sizes_path} {
         set places [list $cell 0 $neighbour $width]
         set column [list 0 $width]
     }
-    switch -- $rail {
-        VDD {set rows [list 0 0 $height 1]}
-        VSS {set rows [list [expr {-$height}] 1 0 0]}
-        default {error "no rail $rail"}
-    }
+    set rows [rows_about $rail $height]
 
     load ${cell}_tile -silent
     foreach {name x} $places {

@@ -28,16 +28,7 @@ proc sense_tile_errors {sizes_path} {
             move s [format %.3fum $height]
         }
     }
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        puts "sense_tile_check: $why ([llength $boxes])"
-        incr count [llength $boxes]
-    }
-    return $count
+    return [full_drc_count sense_tile_check]
 }
 
 if {[catch {sense_tile_errors $env(JMS_SIZES)} count]} {

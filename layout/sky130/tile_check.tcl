@@ -9,11 +9,7 @@ source [file join [file dirname [info script]] cam_cell.tcl]
 proc tile_errors {cell line sizes_path pitch_trim rail} {
     lassign [draw_cam_cell $cell $line $sizes_path] width height
     set pitch [expr {$width - $pitch_trim}]
-    switch -- $rail {
-        VDD {set rows [list 0 0 $height 1]}
-        VSS {set rows [list [expr {-$height}] 1 0 0]}
-        default {error "no rail $rail"}
-    }
+    set rows [rows_about $rail $height]
     load ${cell}_tile -silent
     foreach x [list 0 $pitch] {
         foreach {y mirrored} $rows {
@@ -24,16 +20,7 @@ proc tile_errors {cell line sizes_path pitch_trim rail} {
             }
         }
     }
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        puts "tile_check: $why ([llength $boxes])"
-        incr count [llength $boxes]
-    }
-    return $count
+    return [full_drc_count tile_check]
 }
 
 set trim [expr {[info exists env(JMS_PITCH_TRIM)] ? $env(JMS_PITCH_TRIM) : 0.0}]

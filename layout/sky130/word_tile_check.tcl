@@ -10,11 +10,7 @@ source [file join [file dirname [info script]] cam_word.tcl]
 # VSS below it.
 proc word_tile_errors {rail sizes_path} {
     lassign [draw_cam_word cam_word $sizes_path] width height
-    switch -- $rail {
-        VDD {set rows [list 0 0 $height 1]}
-        VSS {set rows [list [expr {-$height}] 1 0 0]}
-        default {error "no rail $rail"}
-    }
+    set rows [rows_about $rail $height]
 
     load cam_word_tile -silent
     foreach {y mirrored} $rows {
@@ -24,17 +20,7 @@ proc word_tile_errors {rail sizes_path} {
             upsidedown
         }
     }
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        puts "word_tile_check: $why ([llength $boxes])"
-        incr count [llength $boxes]
-    }
-    return $count
+    return [full_drc_count word_tile_check]
 }
 
 if {[catch {word_tile_errors $env(JMS_RAIL) $env(JMS_SIZES)} count]} {
