@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 17.6 minutes on 2026-12-20 from a clean clone (set-up 30 s, build 2 s, tests 191 s, sign-off 834 s), most of the sign-off being the `row` bench's 60 Monte Carlo samples. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine; this check alone would take about 70 minutes there, over the 60-minute CI budget.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 11.1 minutes on 2026-12-20 from a clean clone (set-up 36 s, build 5 s, tests 274 s, sign-off 349 s), most of the sign-off being the `row` bench on the extracted word row, with its 20 Monte Carlo samples at tt. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine; this check alone would take about 45 minutes there, and the full macro's would exceed the 60-minute CI budget.
 
 ## 2. Tools
 
