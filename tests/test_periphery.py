@@ -254,23 +254,22 @@ def test_word_connections(written):
 # Sense in ngspice
 # ------------------------------------------------------------------------------
 
-def test_sense_in_ngspice(written, tmp_path):
-    kit = kits.load("sky130")
-    corner = kit.CORNERS["tt"]
-    vdd = corner.vdd
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    library = Path(pdk_root) / kit.MODEL_LIBRARY
-    assert library.is_file(), f"{library} not found"
-    assert shutil.which("ngspice"), "ngspice not found"
+# Figures of the sense cycle deck
+SENSE_FIGURES = (
+    "om_before", "ox_before", "om_search", "ox_search", "om_reset", "om_idle", "ox_idle",
+    "hm_search", "hx_search", "hm_held", "hx_held", "om_next", "ox_next", "hm_next",
+    "hx_next", "mm_before", "mx_before", "mm_search", "mx_search")
 
-    # Cycle 1 searches a matching line (lm) and a missing one (lx). In cycle 2
-    # lm misses and lx matches, so the held outputs must keep cycle 1 until SE.
-    high, low = 0.9 * vdd, 0.1 * vdd
-    deck = tmp_path / "sense.spice"
-    deck.write_text(f"""ml_sense search cycle check
+
+def sense_cycle_deck(title, library, corner, cell, idle=3.2):
+    """Two search cycles of two ml_sense instances read from the netlist file cell.
+
+    idle is the time (ns) at which OUT's idle window after the first search opens.
+    """
+    vdd = corner.vdd
+    return f"""{title}
 .lib {library} {corner.section}
-.include {written["ml_sense"]}
+.include {cell}
 .temp {corner.temp}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -292,8 +291,8 @@ meas tran ox_before  max v(ox) from=0.2n to=1.95n
 meas tran om_search  find v(om) at=2.6n
 meas tran ox_search  max v(ox) from=2.05n to=3n
 meas tran om_reset   trig v(clk) val={vdd / 2} rise=1 targ v(om) val={vdd / 2} fall=1
-meas tran om_idle    max v(om) from=3.2n to=4.95n
-meas tran ox_idle    max v(ox) from=3.2n to=4.95n
+meas tran om_idle    max v(om) from={idle}n to=4.95n
+meas tran ox_idle    max v(ox) from={idle}n to=4.95n
 meas tran hm_search  find v(hm) at=2.6n
 meas tran hx_search  find v(hx) at=2.6n
 meas tran hm_held    min v(hm) from=2.6n to=4.95n
@@ -308,12 +307,25 @@ meas tran mm_search  max v(mm) from=2.05n to=3n
 meas tran mx_search  find v(mx) at=2.6n
 .endc
 .end
-""")
+"""
 
-    values = spice.run(deck.read_text(), tmp_path / "run", expect=(
-        "om_before", "ox_before", "om_search", "ox_search", "om_reset", "om_idle", "ox_idle",
-        "hm_search", "hx_search", "hm_held", "hx_held", "om_next", "ox_next", "hm_next",
-        "hx_next", "mm_before", "mx_before", "mm_search", "mx_search"))
+
+def test_sense_in_ngspice(written, tmp_path):
+    kit = kits.load("sky130")
+    corner = kit.CORNERS["tt"]
+    vdd = corner.vdd
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    library = Path(pdk_root) / kit.MODEL_LIBRARY
+    assert library.is_file(), f"{library} not found"
+    assert shutil.which("ngspice"), "ngspice not found"
+
+    # Cycle 1 searches a matching line (lm) and a missing one (lx). In cycle 2
+    # lm misses and lx matches, so the held outputs must keep cycle 1 until SE.
+    high, low = 0.9 * vdd, 0.1 * vdd
+    values = spice.run(sense_cycle_deck("ml_sense search cycle check", library, corner,
+                                        written["ml_sense"]),
+                       tmp_path / "run", expect=SENSE_FIGURES)
 
     # Return-to-zero output
     assert values["om_before"] < low

@@ -3,17 +3,12 @@
 # Row periphery cells abut the storage cells without DRC errors
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "layout" / "sky130"
-SIZES = ROOT / "sizes" / "sky130.json"
+from layout_runner import LAYOUT, SIZES, magic
 TALLER_ROW = Path(__file__).parent / "cases" / "sky130_taller_row.json"
 
 # cell, neighbour, neighbour's line, side of the neighbour
@@ -25,18 +20,8 @@ PAIRS = [
 ]
 
 
-def magic(script, **settings):
-    program = shutil.which("magic")
-    assert program, "magic is not on the path"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-    environment = dict(os.environ, **{key: str(value) for key, value in settings.items()})
-    return subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
-
-
 def tile_errors(cell, neighbour, line, side, rail, sizes=SIZES):
-    result = magic(LAYOUT / "row_tile_check.tcl", JMS_CELL=cell, JMS_NEIGHBOUR=neighbour,
+    result = magic(LAYOUT / "row_tile_check.tcl", timeout=600, JMS_CELL=cell, JMS_NEIGHBOUR=neighbour,
                    JMS_LINE=line, JMS_SIDE=side, JMS_RAIL=rail, JMS_SIZES=sizes)
     found = re.search(r"^row_tile_check: (\d+) errors, (\d+) at \S+$", result.stdout, re.M)
     assert result.returncode == 0 and found, result.stderr or result.stdout[-2000:]
@@ -87,7 +72,7 @@ def test_taller_row_tiles_clean(cell, rail):
 def test_garbled_sizes_stop_the_script(tmp_path, cell):
     sizes = tmp_path / "sky130.json"
     sizes.write_text("{ not json")
-    result = magic(LAYOUT / f"{cell}.tcl", JMS_SIZES=sizes, JMS_GDS_DIR=tmp_path)
+    result = magic(LAYOUT / f"{cell}.tcl", timeout=600, JMS_SIZES=sizes, JMS_GDS_DIR=tmp_path)
     assert result.returncode == 2
     assert result.stderr.strip() == f"{cell}: {sizes}: not valid JSON"
     assert not (tmp_path / f"{cell}.gds").exists()

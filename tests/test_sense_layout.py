@@ -13,21 +13,14 @@ from pathlib import Path
 import pytest
 
 from jonmatchsizer import kits, netlist, spice
-
-ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "layout" / "sky130"
-SIZES = ROOT / "sizes" / "sky130.json"
+from layout_runner import LAYOUT, ROOT, SIZES
+from layout_runner import magic as run_magic
+from test_periphery import SENSE_FIGURES, sense_cycle_deck
 LIMITS = ROOT / "signoff" / "cam16x10_sky130.limits.toml"
 
 
 def magic(script, sizes, **settings):
-    program = shutil.which("magic")
-    assert program, "magic is not on the path"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-    environment = dict(os.environ, JMS_SIZES=str(sizes), **settings)
-    return subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    return run_magic(script, timeout=600, JMS_SIZES=sizes, **settings)
 
 
 def draw(sizes, folder):
@@ -112,47 +105,9 @@ def test_extracted_sense_in_ngspice(extracted, tmp_path, corner_name):
     # OUT falls about 190 ps after CLK at ss, so its idle window opens later
     # there than at tt.
     idle = 3.2 if corner_name == "tt" else 3.4
-    deck = f"""ml_sense extracted search cycle check
-.lib {library} {corner.section}
-.include {extracted}
-.temp {corner.temp}
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Vclk CLK 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 6n 0)
-Vse  SE  0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 5n 0 5.05n {vdd})
-Vlm  LM  0 pwl(0 {vdd} 4.3n {vdd} 4.5n 0)
-Vlx  LX  0 pwl(0 {vdd} 1.2n {vdd} 1.5n 0 3.1n 0 3.3n {vdd})
-Xm LM SE CLK OM HM MM VDD VSS ml_sense
-Xx LX SE CLK OX HX MX VDD VSS ml_sense
-Com OM 0 5f
-Chm HM 0 5f
-Cox OX 0 5f
-Chx HX 0 5f
-.tran 5p 6n
-.control
-run
-meas tran om_before  max v(om) from=0.2n to=1.95n
-meas tran ox_before  max v(ox) from=0.2n to=1.95n
-meas tran om_search  find v(om) at=2.6n
-meas tran ox_search  max v(ox) from=2.05n to=3n
-meas tran om_reset   trig v(clk) val={vdd / 2} rise=1 targ v(om) val={vdd / 2} fall=1
-meas tran om_idle    max v(om) from={idle}n to=4.95n
-meas tran ox_idle    max v(ox) from={idle}n to=4.95n
-meas tran hm_held    min v(hm) from=2.6n to=4.95n
-meas tran hx_held    max v(hx) from=2.6n to=4.95n
-meas tran om_next    max v(om) from=5.05n to=6n
-meas tran ox_next    find v(ox) at=5.6n
-meas tran hm_next    find v(hm) at=5.6n
-meas tran hx_next    find v(hx) at=5.6n
-meas tran mm_search  max v(mm) from=2.05n to=3n
-meas tran mx_search  find v(mx) at=2.6n
-.endc
-.end
-"""
-    names = ("om_before", "ox_before", "om_search", "ox_search", "om_reset", "om_idle", "ox_idle",
-             "hm_held", "hx_held", "om_next", "ox_next", "hm_next", "hx_next", "mm_search",
-             "mx_search")
-    values = spice.run(deck, tmp_path / "run", expect=names)
+    deck = sense_cycle_deck("ml_sense extracted search cycle check", library, corner,
+                            extracted, idle=idle)
+    values = spice.run(deck, tmp_path / "run", expect=SENSE_FIGURES)
 
     assert values["om_before"] < low and values["ox_before"] < low
     assert values["om_search"] > high and values["ox_search"] < low

@@ -3,27 +3,11 @@
 # cam_word layout: mirrored rows and refused sizes
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "layout" / "sky130"
-SIZES = ROOT / "sizes" / "sky130.json"
-
-
-def magic(script, **settings):
-    program = shutil.which("magic")
-    assert program, "magic is not on the path"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-    environment = dict(os.environ, **{key: str(value) for key, value in settings.items()})
-    return subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+from layout_runner import LAYOUT, SIZES, magic
 
 
 # ------------------------------------------------------------------------------

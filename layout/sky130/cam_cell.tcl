@@ -89,6 +89,17 @@ proc via1_pad {x y} {
     rect m2   [expr {$x - 0.13}]  [expr {$y - 0.16}]  [expr {$x + 0.13}]  [expr {$y + 0.16}]
 }
 
+# Labels in the order given, numbered as ports
+proc label_ports {ports} {
+    set index 1
+    foreach {name layer x y} $ports {
+        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+}
+
 # Rows of a tile mirrored onto one rail: y and mirrored, for each of the two
 proc rows_about {rail height} {
     switch -- $rail {
@@ -367,13 +378,7 @@ proc draw_cam_cell {cell line sizes_path {taps own}} {
         SL   m2 $xsl [expr {$height / 2.0}] \
         SLB  m2 $xslb [expr {$height / 2.0}] \
         BLB  m2 $c4  [expr {$height / 2.0}]]
-    set index 1
-    foreach {name layer x y} $ports {
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        label $name c $layer
-        port make $index
-        incr index
-    }
+    label_ports $ports
 
     # the metal lines span the pitch, which sets the bounding box
     set ::cam_grid [dict create width $width height $height rail $rail yrs $yrs \
@@ -417,12 +422,6 @@ proc draw_cam_tap {cell sizes_path} {
     }
     rect m1 0 [expr {$height - 0.295}] $strap $height
 
-    set index 1
-    foreach {name y} [list VSS [expr {$rail / 2.0}] VDD $yvdd] {
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        label $name c m1
-        port make $index
-        incr index
-    }
+    label_ports [list VSS m1 $x [expr {$rail / 2.0}] VDD m1 $x $yvdd]
     return [list $strap $height]
 }

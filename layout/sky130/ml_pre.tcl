@@ -124,7 +124,7 @@ proc draw_ml_pre {cell sizes_path} {
     # Ports
     # ----------------------------------------------------------------------
 
-    row_ports [list \
+    label_ports [list \
         PCB m2 $xpcb [expr {$height / 2.0}] \
         ML  m1 [expr {$ml_end / 2.0}] $yml \
         PL  m1 [expr {($pl_end + $width) / 2.0}] $yml \

@@ -579,13 +579,7 @@ proc draw_ml_sense {cell sizes_path} {
         MISS  m2 {*}$output(dmiss) \
         VDD   m1 [expr {$width / 2.0}] $yvdd \
         VSS   m1 [expr {$width / 2.0}] [expr {$rail / 2.0}]]
-    set index 1
-    foreach {name layer xc yc} $ports {
-        box_um $xc $yc $xc $yc
-        label $name c $layer
-        port make $index
-        incr index
-    }
+    label_ports $ports
 
     return [list $width $height]
 }

@@ -107,7 +107,7 @@ proc draw_perr_gate {cell sizes_path} {
     # Ports
     # ----------------------------------------------------------------------
 
-    row_ports [list \
+    label_ports [list \
         ERR   m2 $x_err $y_err \
         MATCH m1 [expr {$x_match / 2.0}] $yml \
         PE    m1 [expr {($x_pe + $width) / 2.0}] $yml \

@@ -159,17 +159,6 @@ proc row_rails {grid width vss_taps vdd_taps} {
     }
 }
 
-# Labels in the order given, numbered as ports
-proc row_ports {ports} {
-    set index 1
-    foreach {name layer x y} $ports {
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        label $name c $layer
-        port make $index
-        incr index
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
