@@ -94,17 +94,17 @@ are the access and pull-down devices. Every device has the minimum length of
      - ``access``
    * - compare, bit
      - ct0, ct1
-     - 0.49
+     - 0.63
      - 0.15
      - ``compare_bit``
    * - compare, search
      - cs0, cs1
-     - 0.49
+     - 0.63
      - 0.15
      - ``compare_search``
    * - reset
      - rst
-     - 0.49
+     - 0.63
      - 0.15
      - ``reset``
 
@@ -118,32 +118,35 @@ n-well at the top. The two cross-coupled gate lines run straight through all
 three rows, so the stored-bit gates of the compare stacks need no contact.
 Each cell ties its own substrate under VSS and its own well under VDD.
 
-The pitch is 2.73 um by 5.47 um at the present widths, and every drawn shape, wells and implants
-included, stays inside it. Rows are mirrored about their rails and columns
-abut without mirroring. ``tests/test_tiling.py`` runs Magic's full DRC on a
-2 by 2 tile of each cell, with the rows mirrored about VDD and about VSS,
-and finds no error, also with the compare row at both bounds of the sizing
-(0.42 and 0.64 um). It finds errors when the column
-pitch is cut by 0.01 um, and the layout script refuses unequal widths in one
-row.
+The pitch is 2.73 um by 5.68 um at the present widths, and every drawn
+shape, wells and implants included, stays inside it. The cell keeps its
+width and grows in height with the compare row. Rows are mirrored about
+their rails and columns abut without mirroring. ``tests/test_tiling.py``
+runs Magic's full DRC on a 2 by 2 tile of each cell, with the rows mirrored
+about VDD and about VSS, and finds no error, also with the compare row at
+both bounds of the sizing (0.42 and 0.64 um). It finds errors when the
+column pitch is cut by 0.01 um, and the layout script refuses unequal widths
+in one row.
 
 4. Sign-off
 ===========
 
-``make signoff`` (``signoff run signoff/cam16x10_sky130.toml``) passes DRC in
-the kit's KLayout deck and Magic's full rules, LVS and extraction on all three
-cells. The area row ``bit_cell_area`` reads 14.933 um2 against the limit of
-25 um2, with the compare row at 0.49 um. This misses the plan's budget of
-12 um2 by 24 %. With the compare row at 0.62 um the cell was 15.288 um2,
-and with the starting widths of 0.42 um 14.742 um2.
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` passes DRC
+in the kit's KLayout deck and Magic's full rules, LVS and extraction on all
+three cells, in the run of 2026-12-21 at the present sizes. Each cell is
+15.506 um2 in that run, with the compare row at 0.63 um, against the limit
+of 25 um2 of the area row ``bit_cell_area``. This misses the plan's budget
+of 12 um2 by 29 %. With the compare row at 0.49 um the cell was 14.933 um2,
+at 0.62 um 15.288 um2, and with the starting widths of 0.42 um 14.742 um2.
 
 5. Characterisation
 ===================
 
-The figures below were produced on 2026-12-20, at the widths of section 2,
-by the commands named in the last column. ``cell`` runs on the extracted
-netlists. ``hold`` is given from the schematic, as asked, and from the
-extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
+The figures below were produced on 2026-12-21, at the widths of section 2,
+by the commands named in the last column, with ``--corner tt,ss,ff``.
+``cell`` runs on the extracted netlists. ``hold`` is given from the
+schematic, as asked, and from the extracted netlist, which gives 724.6,
+667.3 and 746.1 mV at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -155,40 +158,40 @@ extracted netlist, which gives 724.6, 667.3 and 746.1 mV at tt, ss and ff.
      - ff
      - Command
    * - Write time, WL at 50 % to Q crossing QB (ps)
-     - 37.2
-     - 62.3
-     - 25.8
-     - ``signoff sim signoff/cam16x10_sky130.toml cell --corner C``
+     - 38.3
+     - 64.3
+     - 26.5
+     - ``signoff sim signoff/cam16x10_sky130.toml cell``
    * - Write margin, WL voltage at which a slow write flips the cell (V)
-     - 1.141
-     - 1.124
-     - 1.136
+     - 1.142
+     - 1.125
+     - 1.137
      - same run
    * - Headroom of that voltage below VDD (V)
-     - 0.659
-     - 0.476
-     - 0.814
+     - 0.658
+     - 0.475
+     - 0.813
      - same run, less VDD
    * - One-miss stack current, line at VDD (uA)
-     - 127.1
-     - 65.7
-     - 211.9
+     - 169.2
+     - 90.2
+     - 281.0
      - same run
    * - Reset time of ``cam_vbit``, VRST at 50 % to Q crossing QB (ps)
-     - 66.5
-     - 111.5
-     - 44.8
+     - 56.1
+     - 89.5
+     - 38.3
      - same run
    * - Hold noise margin, butterfly (mV)
      - 722.4
      - 666.3
      - 742.7
-     - ``signoff sim signoff/cam16x10_sky130.toml hold --corner C --schematic``
+     - ``signoff sim signoff/cam16x10_sky130.toml hold --schematic``
 
 The stack current is the same on the parity cell's other stack (QB and SL),
 because the two stacks are drawn alike. At ss the hand estimate of the
 sizing notes (single-device current times width times the stack ratio)
-gives 76.9 uA against the 65.7 uA simulated. The same figures are printed as
+gives 98.9 uA against the 90.2 uA simulated. The same figures are printed as
 stretch rows by every ``signoff run``.
 
 The hold margin is the side of the largest square in the smaller lobe of the
@@ -231,8 +234,8 @@ The row variant was not signed off. signoff wants a LEF abstract of a row cell
 before it runs DRC or compares port order, and none was written. With one
 strap column per ten bit columns, which keeps every device within 15 um of a
 tap, the row variant costs about 13.1 um2 per bit, so it misses the 12 um2
-budget too. The cells keep their own ties, which meet the limit with 41 % to
-spare and need no strap column.
+budget too. The cells keep their own ties, which meet the limit with 38 % to
+spare at the present widths and need no strap column.
 
 7. Row periphery cells
 ======================
@@ -265,7 +268,7 @@ on its left edge and PL on its right edge, both on the storage cells' line
 track, and the word line and the reset line pass through on metal1, so the
 parity cell stays on them. Both PMOS share one diffusion strip in the well,
 with a VDD column between them, and PCB joins their gates through a poly bar
-under the strip. The row leaves 0.995 um of diffusion height in the well, so
+under the strip. The row leaves 1.00 um of diffusion height in the well, so
 ``pre_ml`` is folded into three fingers.
 
 The devices are drawn as listed below.
@@ -288,8 +291,8 @@ The devices are drawn as listed below.
      - ``ml``
    * - pre_pl
      - 1
-     - 0.97
-     - 0.97
+     - 0.66
+     - 0.66
      - 0.15
      - ``pl``
 
@@ -320,14 +323,14 @@ The ports are listed below in netlist order.
 
 The VSS rail carries no port, as the schematic has no VSS. It holds the
 substrate tie and joins the storage cells' VSS in the row. The pitch is
-2.52 um by 5.47 um and the area 13.784 um2, as measured from the GDS.
+2.52 um by 5.68 um and the area 14.314 um2, as measured from the GDS.
 
 7.2 Parity error gate, ``perr_gate``
 ------------------------------------
 
 The error stack is one diffusion strip from ERR on the left through ``em``,
 NE and ``ep`` to VSS, and ``epre`` lies above it in the well. The row leaves
-2.53 um of diffusion height for the stack, so neither NMOS is folded, and the
+2.735 um of diffusion height for the stack, so neither NMOS is folded, and the
 script stops with a message if a device grows past that. Where the strip
 steps from the width of ``em`` to that of ``ep``, the NE column is widened by
 0.05 um, so the taller side keeps 0.25 um of diffusion past its gate and
@@ -350,13 +353,13 @@ The devices are drawn as listed below.
    * - em
      - NMOS
      - 1
-     - 2.46
+     - 2.26
      - 0.15
      - ``match``
    * - ep
      - NMOS
      - 1
-     - 2.13
+     - 2.28
      - 0.15
      - ``parity``
    * - epre
@@ -396,14 +399,14 @@ land on, and does not run through the row.
      - metal1
      - bottom rail
 
-The pitch is 1.66 um by 5.47 um and the area 9.080 um2, as measured from
+The pitch is 1.66 um by 5.68 um and the area 9.429 um2, as measured from
 the GDS.
 
 7.3 Sign-off and tiling
 -----------------------
 
 The results of ``signoff run signoff/cam16x10_sky130.toml --only
-drc,lvs,pex`` are given below.
+drc,lvs,pex`` on 2026-12-21 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -417,13 +420,13 @@ drc,lvs,pex`` are given below.
    * - ``ml_pre``
      - no violation
      - 2 devices and 4 ports match
-     - 3.43
-     - 13.784
+     - 3.47
+     - 14.314
    * - ``perr_gate``
      - no violation
      - 3 devices and 6 ports match
-     - 2.98
-     - 9.080
+     - 2.95
+     - 9.429
 
 ``tests/test_row_tiling.py`` runs Magic's full rules on 2 by 2 tiles, each
 cell beside a storage cell (``ml_pre`` with ``cam_vbit`` on its left and with
@@ -500,21 +503,21 @@ one finger at the width of its sizes key, with a length of 0.15 um.
      - Sizes key
    * - ``sp``
      - 2
-     - 1.735
-     - 3.47
+     - 1.31
+     - 2.62
      - 0.35
      - ``sense_p``
    * - ``sep``
      - 2
-     - 0.705
-     - 1.41
+     - 0.835
+     - 1.67
      - 0.35
      - ``pass_p``
 
 The script stops with exit status 2 and one line of message when the sizes
 file is garbled, when a key is missing, when a logic device is not 0.15 um
 long, or when a width does not fit the row (for example ``clock_n`` above
-0.885 um).
+0.955 um at the present row height).
 
 8.2 Ports
 ---------
@@ -531,7 +534,7 @@ the GDS.
      - Place
    * - LINE
      - metal1
-     - left edge, on the storage cells' ML track at 1.86 um
+     - left edge, on the storage cells' ML track at 1.93 um
    * - SE
      - metal2
      - x = 5.805 um, over the full height, joined between rows
@@ -558,7 +561,7 @@ the GDS.
 ------------
 
 The results of ``signoff run signoff/cam16x10_sky130.toml --only
-drc,lvs,pex --out build/signoff/sense`` for this cell are given below.
+drc,lvs,pex`` on 2026-12-21 for this cell are given below.
 
 .. list-table::
    :header-rows: 1
@@ -572,14 +575,14 @@ drc,lvs,pex --out build/signoff/sense`` for this cell are given below.
      - 44 devices and 8 ports match, ``sp`` and ``sep`` as
        ``sky130_fd_pr__pfet_01v8_lvt``
    * - Extraction
-     - 33.61 fF of wiring (``ml_sense.wiring_fF``)
+     - 33.41 fF of wiring (``ml_sense.wiring_fF``)
    * - Area
-     - 107.70 um2, 19.69 um by 5.47 um
+     - 111.84 um2, 19.69 um by 5.68 um
 
-The wiring capacitance on LINE is 1.32 fF in the netlist of ``signoff
-extract signoff/cam16x10_sky130.toml ml_sense``. Of this, 0.96 fF is to
-the rails. The nodes that switch while the line is sensed add 0.08 fF
-each for SEB and SE, 0.08 fF for X, 0.07 fF for SPX and 0.05 fF for CLK.
+The wiring capacitance on LINE is 1.49 fF in the extracted netlist of the
+same run. Of this, 1.09 fF is to the rails. The nodes that switch while the
+line is sensed add 0.11 fF for SE, 0.09 fF for SEB, 0.08 fF for X,
+0.06 fF for SPX and 0.05 fF for CLK.
 SE and SEB switch in opposite directions, so their effects on the line
 largely cancel.
 
@@ -596,7 +599,8 @@ and both stop with exit status 2 and one line of message.
 and runs on it the search cycles of the schematic's check in
 ``tests/test_periphery.py``, with 5 fF on each output. Every output level
 is met at tt, ss and ff. The return of OUT to zero after CLK rises is given
-below for both netlists.
+below for both netlists, from the same deck run on 2026-12-21 on the
+extracted netlist of section 8.3 and on the cell's netlist.
 
 .. list-table::
    :header-rows: 1
@@ -607,19 +611,18 @@ below for both netlists.
      - ss
      - ff
    * - extracted netlist
-     - 132.9
-     - 193.4
-     - 100.5
+     - 133.7
+     - 194.7
+     - 101.2
    * - schematic
      - 112.6
      - 160.3
      - 86.4
 
-The limit of 150 ps applies at tt, where the extracted cell keeps 17 ps of
-it. Each stage of the path (CLKB, OUTB, OUT) is 15 to 30 % slower than on
-the schematic, through the drain areas of the strapped columns and the
-wiring. At ss a held output that changes state has reached 1.51 V of 1.60 V
-550 ps after SE rises. The row bench uses the layout only once ``cam_word``
+The limit of 150 ps applies at tt, where the extracted cell keeps 16 ps of
+it. The extracted path is 17 to 21 % slower than the schematic's, through
+the drain areas of the strapped columns and the wiring. At ss a held output
+that changes state has reached 1.50 V of 1.60 V 550 ps after SE rises. The row bench uses the layout only once ``cam_word``
 is drawn.
 
 8.5 One cell for both lines
@@ -631,9 +634,9 @@ the ML instance leaves its MISS NAND3 and inverter unused. From the column
 steps of ``layout/sky130/ml_sense.tcl``, the OUT path takes 2.74 um of the
 cell's width, the MISS path 2.74 um and the slave latch with the OUT_H driver
 3.88 um. A parity-line variant without the first and the last would be
-6.62 um narrower, 36.2 um2 less per row, and a match-line variant without
-the MISS path 15.0 um2 less. Together that is about 51 um2 per row, or
-820 um2 over the 16 rows. These are estimates from the script's pitches; no
+6.62 um narrower, 37.6 um2 less per row at the row height of 5.68 um, and a
+match-line variant without the MISS path 15.6 um2 less. Together that is
+about 53 um2 per row, or 851 um2 over the 16 rows. These are estimates from the script's pitches; no
 variant has been drawn. One cell is kept, so that one layout is signed off
 and one extracted netlist serves the row bench for both lines.
 
@@ -669,49 +672,51 @@ far end from the sense. The place is the left edge of each instance.
      - ``cam_bit``
      - 0 to 19.11
      - 2.73 each
-     - 119.465
+     - 124.051
    * - ``xv``
      - ``cam_vbit``
      - 21.84
      - 2.73
-     - 14.933
+     - 15.506
    * - ``xpre``
      - ``ml_pre``
      - 24.57
      - 2.52
-     - 13.784
+     - 14.314
    * - ``xp``
      - ``cam_pbit``
      - 27.09
      - 2.73
-     - 14.933
+     - 15.506
    * - ``xsp``
      - ``ml_sense`` on PL
      - 29.82
      - 19.69
-     - 107.704
+     - 111.839
    * - ``xsm``
      - ``ml_sense`` on ML
      - 49.51
      - 19.69
-     - 107.704
+     - 111.839
    * - ``xerr``
      - ``perr_gate``
      - 69.20
      - 1.66
-     - 9.080
+     - 9.429
    * - end strip
      - rails and well
      - 70.86
      - 0.43
-     - 2.352
+     - 2.442
 
-The pitch is 71.29 um by 5.47 um and the area 389.96 um2. The ten storage
-cells take 149.33 um2 (38.3 %), so the periphery takes 240.63 um2, which is
-61.7 % of the row. The two senses alone take 55.2 %.
+The pitch is 71.29 um by 5.68 um and the area 404.93 um2, as measured from
+the GDS and in the sign-off run of section 9.4. The ten storage cells take
+155.06 um2 (38.3 %), so the periphery takes 249.86 um2, which is 61.7 % of
+the row. The two senses alone take 55.2 %. The shares are those of the
+widths, because every cell has the row's height.
 
 ML leaves ``xpre`` on its left edge and PL on its right edge, both on the
-line track at 1.86 um, so ``xpre`` joins ML of ``xv`` and PL of ``xp`` by
+line track at 1.93 um, so ``xpre`` joins ML of ``xv`` and PL of ``xp`` by
 abutment. LINE of ``xsp`` meets PL of ``xp`` in the same way. The two senses
 abut without a spacer, because ``xsp`` draws no metal1 on the line track near
 its right edge. Below the storage cells' well edge each sense keeps its
@@ -747,23 +752,23 @@ track is 0.33 um wide.
      - ``xv``, stack on ML at x = 23.32 um
      - ``xsm``, stack on LINE at x = 49.86 um
    * - MATCH
-     - 1.86
+     - 1.93
      - OUT of ``xsm`` at x = 60.805 um
      - stack at x = 69.02 um, metal1 into MATCH of ``xerr``
    * - PE
-     - 2.51
+     - 2.58
      - MISS of ``xsp`` at x = 45.005 um
      - stack in the end strip at x = 70.96 um, metal1 into PE of ``xerr``
    * - SE
-     - 3.16
+     - 3.23
      - SE of ``xsp`` at x = 35.625 um
      - SE of ``xsm`` at x = 55.315 um
    * - CLK
-     - 3.81
+     - 3.88
      - CLK of ``xsp`` at x = 34.885 um
      - CLK of ``xsm`` at x = 54.575 um
    * - PCB
-     - 4.46
+     - 4.53
      - PCB of ``xpre`` at x = 26.26 um
      - PCB of ``xerr`` at x = 70.39 um
 
@@ -771,7 +776,7 @@ ML keeps 0.165 um off the bottom edge, so the ML tracks of two rows mirrored
 about VSS are 0.33 um apart. It was first routed on the line track, where it
 ran beside PE and SE, which switch while the line is sensed. That route put
 0.71 fF between ML and SE and 0.61 fF between ML and PE. Over the VSS rail
-these are 0.40 fF and 0.24 fF.
+these are 0.43 fF and 0.23 fF at the present sizes.
 
 OUT and OUT_H of ``xsp`` and MISS of ``xsm`` are left open, as in the
 netlist. Every port of the netlist is labelled in the top cell in netlist
@@ -808,7 +813,7 @@ own. The port layers are listed below.
 --------------------
 
 The wiring capacitance of the two lines in the netlist of the sign-off
-extraction is given below, beside the sum of the same line in the cells'
+extraction of 2026-12-21 is given below, beside the sum of the same line in the cells'
 own extractions (nine storage cells, ``xpre`` and one sense for ML, and one
 storage cell, ``xpre`` and one sense for PL).
 
@@ -821,17 +826,17 @@ storage cell, ``xpre`` and one sense for PL).
      - Sum of the cells (fF)
      - Added by the row (fF)
    * - ML
-     - 10.89
-     - 7.28
-     - 3.61
+     - 11.38
+     - 7.77
+     - 3.62
    * - PL
-     - 2.45
-     - 2.35
+     - 2.62
+     - 2.52
      - 0.10
 
-Of the capacitance of ML, 4.06 fF is to VSS. The nets that switch during a
-search add 0.40 fF for SE, 0.35 fF for PCB, 0.24 fF for PE and 0.15 fF for
-CLK. The sizing's word testbench puts the same 10.89 fF and 2.45 fF on the
+Of the capacitance of ML, 4.45 fF is to VSS. The nets that switch during a
+search add 0.43 fF for SE, 0.36 fF for PCB, 0.23 fF for PE and 0.15 fF for
+CLK. The sizing's word testbench puts the same 11.38 fF and 2.62 fF on the
 ML and PL of its schematic rows, and ``tests/test_error_line.py`` holds
 those constants to a fresh extraction of the row.
 
@@ -839,7 +844,7 @@ those constants to a fresh extraction of the row.
 -----------------------
 
 The results of ``signoff run signoff/cam16x10_sky130.toml --only
-drc,lvs,pex --out build/signoff/word -j 3`` for the row are given below. LVS
+drc,lvs,pex`` on 2026-12-21 for the row are given below. LVS
 compares the flattened layout with ``build/sky130/netlist/cam_word.spice``,
 whose cells come from their own netlist files.
 
@@ -854,9 +859,9 @@ whose cells come from their own netlist files.
    * - LVS
      - 203 devices and 51 ports match
    * - Extraction
-     - 158.13 fF of wiring (``cam_word.wiring_fF``)
+     - 159.36 fF of wiring (``cam_word.wiring_fF``)
    * - Area
-     - 389.96 um2, 71.29 um by 5.47 um
+     - 404.93 um2, 71.29 um by 5.68 um
 
 ``tests/test_word_layout.py`` runs Magic's full rules on two rows, the
 second mirrored about VDD and, in a second tile, about VSS, and finds no

@@ -52,8 +52,9 @@ not exist yet is marked "not built yet", and its open item stands in
        NAND on a precharged error line. The plan's two 8-row lines merged by
        a NAND2 became four 4-row lines merged by a NAND4 (finding R15).
      - ``perr_gate`` is the 2-high stack (``tests/test_periphery.py``). The
-       sizing deck measures MATCH to PERR through it and the NAND4, 182.4 ps
-       at ss. The ``parity_after_match`` row and the fault are not built yet.
+       sizing deck measures MATCH to PERR through it and the NAND4, 186.4 ps
+       at ss in the size run of 2026-12-21. The ``parity_after_match`` row
+       and the fault are not built yet.
    * - R4
      - The serial search path at ss needs at least 2.54 ns at code 0.
      - serious
@@ -152,11 +153,11 @@ the same form.
        measured after a parity-error search, and a clean match follows one
        in the pattern.
      - ``ml_sense`` gates OUT and MISS with CLK, and its ngspice test holds
-       OUT's fall within 150 ps of CLK rising at tt. In the sizing deck at
-       ss MATCH falls 155 ps after CLK rises, 55 ps before the error line's
-       precharge starts, and the line is back at 95 % 622 ps after CLK
-       rises following row B's parity error, which sets t_high. The
-       pattern case is not built yet.
+       OUT's fall within 150 ps of CLK rising at tt. In the final sizing
+       deck at ss, at the sizes of 2026-12-21, MATCH falls 164.7 ps after
+       CLK rises, 285 ps before the error line's precharge starts, and the
+       line is back at 95 % 775 ps after CLK rises following row B's parity
+       error, which sets t_high. The pattern case is not built yet.
    * - C3
      - Stepping the margin offset with alterparam and reset could redraw the
        mismatch, so the margin would be that of the luckiest sample.
@@ -212,7 +213,8 @@ below gives the case, the fix and the test or run that covers it.
        by a 20-sample run, which ``jonmatchsizer size`` refuses without.
      - The 20-sample tables at tt, ss and ff of the sizing notes,
        section 5 (``row`` bench on the drawn and extracted row,
-       ``signoff sim ... --samples 20``). The
+       ``signoff sim ... --samples 20``, 2026-12-21). The least miss
+       margin is 302.3 mV at mean minus 3 sigma, at ss. The
        size command's refusal is tested in
        ``tests/test_size_command.py``. The ``miss_margin`` row on the array
        is not built yet.
@@ -226,11 +228,10 @@ below gives the case, the fix and the test or run that covers it.
        (10 %) early.
      - ``tests/test_word_cases.py``: with SE one step early at ss, a row one
        bit off with a failing parity latches no MATCH, the error line keeps
-       its charge and PERR stays low. The sizing run gave 260.7 mV with SE
-       one step early at ss with the storage cells' own ML wiring. With
-       the drawn row's wiring the testbench gives 147.0 mV, under the
-       184.5 mV target (sizing notes, section 4.1). The pattern cases are
-       not built yet.
+       its charge and PERR stays low. The size run of 2026-12-21, with the
+       drawn row's wiring on the testbench rows, gives 276.4 mV with SE
+       one step early at ss, over the 184.5 mV target (sizing notes,
+       sections 4 and 4.1). The pattern cases are not built yet.
    * - R14
      - The search lines fell 0.21 ns after CLK rose but rose 0.42 ns after
        CLK fell, through the same gate and driver, which hid 0.26 ns of the
@@ -241,7 +242,7 @@ below gives the case, the fix and the test or run that covers it.
      - ``tests/test_hand_model.py`` holds both edges to one delay, and
        ``tests/test_word_cases.py`` holds the cycle at the stored h to
        2.5 ns at ss 100 C and -40 C. The sizing notes, section 4, give
-       2.206 ns at h = 0.35. The ``search_cycle`` row is not built yet.
+       2.298 ns at h = 0.36. The ``search_cycle`` row is not built yet.
    * - R15
      - The error line had no wire. With 7.2 fF added, MATCH to PERR was
        231 ps at ss, against 200 ps.

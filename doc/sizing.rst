@@ -77,13 +77,16 @@ t_low and t_high.
 1.2 Wiring of the lines
 -----------------------
 
-The wiring densities below come from ``signoff extract`` of ``cam_bit``
-drawn with the compare row at its committed width of 0.49 um. Each is the
-sum of every coupling capacitance on the net, over the cell's extent along
-the line. ``tests/test_error_line.py`` extracts the built cells again and
-holds the constants of ``jonmatchsizer/sizing/word.py`` to them within 3 %,
-and the extracted compare width to the sizes file. At the earlier width of
-0.62 um the densities were 0.569 fF (ML) and 1.307 fF (SL) per cell.
+The wiring densities below come from the extraction of ``cam_bit`` in the
+sign-off run of 2026-12-21 (``signoff run signoff/cam16x10_sky130.toml
+--only drc,lvs,pex``), with the compare row at its committed width of
+0.63 um. Each is the sum of every coupling capacitance on the net, over the
+cell's extent along the line. ``tests/test_error_line.py`` extracts the
+built cells again and holds the constants of
+``jonmatchsizer/sizing/word.py`` to them within 3 %, and the extracted
+compare width to the sizes file. At the earlier compare widths of 0.49 um
+and 0.62 um the densities were 0.578 and 0.569 fF per cell on ML, and
+1.288 and 1.307 fF per cell on SL.
 
 .. list-table::
    :header-rows: 1
@@ -97,25 +100,25 @@ and the extracted compare width to the sizes file. At the earlier width of
    * - ML
      - row
      - 2.73
-     - 0.578
-     - 0.212
+     - 0.611
+     - 0.224
    * - SL
      - column
-     - 5.47
-     - 1.288
-     - 0.235
+     - 5.68
+     - 1.320
+     - 0.232
 
 The drawn row puts more on ML than its nine cells' own wiring. Its
 periphery, the metal3 route of ML past the parity cell to its sense and the
-neighbouring lines add 5.69 fF, so the extracted ``cam_word`` carries
-10.89 fF of wiring on ML and 2.45 fF on PL. The testbench's rows carry
+neighbouring lines add 5.88 fF, so the extracted ``cam_word`` carries
+11.38 fF of wiring on ML and 2.62 fF on PL. The testbench's rows carry
 both, and the same test holds them to the extraction of ``cam_word``.
 
 The error lines run down the sense column like SL and take its density.
 They end at the merging NAND4, which will be placed in ``ctrl`` between
 rows 7 and 8. The outer line of each half therefore passes every row
 between its own and the middle, and takes two more row pitches into
-``ctrl``. It is ten row pitches (54.7 um) long and carries 12.9 fF of
+``ctrl``. It is ten row pitches (56.8 um) long and carries 13.2 fF of
 wire, whether the half holds one line of eight rows or two of four.
 
 1.3 Error lines
@@ -172,7 +175,8 @@ A wider stack adds drain capacitance to the line nearly as fast as it adds
 current, so eight rows per line stay above 200 ps at the bounds. The rows
 are therefore split over four lines of four, merged by a NAND4, and the
 testbench carries that NAND4 and the full ten-pitch wire of the outer line.
-At the chosen sizes MATCH to PERR takes 182.4 ps at ss.
+At the chosen sizes MATCH to PERR takes 186.4 ps at ss and 189.4 ps at ss
+with -40 C (section 4).
 
 2. Hand equations
 =================
@@ -232,14 +236,15 @@ twice, which put t_err 47 % over ngspice.
 3. Hand model against ngspice
 =============================
 
-The table below compares the two at the committed widths, at ss, from one
-final run of the present testbench, whose rows carry the drawn row's wiring
-(section 1.2), on 2026-12-20. The same comparison is the test
-``tests/test_hand_model.py``, which fails when a ratio leaves 0.7 to 1.3.
-C_ML is read from row C, whose line is drained by a 20 uA source from VDD
-to the trip point. t_pre runs from the precharge clock at 50 % to the line
-at 95 %, t_miss from the search line at 50 % to the line at the trip point,
-and t_err from MATCH at 50 % to the NAND4 output at 50 %.
+The table below compares the two at the committed widths, at ss, from the
+final run of the last size run of section 4.1 (2026-12-21, 290 s), whose
+testbench rows carry the drawn row's wiring (section 1.2). The same
+comparison is the test ``tests/test_hand_model.py``, which fails when a
+ratio leaves 0.7 to 1.3. C_ML is read from row C, whose line is drained by
+a 20 uA source from VDD to the trip point. t_pre runs from the precharge
+clock at 50 % to the line at 95 %, t_miss from the search line at 50 % to
+the line at the trip point, and t_err from MATCH at 50 % to the NAND4
+output at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -251,39 +256,42 @@ and t_err from MATCH at 50 % to the NAND4 output at 50 %.
      - Unit
      - Ratio
    * - C_ML
-     - 26.34
-     - 25.80
+     - 29.86
+     - 32.37
      - fF
-     - 1.02
+     - 0.92
    * - V_trip
-     - 0.845
-     - 0.785
+     - 0.761
+     - 0.706
      - V
      - 1.08
    * - t_pre
-     - 204.3
-     - 263.5
+     - 220.6
+     - 282.8
      - ps
      - 0.78
    * - t_miss
-     - 288.5
-     - 405.8
+     - 283.3
+     - 358.4
      - ps
-     - 0.71
+     - 0.79
    * - t_err
-     - 193.3
-     - 182.4
+     - 193.7
+     - 186.4
      - ps
-     - 1.06
+     - 1.04
    * - E of the cycle
-     - 1820
-     - 1867
+     - 1925
+     - 2003
      - fJ
-     - 0.97
+     - 0.96
 
-t_miss is the figure nearest the bound. The hand model takes the stack's
-saturation current over the whole swing, while the line falls below
-VDD - Vth and its stack leaves saturation before the trip point.
+t_pre and t_miss are the figures nearest the lower bound. For t_miss the
+hand model takes the stack's saturation current over the whole swing, while
+the line falls below VDD - Vth and its stack leaves saturation before the
+trip point. The trip point in ngspice is lower than the 0.785 V of the
+final run of 2026-12-20, because the sense PMOS is now 2.62 um wide instead
+of 3.47 um.
 
 4. Chosen sizes
 ===============
@@ -302,28 +310,28 @@ The widths below are those of ``sizes/sky130.json``. Every length is
      - 2.75
      - yes
    * - ``ml_pre.pl``
-     - 0.97
+     - 0.66
      - yes
    * - ``cam_bit`` compare and reset row
-     - 0.49
+     - 0.63
      - yes, together
    * - ``ml_sense.sense_p``, low threshold, L 0.35 um
-     - 3.47
+     - 2.62
      - yes
    * - ``ml_sense.pass_p``, low threshold, L 0.35 um
-     - 1.41
+     - 1.67
      - yes
    * - ``perr_gate.match``
-     - 2.45
+     - 2.26
      - yes
    * - ``perr_gate.parity``
-     - 2.13
+     - 2.28
      - yes
    * - ``perr_merge.nand_p``, PMOS of the NAND4 that merges the error lines
-     - 2.47
+     - 3.67
      - yes
    * - ``perr_merge.precharge``, error-line precharge
-     - 2.27
+     - 2.05
      - yes
    * - ``perr_gate.inner``, inner-node precharge
      - 0.42
@@ -341,7 +349,8 @@ The widths below are those of ``sizes/sky130.json``. Every length is
 The refinement's greatest widths of ``ml_sense.pass_p`` (3.15 um) and of
 the parity gate's two devices (2.45 um) are the most that the drawn cells
 hold at the row height of the narrowest compare row, 3.17 um and 2.46 um.
-The parity gate's match device sits on that bound.
+The compare row, at 0.63 um, is one grid step under its greatest width of
+0.64 um. No other chosen width is at a bound.
 
 The ``perr_merge`` section sizes the error-line periphery of the testbench.
 It belongs to ``ctrl``, which is not drawn yet. Its NAND4's PMOS is refined
@@ -349,10 +358,12 @@ because it sets how soon PERR follows a falling error line, and its
 precharge because it sets how soon the line is back for the next search.
 
 The final sizes at the four checked points are given below, with SE
-1.102 ns after CLK falls and h = 0.35, from the size run that chose them,
-whose testbench rows carried the storage cells' own ML wiring only. The
-margins are those of the final run without mismatch, at the sized SE and
-with SE one step early.
+1.143 ns after CLK falls and h = 0.36, from the last size run of
+section 4.1. The margins are those of its final run without mismatch, at
+the sized SE and with SE one step early. The size command does not print
+SE to MATCH, so that row comes from the same final deck run again at the
+committed sizes on 2026-12-21 (``refine.final_run`` of the package at each
+point), which repeated every other figure of the table.
 
 .. list-table::
    :header-rows: 1
@@ -364,129 +375,200 @@ with SE one step early.
      - ss, -40 C
      - ff
    * - t_low (ns)
-     - 1.317
-     - 1.427
-     - 1.419
-     - 1.259
+     - 1.354
+     - 1.471
+     - 1.469
+     - 1.296
    * - t_high (ns)
-     - 0.673
-     - 0.735
-     - 0.772
-     - 0.642
-   * - Cycle at h = 0.35 (ns)
-     - 2.026
-     - 2.196
-     - 2.206
-     - 1.937
+     - 0.699
+     - 0.775
+     - 0.819
+     - 0.664
+   * - Cycle at h = 0.36 (ns)
+     - 2.116
+     - 2.298
+     - 2.295
+     - 2.025
    * - MATCH to PERR (ps)
-     - 121.0
-     - 182.4
-     - 178.8
-     - 88.0
+     - 118.6
+     - 186.4
+     - 189.4
+     - 85.7
    * - SE to MATCH (ps)
-     - 93.8
-     - 142.8
-     - 138.5
-     - 69.0
+     - 92.5
+     - 141.1
+     - 136.7
+     - 67.5
    * - Miss margin (mV)
-     - 934.6
-     - 402.3
-     - 471.7
-     - 1307.6
+     - 962.9
+     - 430.7
+     - 510.3
+     - 1321.3
    * - Miss margin, SE one step early (mV)
-     - 768.6
-     - 260.7
-     - 324.7
-     - 1200.7
+     - 808.1
+     - 276.4
+     - 359.9
+     - 1228.5
    * - Match margin (mV)
-     - 485.4
-     - 464.8
-     - 680.7
-     - 492.7
+     - 478.5
+     - 467.8
+     - 675.8
+     - 476.6
 
-The cycle of the word row is 2.206 ns, set by the cold ss point. t_high is
-set by the error line after row B's parity error, back at 95 % 735 ps after
-CLK rises at ss and 772 ps at -40 C. The miss margins at tt and ff are
-large because the testbench keeps the ss SE delay at every corner, while
-the replica of ``se_gen`` will move SE with the corner. SE to MATCH takes
-142.8 ps at ss against the plan's 100 ps for the row latch.
+The cycle of the word row is 2.298 ns, set by t_low at ss. The cold ss
+point is close behind at 2.295 ns, and its t_high keeps h from falling to
+0.35, where it would set 2.340 ns. t_high is set by the error line after
+row B's parity error, back at 95 % 775 ps after CLK rises at ss and 819 ps
+at -40 C. MATCH to PERR is longest at ss with -40 C, 10.6 ps under the
+200 ps limit. The miss margins at tt and ff are large because the testbench
+keeps the ss SE delay at every corner, while the replica of ``se_gen`` will
+move SE with the corner. SE to MATCH takes 141.1 ps at ss against the
+plan's 100 ps for the row latch. The margin with SE one step early is
+276.4 mV at ss, over the target of 184.5 mV (section 5).
 
-MATCH of row B falls 166.7 ps after CLK rises at ss, 283 ps before PCB
-starts the precharge of the error line (case C2 of the design review
-record).
-
-With the drawn row's wiring on its rows, the present testbench gives at ss
-a miss margin of 292.5 mV, a match margin of 444.8 mV and, with SE one step
-early, 147.0 mV, under the 184.5 mV target. The cycle stays at 2.196 ns at
-h = 0.35 and MATCH to PERR at 182.4 ps. The sizes that meet the target with
-that wiring are those of section 4.1.
+In the repeated final deck, MATCH of row B falls 164.7 ps after CLK rises
+at ss, 285 ps before PCB starts the precharge of the error line (case C2
+of the design review record).
 
 4.1 Sizing at the drawn row's wiring
 ------------------------------------
 
-The committed sizes were chosen with the storage cells' own ML wiring,
-5.2 fF for the nine cells. The drawn ``cam_word`` carries 10.89 fF on ML
-(section 1.2), and the testbench now carries that. Run again with it, on
-2026-12-20 in 504 s, the command chose the sizes below, with a cycle of
-2.217 ns at h = 0.38, SE 1.039 ns after CLK falls, MATCH to PERR 193.6 ps
-at ss and 194.5 ps at ss with -40 C, and 184.6 mV with SE one step early
-at ss, on the target. Only one of its 41 evaluations met every limit.
+The sizes committed before the row was drawn (compare row 0.49 um, SE
+1.102 ns, h = 0.35) were chosen with the storage cells' own ML wiring. The
+drawn ``cam_word`` carries more, and the storage cell grows taller with its
+compare row, so the wiring constants of section 1.2 follow the sizes that
+they help to choose. The size command was therefore run three times on
+2026-12-21 on the 8-core machine::
+
+    jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
+
+Each run started from the sizes that the run before had written, with the
+constants re-read from the extraction of those sizes. The runs are compared
+below. Run 1 used the constants of the 0.49 um row. Run 2 used those of
+run 1's sizes, and run 3 those of run 2's sizes, at which only the PL
+wiring moved, from 2.47 to 2.62 fF. The margin and the delays come from
+each run's final run at ss and its check at ss with -40 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
-   * - Device
-     - Committed (um)
-     - At the row's wiring (um)
-   * - ``cam_bit`` compare and reset row
-     - 0.49
+   * - Figure
+     - Run 1
+     - Run 2
+     - Run 3
+   * - ML wiring per cell (fF)
+     - 0.578
+     - 0.611
+     - 0.611
+   * - SL wiring per cell (fF)
+     - 1.288
+     - 1.320
+     - 1.320
+   * - ML wiring added by the row (fF)
+     - 5.69
+     - 5.88
+     - 5.88
+   * - PL wiring of the row (fF)
+     - 2.45
+     - 2.47
+     - 2.62
+   * - ``cam_bit`` compare and reset row (um)
      - 0.63
-   * - ``ml_pre.ml``, ``ml_pre.pl``
-     - 2.75, 0.97
+     - 0.63
+     - 0.63
+   * - ``ml_pre.ml``, ``ml_pre.pl`` (um)
      - 2.57, 0.66
-   * - ``ml_sense.sense_p``, ``pass_p``
-     - 3.47, 1.41
+     - 2.75, 0.66
+     - 2.75, 0.66
+   * - ``ml_sense.sense_p``, ``pass_p`` (um)
      - 3.69, 1.37
-   * - ``perr_gate.match``, ``parity``
-     - 2.45, 2.13
+     - 2.62, 1.67
+     - 2.62, 1.67
+   * - ``perr_gate.match``, ``parity`` (um)
      - 2.35, 1.82
-   * - ``perr_merge.precharge``, ``nand_p``
-     - 2.27, 2.47
+     - 2.26, 2.28
+     - 2.26, 2.28
+   * - ``perr_merge.precharge``, ``nand_p`` (um)
      - 2.05, 3.67
+     - 2.05, 3.67
+     - 2.05, 3.67
+   * - SE after CLK falls (ns)
+     - 1.039
+     - 1.143
+     - 1.143
+   * - h
+     - 0.38
+     - 0.36
+     - 0.36
+   * - Cycle (ns)
+     - 2.217
+     - 2.295
+     - 2.298
+   * - Miss margin, SE one step early (mV)
+     - 184.6
+     - 279.3
+     - 276.4
+   * - MATCH to PERR, ss (ps)
+     - 193.6
+     - 181.2
+     - 186.4
+   * - MATCH to PERR, ss at -40 C (ps)
+     - 194.5
+     - 189.4
+     - 189.4
+   * - Evaluations that met every limit, of 41
+     - 1
+     - 4
+     - 2
+   * - Wall time (s)
+     - 343
+     - 350
+     - 290
 
-At those widths the layout scripts of ``ml_pre`` and ``perr_gate`` first
+Run 3 returned run 2's widths, SE and h, so the sizes are at a fixed point
+of the wiring, and they are the committed set. Its figures differ from run
+2's only through the PL wiring. In run 3 the sizes that the file held were
+the second starting point and stayed the best of the 41 evaluations. Four
+of its candidates gave no figures, because ML was not back at 95 % of VDD
+within the deck.
+
+At run 1's widths the layout scripts of ``ml_pre`` and ``perr_gate`` first
 broke the local-interconnect spacing (li.3, 0.17 um) in one place each,
 where a gate contact was placed at a fixed offset from a diffusion whose
 contacts then sat lower. The scripts now place those contacts from the
 neighbouring contacts, and ``tests/test_row_tiling.py`` draws both cells
-clean from this set (``tests/cases/sky130_taller_row.json``). The set was
-found too late in this run for the extracted row to be run under mismatch
-at it, so the committed sizes stay those of the run before, and the margins
-of section 5 are those of the drawn row at the committed sizes.
+clean from run 1's set (``tests/cases/sky130_taller_row.json``). The
+committed set was built with ``make build KIT=sky130`` and passes DRC, LVS
+and extraction in the sign-off run of section 1.2.
 
 5. Margin under mismatch
 ========================
 
 The margin target is 60 mV plus three times the sigma stored with the
 sizes, 41.5 mV, so the target is 184.5 mV. That sigma is the miss side's in
-a 20-sample run of the ``row`` bench at ss on the schematic, on the
-committed device sizes, with the copies' decisions read at OUT_H and the
-sizing's ML wire on the row (the bench as it stood for the sizing).
+a 20-sample run of the ``row`` bench at ss on the schematic, on 2026-12-20,
+at the sizes committed before the row was drawn (``margin.sigma_run`` of the
+sizes file). It is kept for the committed sizes. At ss the extracted row
+gives a miss-side sigma of 38.7 mV and the schematic 27.0 mV (both below),
+so the stored target of 184.5 mV is the more cautious one.
 
 The tables below come from the ``row`` bench on the drawn and extracted
-``cam_word``, with extracted decision copies, run as::
+``cam_word``, with extracted decision copies, run on 2026-12-21 at the
+committed sizes as::
 
     signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C
 
-for C in tt, ss and ff, on 2026-12-20, with the committed sizes. Each
-sample has its own mismatch draw of every device of the row and of both
-copies, and the offsets are bisected inside the sample's run, over 2.0 V in
-12 steps. The bench keeps the ss SE delay at every corner, as the sizing
-testbench does.
+for C in ss, tt and ff, started at 01:40, 01:46 and 01:50 and taking
+363 s, 237 s and 804 s. Each sample has its own mismatch draw of every
+device of the row and of both copies, and the offsets are bisected inside
+the sample's run, over 2.0 V in 12 steps. The bench keeps the ss SE delay
+at every corner, as the sizing testbench does.
 
-The margins are given below, one table per corner, in mV. The least
-sample is the smallest of the 20.
+The margins are given below, one table per corner, in mV. The nominal
+figure is that of the run without mismatch that each command makes as well.
+The mean and sigma are those of the 20 samples, and the least sample is the
+smallest of them.
 
 .. list-table:: tt, 20 samples
    :header-rows: 1
@@ -499,17 +581,17 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 838.4
-     - 824.3
-     - 35.9
-     - 716.5
-     - 738.3
+     - 959.0
+     - 959.1
+     - 20.5
+     - 897.7
+     - 900.9
    * - Match
-     - 554.7
-     - 552.4
-     - 10.5
-     - 520.8
-     - 524.4
+     - 584.5
+     - 577.8
+     - 9.4
+     - 549.5
+     - 562.5
 
 .. list-table:: ss, 20 samples
    :header-rows: 1
@@ -522,17 +604,17 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 245.1
-     - 227.6
-     - 45.8
-     - 90.1
-     - 126.5
+     - 418.5
+     - 418.5
+     - 38.7
+     - 302.3
+     - 304.7
    * - Match
-     - 535.2
-     - 532.5
-     - 11.7
-     - 497.6
-     - 502.4
+     - 568.9
+     - 561.3
+     - 9.7
+     - 532.1
+     - 543.5
 
 .. list-table:: ff, 20 samples
    :header-rows: 1
@@ -545,26 +627,27 @@ sample is the smallest of the 20.
      - Mean - 3 sigma
      - Least sample
    * - Miss
-     - 1244.1
-     - 1238.0
-     - 17.0
-     - 1187.0
-     - 1196.3
+     - 1291.0
+     - 1291.5
+     - 12.1
+     - 1255.2
+     - 1269.0
    * - Match
-     - 555.7
-     - 553.7
-     - 9.7
-     - 524.5
-     - 527.8
+     - 580.1
+     - 574.3
+     - 9.2
+     - 546.7
+     - 560.1
 
-Both margins reach 60 mV at mean minus 3 sigma at every corner on the
-extracted row. The project's goal of 150 mV at the worst corner is missed
-by the miss side at ss, 90.1 mV, because the drawn row's ML carries
-10.89 fF of wiring where the sizing assumed 5.2 fF. The sizes of section
-4.1, chosen with that wiring, have not been run under mismatch yet.
+Both margins are above the 60 mV limit and the project's goal of 150 mV at
+mean minus 3 sigma at every corner on the extracted row. The least is the
+miss side at ss, 302.3 mV.
 
-The same bench on the schematic, without the drawn wiring, is compared
-with the extracted row at ss, without mismatch, below.
+The same command at ss with ``--schematic`` (2026-12-21, 02:14, 474 s on
+two cores) gives 565.2 mV on the miss side and 467.0 mV on the match side
+at mean minus 3 sigma, with sigmas of 27.0 mV and 17.8 mV. Its nominal run
+is compared with that of the extracted row below, for every figure that
+the bench prints. The ratio is the extracted figure over the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -574,42 +657,83 @@ with the extracted row at ss, without mismatch, below.
      - Schematic
      - Extracted
      - Ratio
-   * - Miss margin (mV)
-     - 519.5
-     - 245.1
-     - 0.47
-   * - Match margin (mV)
-     - 496.1
-     - 535.2
-     - 1.08
-   * - t_miss of the far-end bit (ps)
-     - 251.9
-     - 384.8
-     - 1.53
-   * - SE to MATCH (ps)
-     - 142.6
-     - 187.5
-     - 1.31
-   * - MATCH to ERR (ps)
-     - 107.3
-     - 135.2
-     - 1.26
-   * - Energy of the miss cycle (fJ)
-     - 1082.5
-     - 1232.4
-     - 1.14
-   * - Sense trip point (V)
-     - 0.785
-     - 0.760
+   * - Sense trip point, ``vtrip`` (V)
+     - 0.706
+     - 0.683
      - 0.97
+   * - Search line of bit 0 at 50 %, ``t_sl`` (ns)
+     - 3.320
+     - 3.320
+     - 1.00
+   * - ML at the trip point, ``t_ml`` (ns)
+     - 3.546
+     - 3.653
+     - 1.03
+   * - SE at 50 %, ``t_se50`` (ns)
+     - 1.543
+     - 1.543
+     - 1.00
+   * - MATCH at 50 %, ``t_match`` (ns)
+     - 1.684
+     - 1.731
+     - 1.03
+   * - ERR at 50 %, ``t_err`` (ns)
+     - 1.792
+     - 1.864
+     - 1.04
+   * - Y of the miss copy at zero offset, ``d_a`` (mV)
+     - 0.271
+     - 0.277
+     - 1.02
+   * - Y of the match copy at zero offset, ``d_b`` (V)
+     - 1.599
+     - 1.597
+     - 1.00
+   * - Charge from VDD, miss cycle, ``q_vdd`` (fC)
+     - -166.7
+     - -243.6
+     - 1.46
+   * - Charge of the search lines, ``q_sl`` (fC)
+     - -576.5
+     - -594.6
+     - 1.03
+   * - t_miss of the far-end bit, ``miss_ps`` (ps)
+     - 225.7
+     - 332.9
+     - 1.47
+   * - SE to MATCH, ``latch_ps`` (ps)
+     - 141.1
+     - 187.5
+     - 1.33
+   * - MATCH to ERR, ``parity_ps`` (ps)
+     - 108.2
+     - 133.1
+     - 1.23
+   * - Energy of the miss cycle, ``energy_fj`` (fJ)
+     - 1189.1
+     - 1341.0
+     - 1.13
+   * - Miss margin, ``miss_mv`` (mV)
+     - 643.6
+     - 418.5
+     - 0.65
+   * - Match margin, ``match_mv`` (mV)
+     - 516.6
+     - 568.9
+     - 1.10
 
-The commands were ``signoff sim signoff/cam16x10_sky130.toml row --samples 0
---corner ss``, with and without ``--schematic``. The extracted row is slower
-in every path, because its ML carries 10.89 fF of wiring and the extracted
-senses and error stack carry their own.
+The bench also prints ``qa`` and ``qb``, the decisions of the two copies
+over the bisection steps. They run from 0 to 1.60 V on both netlists by
+construction and are not compared.
 
-The crossings of the corners were run once on the extracted row, without
-mismatch, with the same bench::
+The extracted row is slower in every path, because its ML carries 11.38 fF
+of wiring and the extracted senses and error stack carry their own. Its ML
+reaches the trip point 107 ps later in the miss cycle, so less of the line
+has fallen by SE and the miss margin is 0.65 of the schematic's. Most of
+the added energy is drawn from VDD, 1.46 times the schematic's charge.
+
+The crossings of the corners were run on the extracted row without
+mismatch on 2026-12-21 at 02:14, each in 45 s on one core::
 
     signoff sim signoff/cam16x10_sky130.toml row --samples 0 --corner ss --at temp=-40
     signoff sim signoff/cam16x10_sky130.toml row --samples 0 --corner ff --at temp=100 --at vdd=1.6
@@ -626,20 +750,29 @@ crossing of the passives to the opposite extreme was not run on its own.
      - ss, -40 C
      - ff, 100 C, 1.60 V
    * - Miss margin (mV)
-     - 355.5
-     - 766.6
+     - 515.6
+     - 910.2
    * - Match margin (mV)
-     - 750.5
-     - 317.9
+     - 776.9
+     - 348.6
    * - t_miss of the far-end bit (ps)
-     - 383.1
-     - 318.3
+     - 335.2
+     - 282.0
    * - SE to MATCH (ps)
      - 179.2
-     - 124.7
+     - 124.6
    * - MATCH to ERR (ps)
-     - 126.4
-     - 98.3
+     - 125.9
+     - 96.8
+   * - Energy of the miss cycle (fJ)
+     - 1319.4
+     - 1351.4
+   * - Sense trip point (V)
+     - 0.483
+     - 0.574
+
+The match margin of 348.6 mV at ff with 100 C and 1.60 V is the least
+nominal match margin of every point run on the extracted row.
 
 The first sizing of the word row used a skewed inverter and a clocked
 latch. Under a run of the same kind on the schematic, with the sense sized
@@ -650,15 +783,17 @@ estimate.
 Before the row was drawn, the same 20-sample runs on the schematic, with
 the decisions read at OUT_H and the sizing's ML wire on the row, gave
 853.4, 245.0 and 1260.3 mV at mean minus 3 sigma on the miss side at tt,
-ss and ff, and 445.4, 425.8 and 455.3 mV on the match side.
+ss and ff, and 445.4, 425.8 and 455.3 mV on the match side. On the
+extracted row at the sizes of 2026-12-20, the miss side at ss was
+90.1 mV.
 
 6. Run time and ngspice start-up
 ================================
 
-On the 8-core machine the command took 351 s of wall time on 2026-12-20,
-for 41 evaluations, the final run and the three checks, against an aim of
-60 s. The four runs before it, from the first sizing's sizes and then from
-their own results, took 219 s, 305 s, 255 s and 199 s.
+On the 8-core machine the three size runs of section 4.1 took 343 s,
+350 s and 290 s of wall time on 2026-12-21, each for 41 evaluations, the
+final run and the three checks, against an aim of 60 s. Earlier runs on
+2026-12-20 took from 199 s to 504 s.
 The command runs no Monte Carlo sample itself. It reads the sigma stored
 with the sizes.
 

@@ -20,15 +20,15 @@ TEMPLATE  = Path(__file__).with_name("word_row.sp.j2")
 # Wiring of the drawn cells
 # ------------------------------------------------------------------------------
 
-# Pitch of the drawn cam_bit with the compare row at 0.49 um; the cell grows
-# with that width
+# Pitch of the drawn cam_bit with the compare row at 0.63 um; the cell grows
+# taller with that width
 CELL_WIDTH = 2.73         # um, along the row (ML)
-ROW_PITCH  = 5.47         # um, along the column (SL, error line)
+ROW_PITCH  = 5.68         # um, along the column (SL, error line)
 
 # Sum of every coupling capacitance on the net in `signoff extract` of cam_bit,
-# drawn with the compare row at 0.49 um. Re-read them when the cell is redrawn.
-WIRE_ML_PER_CELL = 0.578e-15
-WIRE_SL_PER_CELL = 1.288e-15
+# drawn with the compare row at 0.63 um. Re-read them when the cell is redrawn.
+WIRE_ML_PER_CELL = 0.611e-15
+WIRE_SL_PER_CELL = 1.320e-15
 
 WIRE_ROW_PER_UM    = WIRE_ML_PER_CELL / CELL_WIDTH    # F per um
 WIRE_COLUMN_PER_UM = WIRE_SL_PER_CELL / ROW_PITCH
@@ -37,8 +37,8 @@ WIRE_COLUMN_PER_UM = WIRE_SL_PER_CELL / ROW_PITCH
 # (the periphery, the metal3 route past the parity cell to the sense, and the
 # neighbours), and the whole wiring of PL, from `signoff extract` of cam_word
 # at the committed sizes
-WIRE_ML_PERIPHERY = 5.69e-15
-WIRE_PL_ROW       = 2.45e-15
+WIRE_ML_PERIPHERY = 5.88e-15
+WIRE_PL_ROW       = 2.62e-15
 
 # The error lines run down the sense column like SL, to the merging NAND4 in
 # ctrl between rows 7 and 8. The outermost line of each half passes every row

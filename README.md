@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine it took 351 s on 2026-12-20, against an aim of 60 s; the sizing notes say where the time goes. `doc/sizing.rst` gives the method and the figures, and the sizes feed the cell layouts, so `make build` follows it.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine its last run took 290 s on 2026-12-21, against an aim of 60 s, and the sizing notes (Sizing of the word row) say where the time goes. The same notes give the method and the figures. The sizes feed the cell layouts, so `make build` follows the command.
 
 ## 3. Kits
 
@@ -114,9 +114,9 @@ The reset device is placed in all three cells, so VRST clears the data and parit
 
 ### 5.2 Precharge and parity error gate
 
-`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and several such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of `doc/design_review.rst`).
+`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and several such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of the design review record).
 
-The 16 rows share four error lines of four rows each, merged in `ctrl` by a NAND4 into PERR. Two lines of eight rows could not bring PERR within 200 ps of MATCH at ss once the lines carried their wire (finding R15). The lines run down the sense column to `ctrl` between rows 7 and 8, so the outer line of each half is ten row pitches long (54.7 um) with its route.
+The 16 rows share four error lines of four rows each, merged in `ctrl` by a NAND4 into PERR. Two lines of eight rows could not bring PERR within 200 ps of MATCH at ss once the lines carried their wire (finding R15). The lines run down the sense column to `ctrl` between rows 7 and 8, so the outer line of each half is ten row pitches long (56.8 um) with its route.
 
 The devices are listed below (drain, gate, source, bulk).
 
@@ -134,7 +134,7 @@ One `ml_sense` instance senses one line. In a row, the ML instance gives MATCH a
 
 The sense node X is the master latch's storage node. While CLK is high and SE is low, a two-high NMOS stack resets X to VSS. While CLK is low and SE is low, the low-threshold PMOS `sp`, in series with the pass device `sep`, charges X once the precharged line has fallen below about VDD - |Vth|. Nothing pulls X down during that time, so a matching line leaves it low and a falling line raises it without a fight. When SE rises, `sep` turns off and the clocked keeper closes the loop through the inverter that drives Y, so the decision is the line's state at SE and not the output of a later stage. A slave latch, transparent while SE is high, copies Y to Z and holds it while SE is low, so OUT_H holds the row's match from one rising edge of SE to the next. OUT is the AND of SE, Y and the inverse of CLK. It is low until SE rises, rises after SE only for a matching line, and returns to zero as soon as CLK rises. MISS is the same AND with YB in place of Y, so it rises after SE only for a discharged line. SEB and CLKB are made inside the cell.
 
-The sense replaces a skewed inverter followed by a clocked-inverter latch. At ss both devices of that inverter were barely on near its trip point, so its output and the latch lagged the line by about 250 ps, the latch read the line's state from well before SE, and the margin under mismatch fell to 7 mV at mean minus 3 sigma (findings R12 and R13 of `doc/design_review.rst`).
+The sense replaces a skewed inverter followed by a clocked-inverter latch. At ss both devices of that inverter were barely on near its trip point, so its output and the latch lagged the line by about 250 ps, the latch read the line's state from well before SE, and the margin under mismatch fell to 7 mV at mean minus 3 sigma (findings R12 and R13 of the design review record).
 
 With 5 fF on each output at tt, OUT must fall within 150 ps of CLK rising while SE is still high. `tests/test_periphery.py` checks this in ngspice along with the rest of the behaviour above.
 
@@ -191,7 +191,7 @@ SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end
 
 ### 5.4 Word row
 
-`cam_word` is one row of the array, drawn by placing the drawn cells (`doc/cells.rst`, section 9). Its file holds the row alone and instantiates the cells by name, so a testbench includes the cell files with it. ML and PL keep their names inside the row, so a testbench can probe them (`v(xrow.ml)` for an instance `xrow`).
+`cam_word` is one row of the array, drawn by placing the drawn cells (Storage-and-compare cells, SKY130, section 9). Its file holds the row alone and instantiates the cells by name, so a testbench includes the cell files with it. ML and PL keep their names inside the row, so a testbench can probe them (`v(xrow.ml)` for an instance `xrow`).
 
 The ports are listed below in netlist order, with `<i>` running from 0 to 7.
 
@@ -236,4 +236,4 @@ A device exactly on a bin edge (W = 1 um) can take the other bin under the two s
 | `row.parity_ps` | MATCH at 50 % to ERR at 50 % falling, row with a parity error |
 | `row.energy_fj` | VDD and search-line energy of the miss cycle |
 
-The timing and the loads of the other rows come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. The bench runs on the extracted `cam_word`, whose ML carries its drawn wire. With `--schematic` it runs on the netlist, which has no wire on ML. The 20-sample margin tables of `doc/sizing.rst` come from `signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C` at each corner. A whole `signoff run` prints the same stretch rows, with the margins' 20 samples at tt only. With the samples at ss and ff as well, the whole check took 17.6 minutes on the 8-core machine, past the 15 minutes that the row's samples may take in CI, so the ss and ff samples are run outside CI with `signoff sim`.
+The timing and the loads of the other rows come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. The bench runs on the extracted `cam_word`, whose ML carries its drawn wire. With `--schematic` it runs on the netlist, which has no wire on ML. The 20-sample margin tables of the sizing notes, section 5, come from `signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C` at each corner. A whole `signoff run` prints the same stretch rows, with the margins' 20 samples at tt only. With the samples at ss and ff as well, the whole check took 17.6 minutes on the 8-core machine, past the 15 minutes that the row's samples may take in CI, so the ss and ff samples are run outside CI with `signoff sim`.
