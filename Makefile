@@ -9,7 +9,8 @@ KIT    ?= sky130
 VENV   := .venv
 BUILD  := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS  := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense cam_word
+WORD   := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense cam_word
+CELLS  := $(WORD) se_drv se_gen
 STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
@@ -60,8 +61,12 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl layout/sk
 	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 	@echo "wrote $@"
 
-# The word row draws every cell again in its own session.
-build/sky130/gds/cam_word.gds: $(CELLS:%=layout/sky130/%.tcl)
+# The word row draws every cell again in its own session, and so does the
+# replica row, which takes the driver's procedures as the driver takes the
+# sense's.
+build/sky130/gds/cam_word.gds: $(WORD:%=layout/sky130/%.tcl)
+build/sky130/gds/se_drv.gds: layout/sky130/ml_sense.tcl
+build/sky130/gds/se_gen.gds: $(WORD:%=layout/sky130/%.tcl) layout/sky130/se_drv.tcl
 
 build: netlist gds
 

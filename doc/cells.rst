@@ -880,3 +880,194 @@ were not yet through their slave at ss and both margins came out negative,
 although the row itself searched correctly. The figures at ss, beside those
 of the schematic, and the 20-sample margins are given in the sizing notes,
 section 5.
+10. Sense-enable generator, ``se_drv`` and ``se_gen``
+=====================================================
+
+``se_gen`` makes SE for the 32 row latches of the array (the ML and PL
+senses of 16 rows). It is a replica word row that misses by its far-end bit
+in every search, followed by ``se_drv``, which holds the trim loads, a copy
+of the row sense's front and the SE driver. Both cells are drawn at the row
+pitch by ``layout/sky130/se_drv.tcl`` and ``layout/sky130/se_gen.tcl`` and
+are listed in the sign-off configuration.
+
+The ports of ``se_gen`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - ``SLR``
+     - input
+     - replica search line, high in every search while CLK is low
+   * - ``CLK``
+     - input
+     - row clock, as at the rows
+   * - ``PCB``
+     - input
+     - active-low precharge, as at the rows
+   * - ``TRIM0`` to ``TRIM2``
+     - input
+     - trim code, bit 0 first
+   * - ``SE``
+     - output
+     - sense enable of every row latch
+   * - ``VDD``, ``VSS``
+     - supply
+     -
+
+10.1 Replica row
+----------------
+
+The replica row holds the storage cells and the precharge of a word row, in
+the order of ``cam_word``: eight ``cam_bit``, ``cam_vbit``, ``ml_pre`` and
+``cam_pbit``. VRST is tied high, so every cell holds 0, and WL, BL, BLB and
+SLB are tied to VSS. SL of bit 0 is the port SLR and every other SL is tied
+to VSS, so the replica's ML is pulled down through exactly one compare stack,
+at the far end from the sense, in every search. The parity cell keeps the
+line's length and its PL stays precharged. The storage cells' bitline and
+search-line columns end at the cell's edges, so the replica row must not abut
+the array's columns.
+
+10.2 Driver
+-----------
+
+``se_drv`` contains the devices below. The sense front copies the row
+sense's devices and sizes (``sense_p``, ``pass_p`` and ``reset_n`` of the
+``ml_sense`` section), with CLK on the series device, so X integrates the
+low-threshold PMOS current while CLK is low, as a row's X does, and is reset
+while CLK is high. Every other size belongs to the ``se_drv`` section of the
+sizes file, which the size command carries over unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Block
+     - Devices
+     - Sizes (um)
+   * - sense front
+     - ``sp``, ``sep`` (low-threshold PMOS), ``xr1``, ``xr0``
+     - 2.62/0.35, 1.67/0.35, 0.42
+   * - load unit, seven
+     - transmission gate from the line to LDk, NMOS gate capacitor on LDk,
+       PMOS precharge of LDk on PCB
+     - 0.42 and 0.84, 1.4/0.45, 1.0
+   * - trim inverters, three
+     - TRIMk to TRIMBk
+     - 0.84, 0.42
+   * - CLK inverter
+     - CLK to CLKB
+     - 3.0, 1.5
+   * - detector A
+     - NAND2 of X and CLKB
+     - 0.84, 1.5
+   * - stage B
+     - inverter
+     - 4.0, 1.0
+   * - stage C
+     - NAND2 of B and CLKB
+     - 4.0, 8.0
+   * - SE driver
+     - inverter, PMOS in four parallel parts
+     - 4 x 10.0, 12.0
+
+Unit 0 is switched by TRIM0, units 1 and 2 by TRIM1 and units 3 to 6 by
+TRIM2, so the code counts switched units. Each unit's node is precharged
+with the line. With the line's own precharge alone, copied from the data
+row, the units were not back at VDD by the next search at ss, and in the
+schematic trim bench the second of two searches at code 7 ran 98 ps faster
+than the first with a 0.42 um unit precharge. The
+four stages from X to SE are skewed for the rising SE. CLKB gates stages A
+and C, so SE falls three stages after CLK rises, without waiting for the
+replica line to be precharged.
+
+10.3 Layout
+-----------
+
+``se_drv`` reuses the strip procedures of ``ml_sense.tcl``. LINE enters on
+metal1 at the storage cells' match-line track on the left edge and crosses
+the seven load units and the trim inverters before it reaches the sense
+front, then come the CLK inverter, A, B, C and the driver, which keeps X
+short. Wide devices are folded into equal fingers, each block with its own
+tallest finger. The inner nodes of the two NAND2 stacks are joined across
+their fingers in metal1, and SE is collected on one metal1 track.
+
+The fingers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Fingers
+     - Finger width (um)
+   * - SE driver PMOS (40 um)
+     - 18
+     - 2.22
+   * - SE driver NMOS (12 um)
+     - 10
+     - 1.20
+   * - stage C NMOS, each of two
+     - 9
+     - 0.89
+   * - stage C PMOS, each of two
+     - 3
+     - 1.335
+   * - stage B PMOS
+     - 3
+     - 1.335
+   * - detector NMOS, each of two
+     - 2
+     - 0.75
+   * - CLK inverter PMOS and NMOS
+     - 2
+     - 1.5 and 0.75
+   * - ``sp``
+     - 2
+     - 1.31
+   * - unit capacitor
+     - 2 per unit
+     - 0.70
+
+``se_gen`` places the replica cells as ``cam_word`` does, then a 1.1 um strip
+that ties WL to VSS and VRST to VDD and keeps the parity cell's PL track off
+LINE, then ``se_drv``. ML runs to LINE and PCB from ``ml_pre`` to ``se_drv``
+in metal3, as in the word row. Every tied column reaches the VSS rail through
+a via, except SL of bit 0, which is the SLR port.
+
+The pitches and areas are listed below, from the GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Pitch (um)
+     - Area (um2)
+   * - ``se_drv``
+     - 57.98 by 5.68
+     - 329.33
+   * - ``se_gen``
+     - 88.90 by 5.68
+     - 504.95
+
+10.4 Sign-off
+-------------
+
+Both cells pass DRC, LVS and PEX in ``signoff run``. LVS matches 55 devices
+of ``se_drv`` and 167 of ``se_gen``. The extraction gives 82.0 fF of wiring in
+``se_drv`` and 132.8 fF in ``se_gen``. The replica line carries 15.3 fF of
+wiring against 11.4 fF on the word row's ML, mostly the line's run across the
+load units, and the switches' fourteen junctions even with every trim bit
+off. ``tests/test_segen_layout.py`` builds both cells, checks two ``se_gen``
+rows mirrored about VDD and about VSS with Magic's full rules and checks that
+a width the row cannot hold is refused.
+
+Three points are open. Gates are tied straight to the rails (``xr0`` and the
+storage cells' VRST to VDD, WL to VSS) without tie cells, and the sign-off
+runs no antenna rules. ``ml_pre`` has no VSS port, so its substrate tie
+reaches VSS by abutment only. The replica row needs its own place beside the
+array, because its columns are tied.

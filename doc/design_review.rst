@@ -60,7 +60,9 @@ not exist yet is marked "not built yet", and its open item stands in
      - serious
      - Phases budgeted by stage count, trim loads on the replica ML, one
        clocked gate per search line, encoder in the high phase.
-     - not built yet
+     - ``se_gen`` switches its trim loads onto the replica line, with no
+       delay after the replica (sizing notes, section 7). The array and its
+       ``search_cycle`` row are not built yet.
    * - R5
      - A margin read at SE overstates the decision margin by the ML slope
        times the latch lag.
@@ -68,9 +70,9 @@ not exist yet is marked "not built yet", and its open item stands in
      - The margin is that of a copy of ``ml_sense`` driven by the probed ML
        plus an offset and by the probed SE.
      - ``jonmatchsizer size`` measures the margin this way on the word row
-       (sizing notes, section 1), and so does the ``row`` bench of the
-       sign-off configuration. The ``miss_margin`` row and the trim bench
-       are not built yet.
+       (sizing notes, section 1), and so do the ``row`` bench and the
+       ``trim`` bench, the latter with the SE that ``se_gen`` makes (sizing
+       notes, section 7). The ``miss_margin`` row is not built yet.
    * - R6
      - About 85 full-array runs per kit at 90 s of model start-up each break
        the CI budget.
@@ -255,3 +257,50 @@ below gives the case, the fix and the test or run that covers it.
        cells, and ``tests/test_word_cases.py`` holds MATCH to PERR to
        200 ps at ss 100 C and -40 C. The ``parity_after_match`` row is not
        built yet.
+
+4. Findings from the first runs of the sense-enable generator
+=============================================================
+
+The first runs of ``se_gen`` in the trim bench, on 2026-12-21, broke it in
+three places. Each row below gives the case, the fix and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With the replica's search line rising with the data lines, SE came
+       0.91 to 0.93 ns after CLK fell at code 0 at ss, where the row's miss
+       margin was already 268 to 314 mV, so no code was early and the trim
+       could not reach below the target.
+     - serious
+     - The replica's search line is driven off the clock buffer by a gate
+       of its own, 0.21 ns after CLK falls in the testbenches.
+     - The ``trim`` bench on the extracted cells: code 0 gives 168.0 mV at
+       ss, under the 184.5 mV target, and code 1 meets it (sizing notes,
+       section 7.2).
+   * - R17
+     - Load units behind minimum transmission gates followed the replica
+       line by 0.3 V of its 0.84 V fall, so a unit moved SE by 40 ps
+       against 113 ps from the hand calculation, and the step depended on
+       the switches' resistance.
+     - moderate
+     - A PMOS switch twice as wide and a unit capacitor half as large.
+     - ``tests/test_trim_command.py`` holds one unit's step at ss to the
+       hand calculation within 30 % (sizing notes, section 7.3).
+   * - R18
+     - The replica line's own precharge, copied from the data row, did not
+       restore the switched units by the next search at ss, so the second
+       of two searches at code 7 ran 98 ps faster than the first.
+     - moderate
+     - Each unit's node is precharged with the line by a PMOS on PCB.
+     - The ``trim`` bench takes the SE delay of the second search. The
+       first (``se_first_ps``), which starts from the operating point, is
+       31 ps later at code 0 and 37 ps later at code 7, at ss on the
+       extracted cells.

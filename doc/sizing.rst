@@ -421,8 +421,8 @@ point is close behind at 2.295 ns, and its t_high keeps h from falling to
 row B's parity error, back at 95 % 775 ps after CLK rises at ss and 819 ps
 at -40 C. MATCH to PERR is longest at ss with -40 C, 10.6 ps under the
 200 ps limit. The miss margins at tt and ff are large because the testbench
-keeps the ss SE delay at every corner, while the replica of ``se_gen`` will
-move SE with the corner. SE to MATCH takes 141.1 ps at ss against the
+keeps the ss SE delay at every corner, while ``se_gen`` moves SE with the
+corner (section 7). SE to MATCH takes 141.1 ps at ss against the
 plan's 100 ps for the row latch. The margin with SE one step early is
 276.4 mV at ss, over the target of 184.5 mV (section 5).
 
@@ -862,3 +862,230 @@ point at every point of a DC sweep and made that run slower, so the
 project's runner uses ``spe``. The ``.spiceinit`` that ``signoff`` writes
 for its own runs holds ``hsa``; that is the tool's choice and is left as it
 is.
+
+7. Sense-enable trim
+====================
+
+7.1 Replica timing
+------------------
+
+``se_gen`` (cell notes, section 10) fires SE once its replica line, pulled
+down by one compare stack at the far end, has charged the replica sense's X
+past the detector's threshold, and the four stages of ``se_drv`` have
+driven the 32 latches. Each trim code adds one load unit to the replica
+line. The target of the trim is the margin target stored with the sizes,
+184.5 mV at ss.
+
+The replica is a word row and its sense the row sense's front, so on its
+own it decides about when the slowest missing row does, and SE then comes a
+whole driver later. With SLR rising with the data search lines, 0.42 ns
+after CLK falls, exploratory runs of the schematic trim bench at ss on
+2026-12-21 put SE 0.91 to 0.93 ns after CLK falls at code 0, where the
+row's miss margin was already 268 to 314 mV, so no code was early. Three
+detector and sense-PMOS sizings changed SE by less than 20 ps. SLR is
+therefore driven off the clock buffer by a gate of its own, which loads one
+compare device instead of sixteen rows, and the testbenches put it 0.21 ns
+after CLK falls, the ss delay of the two-stage clock buffer (jonmatchsizer
+architecture, section 5.3). Like the data search lines, it keeps its ss delay at every corner.
+
+The first load units sat behind minimum transmission gates. At ss the unit
+node had fallen by 0.3 V when X tripped, while the line had fallen by
+0.84 V, so a unit of 12.5 fF moved SE by 40 ps against 113 ps from the
+hand calculation of section 7.3. With the PMOS switch at 1.5 um the node
+stayed within 0.22 V of the line and the step rose to 88 ps. The committed units
+are half that size, 1.4 um by 0.45 um behind switches of 0.84 um (PMOS) and
+0.42 um (NMOS), so the step stays under a tenth of the delay and code 7
+stays near the end of the low phase.
+
+7.2 Codes on the extracted cells
+--------------------------------
+
+The table below gives the SE delay from CLK falling and the row's miss
+margin without mismatch at every code, from
+``signoff sim signoff/cam16x10_sky130.toml trim`` on the extracted
+``se_gen``, ``cam_word`` and ``ml_sense`` on 2026-12-21 (309 s for the
+three corners on the 8-core machine). The match side lies between 531 and
+645 mV at every point, so the miss side sets the margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Code
+     - SE, tt (ps)
+     - Miss, tt (mV)
+     - SE, ss (ps)
+     - Miss, ss (mV)
+     - SE, ff (ps)
+     - Miss, ff (mV)
+   * - 0
+     - 690.8
+     - -85.9
+     - 970.5
+     - 168.0
+     - 538.8
+     - -503.9
+   * - 1
+     - 729.1
+     - 74.2
+     - 1037.1
+     - 285.2
+     - 562.0
+     - -367.2
+   * - 2
+     - 768.0
+     - 222.7
+     - 1103.8
+     - 394.5
+     - 586.1
+     - -175.8
+   * - 3
+     - 809.7
+     - 363.3
+     - 1174.6
+     - 496.1
+     - 612.4
+     - 19.5
+   * - 4
+     - 848.8
+     - 480.5
+     - 1241.0
+     - 582.0
+     - 637.3
+     - 187.5
+   * - 5
+     - 891.2
+     - 593.8
+     - 1313.0
+     - 660.2
+     - 664.2
+     - 351.6
+   * - 6
+     - 931.8
+     - 683.6
+     - 1381.8
+     - 726.6
+     - 690.0
+     - 488.3
+   * - 7
+     - 974.1
+     - 765.6
+     - 1453.0
+     - 785.2
+     - 716.8
+     - 613.3
+
+The trim figures of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``trim.codes`` (exactly 8)
+     - 8
+     - 8
+     - 8
+   * - ``trim.step_pct`` (at most 10 %)
+     - 4.95
+     - 5.80
+     - 4.22
+   * - ``trim.code`` (0 to 7)
+     - 2
+     - 1
+     - 4
+   * - SE fall after CLK rises, code 4 (ps)
+     - 329.6
+     - 474.1
+     - 254.2
+
+At ss code 0 misses the target by 16.5 mV and code 1 meets it. Code 4 meets
+the target at all three corners, with three codes below it that also meet
+it at ss, and is the default code. At ff it meets the target by 3 mV,
+because the testbench holds the data search lines at their ss delay while
+the replica speeds up with the corner. At ss the codes above 4 put SE so
+late that SE to MATCH and MATCH to PERR (141.1 ps and 186.4 ps, section 4)
+no longer fit the 1.6 ns low phase at h = 0.36.
+
+The extraction moves SE by 194 ps at ss at code 0 against the schematic
+(776 ps), in one run of each at code 0 with the internal nodes probed. The
+replica line reaches the trip point 117 ps later, because it carries
+15.3 fF of wiring and the switches' junctions where the word row's ML
+carries 11.4 fF, and the four stages from X to SE take 79 ps longer with
+their wiring. The replica line still reaches the trip point 132 ps before
+the word row's line, which takes 320 ps from its search line.
+
+7.3 One load unit against a hand calculation
+--------------------------------------------
+
+A unit adds its gate capacitance C_u to the replica line, which the stack
+current I_s must discharge through the swing from VDD to the sense's trip
+point, so one code moves SE by C_u (VDD - V_trip) / I_s. At ss, with
+C_u = 1.484 fF/um x 1.4 um x 0.45 um / 0.15 um = 6.23 fF (the device data's
+gate capacitance per width at 0.15 um, scaled by length), V_trip = 0.706 V
+and I_s = 280.5 uA/um x 0.63 um x 0.559 = 98.9 uA, this is 56 ps. The
+schematic trim bench gives 51 ps from code 0 to code 1 at ss.
+``tests/test_trim_command.py`` holds the two within 30 %, on a sweep of all
+codes that it runs on the sized netlists.
+
+7.4 Trim command
+----------------
+
+``jonmatchsizer trim --kit sky130 --corner ss`` runs on the schematic
+netlists of the sizes file. It bisects over the codes, three runs for eight
+codes, and on 2026-12-21 it chose code 1 at ss in 94 s on the 8-core machine, after
+visiting codes 4, 2, 1 and 0. The extracted bench chose the same code, although
+the schematic's SE comes 194 ps earlier at code 0, because the word row's
+line is faster without its wiring as well. ``tests/test_trim_command.py`` runs
+the command at ss beside a sweep of all eight codes and requires the same
+code.
+
+7.5 Crossings
+-------------
+
+The trim bench was run once at the crossings of the plan's corners, on the
+extracted cells, with
+``signoff sim signoff/cam16x10_sky130.toml trim --corner ss --at temp=-40``
+and ``--corner ff --at temp=100 --at vdd=1.6`` on 2026-12-21. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - ``trim.codes``
+     - ``trim.step_pct``
+     - ``trim.code``
+     - SE at code 4 (ps)
+   * - ss at -40 C
+     - 8
+     - 4.83
+     - 0
+     - 1127.8
+   * - ff at 100 C, 1.60 V
+     - 8
+     - 4.42
+     - 2
+     - 864.3
+
+Both hold the three specification rows. At ss with -40 C code 0 already
+meets the target, so the cold slow corner needs no trim. The passives at
+the opposite extreme to the transistors were not run, because the cells
+hold no resistor or capacitor device of the kit and the extracted wiring
+does not change with the corner.
+
+7.6 Open points
+---------------
+
+The testbenches hold the data search lines at 0.42 ns and SLR at 0.21 ns
+after CLK falls at every corner, the ss delays of the plan's budget, until
+``sl_drv`` and ``ctrl`` are drawn. At ff the data lines would come earlier
+and the code would fall. SE falls 474 ps after CLK rises at ss, where the
+word testbench of the sizing assumes 320 ps, which shortens the time that
+the row senses have to reset before the next search. The stored margin
+target comes from the Monte Carlo run of section 5, and the trim bench
+itself runs without mismatch, as its figure is defined.

@@ -30,6 +30,13 @@ def _size(arguments):
     return EXIT_OK
 
 
+def _trim(arguments):
+    from . import trim
+    code, _ = trim.run(arguments.kit, arguments.corner, arguments.sizes)
+    print(f"code = {code}")
+    return EXIT_OK
+
+
 def parser():
     top = argparse.ArgumentParser(prog=PROGRAM)
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -57,19 +64,29 @@ def parser():
                          help="least candidates per generation (default 8)")
     command.set_defaults(run=_size)
 
+    # trim
+    command = commands.add_parser("trim", help="find the sense-enable trim code at a corner")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KNOWN)}")
+    command.add_argument("--corner", required=True, help="corner of the kit, such as ss")
+    command.add_argument("--sizes", help="sizes file (default sizes/<kit>.json)")
+    command.set_defaults(run=_trim)
+
     return top
 
 
 def main(argv=None):
+    from . import trim
+    from .measure.trim import TrimError
     from .sizing import equations, refine, size, word
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kits.KitError, sizes.SizesError, netlist.NetlistError, size.SizeError) as error:
+    except (kits.KitError, sizes.SizesError, netlist.NetlistError, size.SizeError,
+            trim.TrimInputError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return EXIT_INPUT
     except (spice.SpiceError, refine.RefineError, equations.ModelError,
-            word.WordError) as error:
+            word.WordError, TrimError) as error:
         print(f"{PROGRAM}: {str(error).splitlines()[0]}", file=sys.stderr)
         return EXIT_RUN
 

@@ -52,7 +52,7 @@ def run_cli(*arguments):
     )
 
 
-ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word")
+ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen")
 
 
 @pytest.fixture(scope="module")
@@ -201,6 +201,10 @@ def test_signoff_loads_the_row_parameters():
     (lambda data: data["device_data"].pop(size.CORNER), f"device_data.{size.CORNER} is missing"),
     (lambda data: data["device_data"][size.CORNER]["nfet"].pop("cgate_ff_per_um"),
      f"device_data.{size.CORNER}.nfet: device data lack cgate_ff_per_um"),
+    (lambda data: data["margin"].pop("target_mv"),
+     "margin.target_mv is missing or not a positive number"),
+    (lambda data: data["margin"].update(target_mv="184.5"),
+     "margin.target_mv is missing or not a positive number"),
 ])
 def test_row_parameters_refuse_missing_or_garbled_input(tmp_path, change, expected):
     sizes_path = committed_with(tmp_path, change)

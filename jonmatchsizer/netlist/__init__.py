@@ -11,9 +11,9 @@ from pathlib import Path
 import hdl21 as h
 
 from .. import kits, sizes
-from . import cam, periphery, plain, word
+from . import cam, periphery, plain, segen, word
 
-CELLS = cam.CELLS + periphery.CELLS + (word.CELL,)
+CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS
 
 # Kits whose generators exist
 GENERATED = ("sky130",)
@@ -41,9 +41,11 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
     try:
         modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
         modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
+        modules.append(segen.build_driver(cell_sizes))
     except cam.SizeRuleError as error:
         raise NetlistError(f"{sizes.shown(cell_sizes.path)}: {error}") from None
     modules.append(word.build(bits))
+    modules.append(segen.build(bits))
 
     out_dir = Path(out_dir) if out_dir is not None else default_dir(kit.NAME)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -73,6 +75,11 @@ def _check_sizes(cell_sizes):
         for key in periphery.size_keys(cell):
             if key not in cell_sizes[cell]:
                 raise NetlistError(f"{label}: {cell}.{key} is missing")
+    if segen.DRIVER not in cell_sizes.sections:
+        raise NetlistError(f"{label}: {segen.DRIVER} is missing")
+    for key in segen.size_keys():
+        if key not in cell_sizes[segen.DRIVER]:
+            raise NetlistError(f"{label}: {segen.DRIVER}.{key} is missing")
 
 
 # ------------------------------------------------------------------------------
@@ -107,6 +114,13 @@ def _row_parameters(kit, cell_sizes, bits):
     except equations.ModelError as error:
         raise NetlistError(str(error)) from None
 
+    margin = table.get("margin")
+    target = margin.get("target_mv") if isinstance(margin, dict) else None
+    if isinstance(target, bool) or not isinstance(target, (int, float)) \
+            or not math.isfinite(target) or target <= 0:
+        raise NetlistError(f"{label}: margin.target_mv is missing or not a positive number")
+    target = target * 1e-3
+
     timing = word_deck.Timing()
     load = word_deck.loads(corner, table, bits=bits, simulated=1)
     values = (
@@ -125,9 +139,12 @@ def _row_parameters(kit, cell_sizes, bits):
         ("row_steps",     word_deck.STEPS),
         ("row_c_sl",      load.c_sl),
         ("row_c_err",     load.c_err_rows + load.c_err_wire),
+        ("row_slr_delay", segen.SLR_DELAY),
+        ("row_trim_steps", segen.TRIM_STEPS),
+        ("row_target",    target),
     )
     lines = [f"* {ROW_PARAMETERS}",
              f"* Written by `jonmatchsizer netlist --kit {kit.NAME}` from {label}; "
              f"loads at {size.CORNER}"]
-    lines += [f".param {name:<13} = {value:.6g}" for name, value in values]
+    lines += [f".param {name:<14} = {value:.6g}" for name, value in values]
     return "\n".join(lines) + "\n"

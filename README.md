@@ -4,7 +4,7 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The rest of the macro and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The sense-enable generator `se_gen`, a replica row with a 3-bit load trim, is drawn and signed off with its driver `se_drv`, the `trim` bench measures it with a word row at every code, and `jonmatchsizer trim` finds the code at a corner. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
@@ -32,7 +32,7 @@ The make targets are listed below.
 | `make setup` | `.venv` with the package and pytest |
 | `make size KIT=sky130` | `jonmatchsizer size` for the 16 by 8 word with valid and parity cells |
 | `make netlist KIT=sky130` | cell netlists in `build/<kit>/netlist` |
-| `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` (storage cells and row periphery) |
+| `make gds KIT=sky130` | cell layouts in `build/<kit>/gds`, from the Magic scripts of `layout/sky130` (storage cells, row periphery, word row and sense-enable generator) |
 | `make build KIT=sky130` | netlists and layouts |
 | `make test` | the pytest suite |
 | `make signoff KIT=sky130` | `signoff run signoff/cam16x10_<kit>.toml` |
@@ -87,6 +87,8 @@ The cells and their port orders are listed below.
 | `perr_gate` | `ERR MATCH PE PCB VDD VSS` |
 | `ml_sense` | `LINE SE CLK OUT OUT_H MISS VDD VSS` |
 | `cam_word` | given in section 5.4 |
+| `se_drv` | `LINE CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
+| `se_gen` | `SLR CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
@@ -237,3 +239,30 @@ A device exactly on a bin edge (W = 1 um) can take the other bin under the two s
 | `row.energy_fj` | VDD and search-line energy of the miss cycle |
 
 The timing and the loads of the other rows come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. The bench runs on the extracted `cam_word`, whose ML carries its drawn wire. With `--schematic` it runs on the netlist, which has no wire on ML. The 20-sample margin tables of the sizing notes, section 5, come from `signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C` at each corner. A whole `signoff run` prints the same stretch rows, with the margins' 20 samples at tt only. With the samples at ss and ff as well, the whole check took 17.6 minutes on the 8-core machine, past the 15 minutes that the row's samples may take in CI, so the ss and ff samples are run outside CI with `signoff sim`.
+
+### 5.7 Sense-enable generator
+
+`se_gen` makes SE for the 32 row latches of the array. It is a replica of a word row's storage cells and precharge that misses by its far-end bit in every search, and `se_drv`, which holds seven switched load units on the replica line, a copy of the row sense's front and a four-stage SE driver. TRIM switches 0 to 7 units onto the replica line, so SE comes later with a higher code. The design and layout are given in the cell notes (Storage-and-compare cells, SKY130, section 10) and the trim study in the sizing notes (Sizing of the word row, section 7).
+
+The ports are listed below in netlist order.
+
+| Cell | Ports |
+|---|---|
+| `se_gen` | `SLR CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
+| `se_drv` | `LINE CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
+
+SLR is the replica's search line. It must rise in every search while CLK is low, as a data search line does. The testbenches drive it 0.21 ns after CLK falls at every corner, the delay of the two-stage clock buffer at ss, because its own gate loads one compare device; the data search lines are driven 0.42 ns after CLK falls.
+
+### 5.8 Trim bench
+
+`benches/trim.sp` runs `se_gen`, one `cam_word` and the SE load of the other fifteen rows (a 30-fold `ml_sense`) over the row bench's two search cycles, once for each code from 0 to 7. At each code it prints the SE delay of the miss cycle from CLK falling (`se_ps_<code>`), the SE fall after CLK rises (`se_off_ps_<code>`) and the row's two decision margins without mismatch (`miss_mv_<code>`, `match_mv_<code>`), bisected as in the row bench but from the generated SE. `benches/trim.py` then prints the figures below from that output, and fails on a missing or unreadable value.
+
+| Figure | Measured |
+|---|---|
+| `trim.codes` | code 0, and every code whose SE delay is above that of the code below it |
+| `trim.step_pct` | largest step between neighbouring codes, in % of the SE delay at code 4 |
+| `trim.code` | least code whose smaller margin reaches the target stored with the sizes, 8 when none does |
+
+### 5.9 Trim command
+
+`jonmatchsizer trim --kit sky130 --corner ss` finds the trim code on the sized netlists. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay and margins, and prints the least code whose margin reaches the target (`code = 2`), or 8. An unknown kit, an unknown corner, a missing sizes file or a missing ngspice ends it with a one-line error and exit status 2.
