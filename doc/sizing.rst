@@ -198,7 +198,7 @@ least length, 0.35 um.
        plus the wiring of the drawn cell. The stored-bit device is off while
        the line is above VDD - Vth, so the inner node counts only for the
        share of a swing below that. The precharge drain is added, and the
-       gate of the sense PMOS for the share of the swing below VDD - |Vth|
+       gate of the sense PMOS for the share of the swing below VDD - \|Vth\|
        of that device.
    * - t_pre
      - Saturation current of the precharge PMOS up to VDD - Vdsat, then the

@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 11.1 minutes on 2026-12-20 from a clean clone (set-up 36 s, build 5 s, tests 274 s, sign-off 349 s), most of the sign-off being the `row` bench on the extracted word row, with its 20 Monte Carlo samples at tt. The jonmatchsizer architecture, section 6.5, expects the full macro's sign-off to take about four times as long on a 2-core machine; this check alone would take about 45 minutes there, and the full macro's would exceed the 60-minute CI budget.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 13.9 minutes on 2026-12-21 from a clean clone with an empty HOME (set-up 28 s, build 4 s, tests 369 s, sign-off 431 s). The sign-off's spec stage took 422 s of it, running among others the `row` bench's 20 Monte Carlo samples at tt and the `trim` bench's eight codes at each corner, which took 309 s alone with `signoff sim` on the same day. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put this check near 55 minutes there, and the full macro's past the 60-minute CI budget.
 
 ## 2. Tools
 
@@ -265,4 +265,4 @@ SLR is the replica's search line. It must rise in every search while CLK is low,
 
 ### 5.9 Trim command
 
-`jonmatchsizer trim --kit sky130 --corner ss` finds the trim code on the sized netlists. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay and margins, and prints the least code whose margin reaches the target (`code = 2`), or 8. An unknown kit, an unknown corner, a missing sizes file or a missing ngspice ends it with a one-line error and exit status 2.
+`jonmatchsizer trim --kit sky130 --corner ss` finds the trim code on the sized netlists. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay and margins, and prints the least code whose margin reaches the target (`code = 1`), or 8. At ss on 2026-12-21 it visited codes 4, 2, 1 and 0 and chose code 1 in 94 s on the 8-core machine. An unknown kit, an unknown corner, a missing sizes file or a missing ngspice ends it with a one-line error and exit status 2.
