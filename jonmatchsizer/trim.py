@@ -49,11 +49,12 @@ def deck(kit_name, corner, folder, code):
 
 
 def evaluate(kit_name, corner, netlists, folder, code):
-    names = [f"se_ps_{code}", f"miss_mv_{code}", f"match_mv_{code}", "target_mv"]
+    fields = ("se_ps", "miss_mv", "match_mv")
+    names = [f"{name}_{code}" for name in fields] + ["target_mv"]
     values = spice.run(deck(kit_name, corner, netlists, code), Path(folder) / f"code{code}",
                        expect=names)
-    text = "\n".join(f"{name} = {values[name]!r}" for name in names)
-    target, table = figures.read(text, codes=[code])
+    entry = {name: values[f"{name}_{code}"] for name in fields}
+    target, table = figures.check(values["target_mv"], {code: entry}, [code])
     return target, table[code]
 
 

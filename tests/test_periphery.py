@@ -194,6 +194,9 @@ def test_low_threshold_length_limit(tmp_path, length, refused):
     ("ml_sense",  None),
     ("ml_sense",  "drive_n"),
     ("perr_gate", "parity"),
+    ("se_drv",    None),
+    ("se_drv",    "unit_cap"),
+    ("se_drv",    "drive_p"),
 ])
 def test_missing_size_is_reported(tmp_path, section, key):
     data = json.loads((sizes.ROOT / "sizes" / "sky130.json").read_text())

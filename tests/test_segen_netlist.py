@@ -88,19 +88,3 @@ def test_replica_misses_by_bit_0_only(written):
     assert (valid["SL"], valid["LINE"]) == ("VSS", "ML")
     assert (parity["SL"], parity["LINE"]) == ("VSS", "PL")
     assert row.device("xdrv").nets[0] == "ML"
-
-
-@pytest.mark.parametrize("key", [None, "unit_cap", "drive_p"])
-def test_missing_driver_size_is_reported(tmp_path, key):
-    data = json.loads(SIZES.read_text())
-    if key is None:
-        del data[segen.DRIVER]
-        expected = f"{segen.DRIVER} is missing"
-    else:
-        del data[segen.DRIVER][key]
-        expected = f"{segen.DRIVER}.{key} is missing"
-    sizes_path = tmp_path / "sky130.json"
-    sizes_path.write_text(json.dumps(data))
-    with pytest.raises(netlist.NetlistError) as error:
-        netlist.write("sky130", tmp_path / "out", sizes_path)
-    assert str(error.value) == f"{sizes_path}: {expected}"

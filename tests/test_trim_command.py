@@ -7,6 +7,7 @@ import json
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -96,14 +97,12 @@ def sweep(tmp_path_factory):
     netlists = folder / "netlist"
     from jonmatchsizer import netlist
     netlist.write("sky130", netlists)
-    jobs = [(trim.deck("sky130", CORNER, netlists, code), folder / f"sweep{code}",
-             [f"se_ps_{code}", f"miss_mv_{code}", f"match_mv_{code}", "target_mv"])
-            for code in range(figures.CODES)]
-    values = spice.run_many(jobs)
-    table = {code: {name: values[code][f"{name}_{code}"]
-                    for name in ("se_ps", "miss_mv", "match_mv")}
-             for code in range(figures.CODES)}
-    target = values[0]["target_mv"]
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        results = list(pool.map(
+            lambda code: trim.evaluate("sky130", CORNER, netlists, folder / "sweep", code),
+            range(figures.CODES)))
+    target = results[0][0]
+    table = {code: entry for code, (_, entry) in enumerate(results)}
     lines = []
     code, visited = trim.run("sky130", CORNER, progress=lines.append)
     return {"target": target, "table": table, "code": code, "visited": visited,

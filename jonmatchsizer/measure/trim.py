@@ -43,6 +43,11 @@ def read(text, codes=range(CODES)):
         if found:
             name, code, value = found.group(1), int(found.group(2)), found.group(3)
             table.setdefault(code, {})[name] = _number(value, f"{name}_{code}")
+    return check(target, table, codes)
+
+
+def check(target, table, codes):
+    """The target and the figures of the codes asked for, each present and in range."""
     if target is None:
         raise TrimError("target_mv is missing")
     if target <= 0:

@@ -69,17 +69,14 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
 # checked here to report a missing size on one line instead of a KeyError.
 def _check_sizes(cell_sizes):
     label = sizes.shown(cell_sizes.path)
-    for cell in periphery.CELLS:
+    sections = [(cell, periphery.size_keys(cell)) for cell in periphery.CELLS]
+    sections.append((segen.DRIVER, segen.size_keys()))
+    for cell, keys in sections:
         if cell not in cell_sizes.sections:
             raise NetlistError(f"{label}: {cell} is missing")
-        for key in periphery.size_keys(cell):
+        for key in keys:
             if key not in cell_sizes[cell]:
                 raise NetlistError(f"{label}: {cell}.{key} is missing")
-    if segen.DRIVER not in cell_sizes.sections:
-        raise NetlistError(f"{label}: {segen.DRIVER} is missing")
-    for key in segen.size_keys():
-        if key not in cell_sizes[segen.DRIVER]:
-            raise NetlistError(f"{label}: {segen.DRIVER}.{key} is missing")
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 
 import hdl21 as h
 
-from . import cam, periphery
+from . import cam, periphery, word
 
 DRIVER = "se_drv"
 CELL   = "se_gen"
@@ -138,24 +138,16 @@ def build_driver(sizes):
 # search, so the replica misses by one bit in every search, as the slowest
 # missing data row does. The parity cell keeps the line's length and PL
 # stays precharged.
-def _external(cell, cell_ports):
-    return h.ExternalModule(
-        name=cell,
-        port_list=[h.Port(name=port) for port in cell_ports],
-        paramtype=type(h.NoParams),
-    )
-
-
-def build(bits=8):
+def build(bits=word.BITS):
     module = h.Module(name=CELL)
     for port in PORTS:
         module.add(h.Port(name=port))
     module.add(h.Signal(name="ML"))
     module.add(h.Signal(name="PL"))
 
-    cells = {cell: _external(cell, cam.ports(cell)) for cell in cam.CELLS}
-    cells["ml_pre"] = _external("ml_pre", periphery.PORTS["ml_pre"])
-    cells[DRIVER] = _external(DRIVER, DRIVER_PORTS)
+    cells = {cell: word.external(cell, cam.ports(cell)) for cell in cam.CELLS}
+    cells["ml_pre"] = word.external("ml_pre", periphery.PORTS["ml_pre"])
+    cells[DRIVER] = word.external(DRIVER, DRIVER_PORTS)
 
     low, high = module.VSS, module.VDD
     for index in range(bits):

@@ -28,7 +28,8 @@ def ports(bits=BITS):
     return CONTROL + data + column(VALID) + column(PARITY) + SUPPLY
 
 
-def _external(cell, cell_ports):
+def external(cell, cell_ports):
+    """A drawn cell as a module of its own, instantiated by name."""
     return h.ExternalModule(
         name=cell,
         port_list=[h.Port(name=port) for port in cell_ports],
@@ -55,8 +56,8 @@ def build(bits=BITS):
 
     # The netlister rejects two external modules of one name, so each cell is
     # declared once and instantiated from here.
-    cells = {cell: _external(cell, cam.ports(cell)) for cell in cam.CELLS}
-    cells.update({cell: _external(cell, periphery.PORTS[cell]) for cell in periphery.CELLS})
+    cells = {cell: external(cell, cam.ports(cell)) for cell in cam.CELLS}
+    cells.update({cell: external(cell, periphery.PORTS[cell]) for cell in periphery.CELLS})
 
     # Storage cells, bit 0 at the far end of ML from the sense
     for bit in range(bits):

@@ -67,6 +67,54 @@ proc word_label {name layer x y {index 0}} {
     }
 }
 
+# Height of a row whose cells, given as a dict of heights, must all match
+# cam_bit's
+proc word_height {heights} {
+    set height [dict get $heights cam_bit]
+    dict for {name tall} $heights {
+        if {abs($tall - $height) > 1e-6} {
+            error "$name is $tall um high and cam_bit $height um"
+        }
+    }
+    return $height
+}
+
+# Cells side by side from x = 0, given as cell and instance pairs; returns the
+# instances' places and the row's end
+proc word_row {order widths} {
+    set places [dict create]
+    set at 0.0
+    foreach {name instance} $order {
+        word_place $name $instance $at
+        dict set places $instance $at
+        set at [expr {$at + [dict get $widths $name]}]
+    }
+    return [list $places $at]
+}
+
+# ML in metal3 on track t_ml, up in the valid cell between its search lines
+# and down at x_down; returns the place where it rises
+proc word_ml_route {bit x_valid x_down yml t_ml} {
+    set x_sl  [lindex [dict get $bit SL] 0]
+    set x_slb [lindex [dict get $bit SLB] 0]
+    set x_up  [expr {$x_valid + ($x_sl + $x_slb) / 2.0}]
+    via_stack $x_up $yml
+    via_stack $x_down $yml
+    m3_rise $x_up $yml $t_ml
+    m3_rise $x_down $yml $t_ml
+    m3_run $t_ml $x_up $x_down
+    return $x_up
+}
+
+# Port labels, numbered in the order given
+proc word_labels {ports} {
+    set index 1
+    foreach {name layer xc yc} $ports {
+        word_label $name $layer $xc $yc $index
+        incr index
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Row
 # ------------------------------------------------------------------------------
@@ -86,12 +134,7 @@ proc draw_cam_word {cell sizes_path} {
     lassign [draw_ml_sense ml_sense $sizes_path] width(ml_sense) tall(ml_sense)
     set sense [word_ports {LINE SE CLK OUT OUT_H MISS}]
 
-    foreach name [array names tall] {
-        if {abs($tall($name) - $tall(cam_bit)) > 1e-6} {
-            error "$name is $tall($name) um high and cam_bit $tall(cam_bit) um"
-        }
-    }
-    set height $tall(cam_bit)
+    set height [word_height [array get tall]]
     foreach key {yml nwell rail} {
         set $key [dict get $grid $key]
     }
@@ -120,12 +163,8 @@ proc draw_cam_word {cell sizes_path} {
         lappend order cam_bit xb$i
     }
     lappend order cam_vbit xv ml_pre xpre cam_pbit xp ml_sense xsp ml_sense xsm perr_gate xerr
-    set at 0.0
-    foreach {name instance} $order {
-        word_place $name $instance $at
-        set x($instance) $at
-        set at [expr {$at + $width($name)}]
-    }
+    lassign [word_row $order [array get width]] places at
+    array set x $places
 
     # The end strip carries the PE via stack, which has no room beside the
     # PCB column of xerr.
@@ -152,15 +191,8 @@ proc draw_cam_word {cell sizes_path} {
 
     # ML: up in the valid cell between its search lines, down onto LINE of
     # xsm 0.35 um in from its edge
-    set x_sl   [lindex [dict get $bit SL] 0]
-    set x_slb  [lindex [dict get $bit SLB] 0]
-    set x_up   [expr {$x(xv) + ($x_sl + $x_slb) / 2.0}]
     set x_down [expr {$x(xsm) + 0.35}]
-    via_stack $x_up $yml
-    via_stack $x_down $yml
-    m3_rise $x_up $yml $t_ml
-    m3_rise $x_down $yml $t_ml
-    m3_run $t_ml $x_up $x_down
+    set x_up   [word_ml_route $bit $x(xv) $x_down $yml $t_ml]
 
     # MATCH: OUT of xsm to xerr, on the line track
     set x_out  [expr {$x(xsm) + [lindex [dict get $sense OUT] 0]}]
@@ -241,11 +273,7 @@ proc draw_cam_word {cell sizes_path} {
     lassign [dict get $bit VSS] xs ys
     lappend ports VDD m1 [expr {$b0 + $xd}] $yd VSS m1 [expr {$b0 + $xs}] $ys
 
-    set index 1
-    foreach {name layer xc yc} $ports {
-        word_label $name $layer $xc $yc $index
-        incr index
-    }
+    word_labels $ports
     word_label ML m3 [expr {($x_up + $x_down) / 2.0}] $t_ml
     word_label PL m1 [expr {$x(xpre) + [lindex [dict get $pre PL] 0]}] $yml
 
@@ -260,9 +288,4 @@ proc draw_cam_word {cell sizes_path} {
 if {[info exists ::word_tile]} {
     return
 }
-if {[catch {draw_cam_word cam_word $env(JMS_SIZES)} message]} {
-    puts stderr "cam_word: $message"
-    exit 2
-}
-gds write [file join $env(JMS_GDS_DIR) cam_word.gds]
-quit -noprompt
+row_cell_run cam_word draw_cam_word

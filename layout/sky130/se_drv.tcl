@@ -740,10 +740,5 @@ proc draw_se_drv {cell sizes_path} {
 
 # The replica row sources this file for its procedures only.
 if {![info exists ::driver_procs_only]} {
-    if {[catch {draw_se_drv se_drv $env(JMS_SIZES)} message]} {
-        puts stderr "se_drv: $message"
-        exit 2
-    }
-    gds write [file join $env(JMS_GDS_DIR) se_drv.gds]
-    quit -noprompt
+    row_cell_run se_drv draw_se_drv
 }

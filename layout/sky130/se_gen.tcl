@@ -26,12 +26,7 @@ proc draw_se_gen {cell sizes_path} {
     lassign [draw_se_drv se_drv $sizes_path] width(se_drv) tall(se_drv)
     set driver [word_ports {LINE CLK PCB TRIM0 TRIM1 TRIM2 SE}]
 
-    foreach name [array names tall] {
-        if {abs($tall($name) - $tall(cam_bit)) > 1e-6} {
-            error "$name is $tall($name) um high and cam_bit $tall(cam_bit) um"
-        }
-    }
-    set height $tall(cam_bit)
+    set height [word_height [array get tall]]
     foreach key {yml yrs ya yvdd nwell rail} {
         set $key [dict get $grid $key]
     }
@@ -49,12 +44,8 @@ proc draw_se_gen {cell sizes_path} {
         lappend order cam_bit xb$i
     }
     lappend order cam_vbit xv ml_pre xpre cam_pbit xp
-    set at 0.0
-    foreach {name instance} $order {
-        word_place $name $instance $at
-        set x($instance) $at
-        set at [expr {$at + $width($name)}]
-    }
+    lassign [word_row $order [array get width]] places at
+    array set x $places
 
     # The end strip keeps PL of the parity cell off LINE of the driver, and
     # ties the word line and the reset line of the row.
@@ -115,15 +106,8 @@ proc draw_se_gen {cell sizes_path} {
         error "the metal3 tracks do not fit a row of $height um"
     }
 
-    set x_sl   [lindex [dict get $bit SL] 0]
-    set x_slb  [lindex [dict get $bit SLB] 0]
-    set x_up   [expr {$x(xv) + ($x_sl + $x_slb) / 2.0}]
     set x_down [expr {$x(xdrv) + 0.35}]
-    via_stack $x_up $yml
-    via_stack $x_down $yml
-    m3_rise $x_up $yml $t_ml
-    m3_rise $x_down $yml $t_ml
-    m3_run $t_ml $x_up $x_down
+    set x_up   [word_ml_route $bit $x(xv) $x_down $yml $t_ml]
 
     # PCB from the precharge to the driver
     set x_pcb_pre [expr {$x(xpre) + [lindex [dict get $pre PCB] 0]}]
@@ -152,11 +136,7 @@ proc draw_se_gen {cell sizes_path} {
     lassign [dict get $bit VSS] xg yg
     lappend ports VDD m1 [expr {$b0 + $xd}] $yd VSS m1 [expr {$b0 + $xg}] $yg
 
-    set index 1
-    foreach {name layer xc yc} $ports {
-        word_label $name $layer $xc $yc $index
-        incr index
-    }
+    word_labels $ports
     word_label ML m3 [expr {($x_up + $x_down) / 2.0}] $t_ml
     word_label PL m1 [expr {$x(xpre) + [lindex [dict get $pre PL] 0]}] $yml
 
@@ -171,9 +151,4 @@ proc draw_se_gen {cell sizes_path} {
 if {[info exists ::segen_tile]} {
     return
 }
-if {[catch {draw_se_gen se_gen $env(JMS_SIZES)} message]} {
-    puts stderr "se_gen: $message"
-    exit 2
-}
-gds write [file join $env(JMS_GDS_DIR) se_gen.gds]
-quit -noprompt
+row_cell_run se_gen draw_se_gen
