@@ -33,13 +33,13 @@ PRECHARGE = (
     ("pre_pl", "p", "PL",    "PCB",   "VDD",   "VDD", "pl"),
 )
 
-# MATCH at the line side, PE at VSS. The inner node is precharged with the
-# line, because a row whose parity failed in an earlier search leaves it low,
-# and eight such rows matching at once would share it down below the NAND2's
-# threshold.
+# PE at the line side and MATCH at VSS, because PE arrives last. The inner
+# node is precharged with the line, because a matching row leaves it low, and
+# several such rows whose parity then fails in a later search would share it
+# down below the NAND4's threshold.
 ERROR_GATE = (
-    ("em",     "n", "ERR",   "MATCH", "NE",    "VSS", "match"),
-    ("ep",     "n", "NE",    "PE",    "VSS",   "VSS", "parity"),
+    ("ep",     "n", "ERR",   "PE",    "NE",    "VSS", "parity"),
+    ("em",     "n", "NE",    "MATCH", "VSS",   "VSS", "match"),
     ("epre",   "p", "NE",    "PCB",   "VDD",   "VDD", "inner"),
 )
 
@@ -96,8 +96,8 @@ SENSE = (
     ("nan0",   "n", "OUTB",  "SE",    "NA1",   "VSS", "nand_n"),
     ("nan1",   "n", "NA1",   "CLKB",  "NA2",   "VSS", "nand_n"),
     ("nan2",   "n", "NA2",   "Y",     "VSS",   "VSS", "nand_n"),
-    ("outp",   "p", "OUT",   "OUTB",  "VDD",   "VDD", "drive_p"),
-    ("outn",   "n", "OUT",   "OUTB",  "VSS",   "VSS", "drive_n"),
+    ("outp",   "p", "OUT",   "OUTB",  "VDD",   "VDD", "out_p"),
+    ("outn",   "n", "OUT",   "OUTB",  "VSS",   "VSS", "out_n"),
 
     # Return-to-zero miss output, which the parity line uses as PE
     ("nmp0",   "p", "MISSB", "SE",    "VDD",   "VDD", "logic_p"),
@@ -106,8 +106,8 @@ SENSE = (
     ("nmn0",   "n", "MISSB", "SE",    "NM1",   "VSS", "nand_n"),
     ("nmn1",   "n", "NM1",   "CLKB",  "NM2",   "VSS", "nand_n"),
     ("nmn2",   "n", "NM2",   "YB",    "VSS",   "VSS", "nand_n"),
-    ("missp",  "p", "MISS",  "MISSB", "VDD",   "VDD", "drive_p"),
-    ("missn",  "n", "MISS",  "MISSB", "VSS",   "VSS", "drive_n"),
+    ("missp",  "p", "MISS",  "MISSB", "VDD",   "VDD", "miss_p"),
+    ("missn",  "n", "MISS",  "MISSB", "VSS",   "VSS", "miss_n"),
 )
 
 DEVICES = {

@@ -65,9 +65,12 @@ CHAIN = (
     # B = not A
     ("bp",     "p", "B",     "A",     "VDD",   "VDD", "stage_p"),
     ("bn",     "n", "B",     "A",     "VSS",   "VSS", "stage_n"),
-    # C = NAND(B, CLKB)
+    # C = NAND(B, CLKB). A wide PMOS on CLKB beside it pulls C up as soon
+    # as CLK rises, so SE falls early in the high phase and the row senses
+    # have time to reset.
     ("cp0",    "p", "C",     "B",     "VDD",   "VDD", "gate_p"),
     ("cp1",    "p", "C",     "CLKB",  "VDD",   "VDD", "gate_p"),
+    ("cpf",    "p", "C",     "CLKB",  "VDD",   "VDD", "fall_p"),
     ("cn0",    "n", "C",     "B",     "NC",    "VSS", "gate_n"),
     ("cn1",    "n", "NC",    "CLKB",  "VSS",   "VSS", "gate_n"),
     # SE driver
@@ -109,7 +112,7 @@ INTERNAL = ("SPX", "X", "XR", "CLKB", "A", "NA", "B", "C", "NC") \
 
 KEYS = ("unit_cap", "switch_n", "switch_p", "unit_pre", "trim_p", "trim_n",
         "clock_p", "clock_n", "detect_p", "detect_n", "stage_p", "stage_n",
-        "gate_p", "gate_n", "drive_p", "drive_n")
+        "gate_p", "gate_n", "fall_p", "drive_p", "drive_n")
 
 
 def size_keys():

@@ -166,7 +166,7 @@ proc draw_cam_word {cell sizes_path} {
     lassign [word_row $order [array get width]] places at
     array set x $places
 
-    # The end strip carries the PE via stack, which has no room beside the
+    # The end strip carries the MATCH via stack, which has no room beside the
     # PCB column of xerr.
     set strip 0.43
     set row_width [expr {$at + $strip}]
@@ -194,23 +194,24 @@ proc draw_cam_word {cell sizes_path} {
     set x_down [expr {$x(xsm) + 0.35}]
     set x_up   [word_ml_route $bit $x(xv) $x_down $yml $t_ml]
 
-    # MATCH: OUT of xsm to xerr, on the line track
-    set x_out  [expr {$x(xsm) + [lindex [dict get $sense OUT] 0]}]
+    # PE: MISS of xsp to the line-side input of xerr, down to metal1 beside
+    # it, under the MATCH track
+    set x_miss [expr {$x(xsp) + [lindex [dict get $sense MISS] 0]}]
     set x_join [expr {$x(xerr) - 0.18}]
-    via_m3 $x_out $t_line
-    via_stack $x_join $yml
-    m3_run $t_line $x_out $x_join
+    via_m3 $x_miss $t_pe
+    via_stack $x_join $t_pe
+    m3_run $t_pe $x_miss $x_join
+    rect m1 [expr {$x_join - 0.115}] [expr {$yml - 0.115}] [expr {$x_join + 0.115}] $t_pe
     rect m1 $x_join [expr {$yml - 0.115}] $x(xerr) [expr {$yml + 0.115}]
 
-    # PE: MISS of xsp to xerr, down in the end strip
-    set x_miss [expr {$x(xsp) + [lindex [dict get $sense MISS] 0]}]
-    set x_pe   [expr {$x(xerr) + $width(perr_gate) + 0.10}]
-    via_m3 $x_miss $t_pe
-    via_stack $x_pe $yml
-    m3_run $t_pe $x_miss $x_pe
-    m3_rise $x_pe $yml $t_pe
-    rect m1 [expr {$x(xerr) + [lindex [dict get $err PE] 0]}] [expr {$yml - 0.115}] \
-        $x_pe [expr {$yml + 0.115}]
+    # MATCH: OUT of xsm over xerr on the line track, down in the end strip
+    set x_out  [expr {$x(xsm) + [lindex [dict get $sense OUT] 0]}]
+    set x_end  [expr {$x(xerr) + $width(perr_gate) + 0.10}]
+    via_m3 $x_out $t_line
+    via_stack $x_end $yml
+    m3_run $t_line $x_out $x_end
+    rect m1 [expr {$x(xerr) + [lindex [dict get $err MATCH] 0]}] [expr {$yml - 0.115}] \
+        $x_end [expr {$yml + 0.115}]
 
     # SE and CLK
     foreach {port track} [list SE $t_se CLK $t_clk] {
@@ -255,7 +256,7 @@ proc draw_cam_word {cell sizes_path} {
         SE      m3 [expr {$x(xsp) + $width(ml_sense) / 2.0}] $t_se \
         CLK     m3 [expr {$x(xsp) + $width(ml_sense) / 2.0}] $t_clk \
         ERR     m2 [expr {$x(xerr) + $xe}] $ye \
-        MATCH   m3 [expr {($x_out + $x_join) / 2.0}] $t_line \
+        MATCH   m3 [expr {($x_out + $x_end) / 2.0}] $t_line \
         MATCH_H m2 [expr {$x(xsm) + $xh}] $yh \
         PE      m3 [expr {$x(xsm) + $width(ml_sense) / 2.0}] $t_pe]
     set columns {}

@@ -26,13 +26,13 @@ proc draw_perr_gate {cell sizes_path} {
     }
 
     # ----------------------------------------------------------------------
-    # Error stack: ERR, em, NE, ep, VSS
+    # Error stack: ERR, ep, NE, em, VSS
     # ----------------------------------------------------------------------
 
     set x0 0.375
-    set stack [row_strip n $x0 $yb [list $w_em $w_ep]]
+    set stack [row_strip n $x0 $yb [list $w_ep $w_em]]
     lassign [dict get $stack columns] x_err x_ne x_vss
-    lassign [dict get $stack gates] g_em g_ep
+    lassign [dict get $stack gates] g_ep g_em
     lassign [dict get $stack spans] span_err span_ne span_vss
     set width [expr {ceil(($x_vss + 0.375) * 100.0 - 1e-6) / 100.0}]
 
@@ -40,25 +40,25 @@ proc draw_perr_gate {cell sizes_path} {
     # in li between them. Each one also clears the li of the outer column
     # below it by 0.17 um (li.3), which a full column of contacts reaches.
     set clear [expr {0.08 + 0.17 + 0.165}]
-    set x_match [expr {$g_em - 0.145}]
-    set y_match [expr {max($yb + $w_em + 0.295, [lindex $span_err 1] + $clear)}]
-    rect poly [expr {$g_em - 0.075}] [expr {$yb + $w_em}] [expr {$g_em + 0.075}] $y_match
-    poly_contact $x_match $y_match
-    mcon_line $x_match $y_match
-
-    set x_pe [expr {$g_ep + 0.145}]
-    set y_pe [expr {max($yb + $w_ep + 0.295, [lindex $span_vss 1] + $clear)}]
+    set x_pe [expr {$g_ep - 0.145}]
+    set y_pe [expr {max($yb + $w_ep + 0.295, [lindex $span_err 1] + $clear)}]
     rect poly [expr {$g_ep - 0.075}] [expr {$yb + $w_ep}] [expr {$g_ep + 0.075}] $y_pe
     poly_contact $x_pe $y_pe
     mcon_line $x_pe $y_pe
+
+    set x_match [expr {$g_em + 0.145}]
+    set y_match [expr {max($yb + $w_em + 0.295, [lindex $span_vss 1] + $clear)}]
+    rect poly [expr {$g_em - 0.075}] [expr {$yb + $w_em}] [expr {$g_em + 0.075}] $y_match
+    poly_contact $x_match $y_match
+    mcon_line $x_match $y_match
 
     # ----------------------------------------------------------------------
     # Inner precharge: NE, epre, VDD
     # ----------------------------------------------------------------------
 
     # Its gate contact sits under the strip, 0.21 um of poly space over the
-    # PE contact, and 0.32 um off the diffusion (licon.9 with psdm.5a).
-    set yp [expr {max($nwell + 0.18, $y_pe + 0.165 + 0.21 + 0.165 + 0.32)}]
+    # MATCH contact, and 0.32 um off the diffusion (licon.9 with psdm.5a).
+    set yp [expr {max($nwell + 0.18, $y_match + 0.165 + 0.21 + 0.165 + 0.32)}]
     if {$yp + $w_pre > $height - 0.77 + 1e-9} {
         error "$sizes_path: perr_gate.inner.w of $w_pre um does not fit under the well tie"
     }
@@ -86,11 +86,11 @@ proc draw_perr_gate {cell sizes_path} {
     rect li [expr {$x_vss - 0.085}] 0.25 [expr {$x_vss + 0.085}] [lindex $span_vss 1]
     rect li [expr {$x_vdd - 0.085}] [lindex $span_vdd 0] [expr {$x_vdd + 0.085}] $height
 
-    # MATCH in on the left and PE on the right, on the line track
-    rect m1 0 [expr {$yml - 0.115}] [expr {$x_match + 0.115}] [expr {$yml + 0.115}]
-    rect m1 [expr {$x_match - 0.115}] [expr {$yml - 0.115}] [expr {$x_match + 0.115}] $y_match
-    rect m1 [expr {$x_pe - 0.115}] [expr {$yml - 0.115}] $width [expr {$yml + 0.115}]
+    # PE in on the left and MATCH on the right, on the line track
+    rect m1 0 [expr {$yml - 0.115}] [expr {$x_pe + 0.115}] [expr {$yml + 0.115}]
     rect m1 [expr {$x_pe - 0.115}] [expr {$yml - 0.115}] [expr {$x_pe + 0.115}] $y_pe
+    rect m1 [expr {$x_match - 0.115}] [expr {$yml - 0.115}] $width [expr {$yml + 0.115}]
+    rect m1 [expr {$x_match - 0.115}] [expr {$yml - 0.115}] [expr {$x_match + 0.115}] $y_match
 
     # ERR on a metal2 pad, under the line track, for the error line's column route
     set y_err [snap [expr {($rail + $yml) / 2.0}]]
@@ -109,8 +109,8 @@ proc draw_perr_gate {cell sizes_path} {
 
     label_ports [list \
         ERR   m2 $x_err $y_err \
-        MATCH m1 [expr {$x_match / 2.0}] $yml \
-        PE    m1 [expr {($x_pe + $width) / 2.0}] $yml \
+        MATCH m1 [expr {($x_match + $width) / 2.0}] $yml \
+        PE    m1 [expr {$x_pe / 2.0}] $yml \
         PCB   m2 $x_pcb [expr {$height / 2.0}] \
         VDD   m1 [expr {$width / 2.0}] $yvdd \
         VSS   m1 [expr {$width / 2.0}] [expr {$rail / 2.0}]]
