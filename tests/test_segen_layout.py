@@ -52,13 +52,32 @@ def test_rows_mirrored_about_a_rail_are_clean(rail, tmp_path):
 # Sizes file
 # ------------------------------------------------------------------------------
 
-def test_width_beyond_the_row_fails(tmp_path):
+def driver_with(tmp_path, key, width):
     data = json.loads(SIZES.read_text())
-    data["se_drv"]["unit_pre"]["w"] = 3.0
+    data["se_drv"][key]["w"] = width
     sizes = tmp_path / "sky130.json"
     sizes.write_text(json.dumps(data))
-    result = magic(LAYOUT / "se_drv.tcl", JMS_SIZES=sizes, JMS_GDS_DIR=tmp_path)
+    return magic(LAYOUT / "se_drv.tcl", JMS_SIZES=sizes, JMS_GDS_DIR=tmp_path)
+
+
+def test_width_beyond_the_row_fails(tmp_path):
+    result = driver_with(tmp_path, "unit_pre", 3.0)
     lines = result.stderr.strip().splitlines()
     assert result.returncode == 2
     assert len(lines) == 1 and "se_drv.unit_pre.w = 3.0 does not fit the row" in lines[0]
+    assert not (tmp_path / "se_drv.gds").exists()
+
+
+# The pull-up of C folds any width above one least finger.
+def test_pull_up_of_one_least_finger_builds(tmp_path):
+    result = driver_with(tmp_path, "fall_p", 0.42)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "se_drv.gds").stat().st_size > 0
+
+
+def test_pull_up_below_one_finger_fails(tmp_path):
+    result = driver_with(tmp_path, "fall_p", 0.415)
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1 and "se_drv.fall_p.w must be at least 0.42 um" in lines[0]
     assert not (tmp_path / "se_drv.gds").exists()

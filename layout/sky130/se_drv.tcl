@@ -31,6 +31,7 @@ set ::driver_keys {
     se_drv   stage_n  logic
     se_drv   gate_p   logic
     se_drv   gate_n   logic
+    se_drv   fall_p   logic
     se_drv   drive_p  logic
     se_drv   drive_n  logic
 }
@@ -259,6 +260,22 @@ proc inverter_columns {prefix in out pkey nkey pin pout pmost nmost {parts 1}} {
         }
         lappend columns [list ${prefix}g$i {*}$items]
     }
+    return $columns
+}
+
+# PMOS from VDD to out, folded as VDD in out in VDD
+proc pull_up_columns {prefix in out key pin pout most} {
+    lassign [size_of $key] w
+    set columns {}
+    set i 0
+    foreach finger [driver_fingers $key $w $most] {
+        set node [expr {$i % 2 ? [list node $out $pout] : [list node VDD rail]}]
+        lappend columns [list ${prefix}n$i $node {}]
+        lappend columns [list ${prefix}g$i [list gate $in $finger 0.15 $pin ""] {}]
+        incr i
+    }
+    set node [expr {$i % 2 ? [list node $out $pout] : [list node VDD rail]}]
+    lappend columns [list ${prefix}n$i $node {}]
     return $columns
 }
 
@@ -571,6 +588,7 @@ proc draw_se_drv {cell sizes_path} {
     #   clock         CLK T2, CLKB T1
     #   detector A    X T0, CLKB T1, A T2
     #   stage B       A T2, B T0
+    #   pull-up of C  CLKB T1, C T2
     #   gate C        B T0, CLKB T1, C T2, then down to T1
     #   driver        C T1, SE T0
     set bits {0 1 1 2 2 2 2}
@@ -587,6 +605,13 @@ proc draw_se_drv {cell sizes_path} {
     lappend columns {*}[inverter_columns ck CLK CLKB clock_p clock_n 2 1 $down(2) $up(1)]
     lappend columns {*}[nand_columns a X CLKB A NA detect_p detect_n {0 1 2} $down(2) $up(0)]
     lappend columns {*}[inverter_columns b A B stage_p stage_n 2 0 $down(2) $up(1)]
+    # With no NMOS below it, the pull-up's fingers reach down to the CLKB
+    # pads. A closing VDD column gives way to the NAND's first rail column.
+    set pull [pull_up_columns cf CLKB C fall_p 1 2 $down(1)]
+    if {[lindex $pull end 1 2] eq "rail"} {
+        set pull [lrange $pull 0 end-1]
+    }
+    lappend columns {*}$pull
     lappend columns {*}[nand_columns c B CLKB C NC gate_p gate_n {0 1 2} $down(2) $up(0)]
     lappend columns [list mark jog 0.28 0.28]
     # The netlist gives the driver's PMOS as four parallel parts of drive_p.
