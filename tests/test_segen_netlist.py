@@ -33,8 +33,8 @@ def test_driver_ports_and_device_count(written):
     driver = written[segen.DRIVER]
     assert driver.ports == segen.DRIVER_PORTS
     # front, trim inverters, seven units of four, then the clock inverter,
-    # A, B, C and the driver's NMOS, and the driver's PMOS parts
-    assert len(driver.devices) == 4 + 6 + 28 + 13 + segen.DRIVE_PARTS == 55
+    # A, B, C with its pull-up and the driver's NMOS, and the driver's PMOS parts
+    assert len(driver.devices) == 4 + 6 + 28 + 14 + segen.DRIVE_PARTS == 56
 
 
 def test_codes_switch_one_two_and_four_units(written):
@@ -68,6 +68,16 @@ def test_driver_pmos_parts_add_up(written):
     assert len(parts) == segen.DRIVE_PARTS
     total = sum(readback.number(device.params["w"]) for device in parts)
     assert total == pytest.approx(segen.DRIVE_PARTS * table["se_drv"]["drive_p"]["w"])
+
+
+def test_pull_up_of_c_takes_fall_p(written):
+    table = json.loads(SIZES.read_text())
+    driver = written[segen.DRIVER]
+    pull_up = driver.device("xcpf")
+    assert pull_up.model == "sky130_fd_pr__pfet_01v8"
+    assert nets(pull_up) == {"d": "C", "g": "CLKB", "s": "VDD", "b": "VDD"}
+    assert readback.number(pull_up.params["w"]) == table["se_drv"]["fall_p"]["w"]
+    assert nets(driver.device("xcp1")) == nets(pull_up)
 
 
 # ------------------------------------------------------------------------------
