@@ -950,7 +950,7 @@ sizes file, which the size command carries over unchanged.
      - Sizes (um)
    * - sense front
      - ``sp``, ``sep`` (low-threshold PMOS), ``xr1``, ``xr0``
-     - 2.62/0.35, 1.67/0.35, 0.42
+     - 2.62/0.35, 1.67/0.35, 0.84
    * - load unit, seven
      - transmission gate from the line to LDk, NMOS gate capacitor on LDk,
        PMOS precharge of LDk on PCB
@@ -960,7 +960,7 @@ sizes file, which the size command carries over unchanged.
      - 0.84, 0.42
    * - CLK inverter
      - CLK to CLKB
-     - 3.0, 1.5
+     - 4.0, 4.0
    * - detector A
      - NAND2 of X and CLKB
      - 0.84, 1.5
@@ -970,9 +970,12 @@ sizes file, which the size command carries over unchanged.
    * - stage C
      - NAND2 of B and CLKB
      - 4.0, 8.0
+   * - pull-up of C
+     - ``cpf``, PMOS from VDD to C on CLKB
+     - 16.0
    * - SE driver
      - inverter, PMOS in four parallel parts
-     - 4 x 10.0, 12.0
+     - 4 x 10.0, 20.0
 
 Unit 0 is switched by TRIM0, units 1 and 2 by TRIM1 and units 3 to 6 by
 TRIM2, so the code counts switched units. Each unit's node is precharged
@@ -984,16 +987,27 @@ four stages from X to SE are skewed for the rising SE. CLKB gates stages A
 and C, so SE falls three stages after CLK rises, without waiting for the
 replica line to be precharged.
 
+The row senses reset X only after SE falls, so SE must fall within 0.25 ns
+of CLK rising at ss. That edge runs from CLK through the CLK inverter and the
+CLKB PMOS of stage C to the driver's NMOS. ``cpf``, a 16 um PMOS from VDD to
+C on CLKB (``fall_p``), stands beside the NAND's own 4 um CLKB PMOS, so C
+rises fast without a wider PMOS on B, and the CLK inverter and the driver's
+NMOS are sized for the same edge. At ss and code 4, with 30 row senses and
+25 fF on SE, SE falls 171.6 ps after CLK rises on the schematic and 202.0 ps
+with the extracted ``se_drv`` in the schematic ``se_gen``.
+
 10.3 Layout
 -----------
 
 ``se_drv`` reuses the strip procedures of ``ml_sense.tcl``. LINE enters on
 metal1 at the storage cells' match-line track on the left edge and crosses
 the seven load units and the trim inverters before it reaches the sense
-front, then come the CLK inverter, A, B, C and the driver, which keeps X
-short. Wide devices are folded into equal fingers, each block with its own
-tallest finger. The inner nodes of the two NAND2 stacks are joined across
-their fingers in metal1, and SE is collected on one metal1 track.
+front, then come the CLK inverter, A, B, ``cpf``, C and the driver, which
+keeps X short. Wide devices are folded into equal fingers, each block with its
+own tallest finger. ``cpf`` has no NMOS below it, so its fingers reach down to
+0.34 um above the CLKB pads, and it shares the first VDD column of C. The
+inner nodes of the two NAND2 stacks are joined across their fingers in
+metal1, and SE is collected on one metal1 track.
 
 The fingers are listed below.
 
@@ -1007,9 +1021,12 @@ The fingers are listed below.
    * - SE driver PMOS (40 um)
      - 18
      - 2.22
-   * - SE driver NMOS (12 um)
-     - 10
-     - 1.20
+   * - SE driver NMOS (20 um)
+     - 16
+     - 1.25
+   * - ``cpf`` (16 um)
+     - 8
+     - 2.00
    * - stage C NMOS, each of two
      - 9
      - 0.89
@@ -1023,8 +1040,8 @@ The fingers are listed below.
      - 2
      - 0.75
    * - CLK inverter PMOS and NMOS
-     - 2
-     - 1.5 and 0.75
+     - 3 and 4
+     - 1.335 and 1.00
    * - ``sp``
      - 2
      - 1.31
@@ -1048,23 +1065,24 @@ The pitches and areas are listed below, from the GDS.
      - Pitch (um)
      - Area (um2)
    * - ``se_drv``
-     - 57.98 by 5.68
-     - 329.33
+     - 63.88 by 5.68
+     - 362.84
    * - ``se_gen``
-     - 88.90 by 5.68
-     - 504.95
+     - 94.80 by 5.68
+     - 538.46
 
 10.4 Sign-off
 -------------
 
-Both cells pass DRC, LVS and PEX in ``signoff run``. LVS matches 55 devices
-of ``se_drv`` and 167 of ``se_gen``. The extraction gives 82.0 fF of wiring in
-``se_drv`` and 132.8 fF in ``se_gen``. The replica line carries 15.3 fF of
+Both cells pass DRC, LVS and PEX in ``signoff run``. LVS matches 56 devices
+of ``se_drv`` and 168 of ``se_gen``. The extraction gives 89.8 fF of wiring in
+``se_drv`` and 140.6 fF in ``se_gen``. The replica line carries 15.3 fF of
 wiring against 11.4 fF on the word row's ML, mostly the line's run across the
 load units, and the switches' fourteen junctions even with every trim bit
 off. ``tests/test_segen_layout.py`` builds both cells, checks two ``se_gen``
 rows mirrored about VDD and about VSS with Magic's full rules and checks that
-a width the row cannot hold is refused.
+a width the row cannot hold and a ``cpf`` under one 0.42 um finger are
+refused.
 
 Three points are open. Gates are tied straight to the rails (``xr0`` and the
 storage cells' VRST to VDD, WL to VSS) without tie cells, and the sign-off

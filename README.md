@@ -242,7 +242,7 @@ The timing and the loads of the other rows come from `row_params.spice`, which `
 
 ### 5.7 Sense-enable generator
 
-`se_gen` makes SE for the 32 row latches of the array. It is a replica of a word row's storage cells and precharge that misses by its far-end bit in every search, and `se_drv`, which holds seven switched load units on the replica line, a copy of the row sense's front and a four-stage SE driver. TRIM switches 0 to 7 units onto the replica line, so SE comes later with a higher code. The design and layout are given in the cell notes (Storage-and-compare cells, SKY130, section 10) and the trim study in the sizing notes (Sizing of the word row, section 7).
+`se_gen` makes SE for the 32 row latches of the array. It is a replica of a word row's storage cells and precharge that misses by its far-end bit in every search, and `se_drv`, which holds seven switched load units on the replica line, a copy of the row sense's front and a four-stage SE driver. TRIM switches 0 to 7 units onto the replica line, so SE comes later with a higher code. SE must fall within 0.25 ns of CLK rising at ss, because the row senses reset X only after SE falls. C, the NAND2 output at the SE driver's input, therefore has a second PMOS on CLKB beside the NAND's own (`cpf`, size `se_drv.fall_p`, 16 um), which pulls C up soon after CLK rises without loading the NAND's other input B. The design and layout are given in the cell notes (Storage-and-compare cells, SKY130, section 10) and the trim study in the sizing notes (Sizing of the word row, section 7).
 
 The ports are listed below in netlist order.
 
