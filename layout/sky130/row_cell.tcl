@@ -62,13 +62,20 @@ proc row_grid {cell sizes_path} {
 # Devices
 # ------------------------------------------------------------------------------
 
-# Diffusion contact column at x on a diffusion of height h from yb, snapped
-# to the grid, under one li strip. Returns the bottom and top of the contacts.
-proc contact_column {type x yb h} {
+# Bottom and top of the contacts that contact_column puts on a diffusion of
+# height h from yb
+proc contact_span {yb h} {
     set count  [expr {max(1, int(($h - 0.29 + 1e-9) / 0.34) + 1)}]
     set span   [expr {0.34 * $count - 0.17}]
     set bottom [snap [expr {$yb + ($h - $span) / 2.0}]]
-    set top    [expr {$bottom + $span}]
+    return [list $bottom [expr {$bottom + $span}]]
+}
+
+# Diffusion contact column at x on a diffusion of height h from yb, snapped
+# to the grid, under one li strip. Returns the bottom and top of the contacts.
+proc contact_column {type x yb h} {
+    lassign [contact_span $yb $h] bottom top
+    set count [expr {int(round(($top - $bottom + 0.17) / 0.34))}]
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$bottom + 0.34 * $i}]
         rect $type [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
