@@ -3,6 +3,7 @@
 # Row periphery cells abut the storage cells without DRC errors
 # ------------------------------------------------------------------------------
 
+import json
 import re
 from pathlib import Path
 
@@ -62,6 +63,75 @@ def test_cell_beside_itself_tiles_clean(cell, rail):
 @pytest.mark.parametrize("cell", ["ml_pre", "perr_gate"])
 def test_taller_row_tiles_clean(cell, rail):
     assert tile_errors(cell, cell, "ML", "left", rail, TALLER_ROW) == (0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Error stack widths
+# ------------------------------------------------------------------------------
+
+# match and parity, least and greatest
+STACK_BOUNDS = [(0.84, 0.84), (4.9, 4.9)]
+REFUSED = re.compile(r"^perr_gate: \S+: perr_gate\.(\w+)\.w of ([\d.]+) um is more than the "
+                     r"([\d.]+) um that the row leaves for the stack in two fingers$")
+
+
+def stack_sizes(folder, match, parity):
+    data = json.loads(SIZES.read_text())
+    data["perr_gate"]["match"]["w"] = match
+    data["perr_gate"]["parity"]["w"] = parity
+    path = folder / f"sky130_{match}_{parity}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def draw_stack(folder, match, parity):
+    sizes = stack_sizes(folder, match, parity)
+    gds = folder / "perr_gate.gds"
+    gds.unlink(missing_ok=True)
+    result = magic(LAYOUT / "perr_gate.tcl", timeout=600, JMS_SIZES=sizes, JMS_GDS_DIR=folder)
+    return result, gds.exists()
+
+
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+@pytest.mark.parametrize("match, parity", STACK_BOUNDS)
+def test_stack_at_its_bounds_tiles_clean(tmp_path, match, parity, rail):
+    sizes = stack_sizes(tmp_path, match, parity)
+    assert tile_errors("perr_gate", "perr_gate", "ML", "left", rail, sizes) == (0, 0)
+    for side in ("left", "right"):
+        assert tile_errors("perr_gate", "cam_bit", "ML", side, rail, sizes)[1] == 0
+
+
+@pytest.mark.parametrize("key", ["match", "parity"])
+def test_stack_just_past_the_row_is_refused(tmp_path, key):
+    # the script names the greatest width that the row leaves
+    widths = {"match": 2.0, "parity": 2.0, key: 6.0}
+    result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2 and not written and len(lines) == 1, result.stderr
+    found = REFUSED.match(lines[0])
+    assert found and found[1] == key, lines[0]
+    most = float(found[3])
+    assert most >= 4.9
+
+    widths[key] = most
+    result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
+    assert result.returncode == 0 and written, result.stderr
+
+    widths[key] = round(most + 0.01, 2)
+    result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2 and not written and len(lines) == 1, result.stderr
+    found = REFUSED.match(lines[0])
+    assert found and found[1] == key and float(found[3]) == most, lines[0]
+
+
+@pytest.mark.parametrize("key", ["match", "parity"])
+def test_stack_under_two_least_fingers_is_refused(tmp_path, key):
+    widths = {"match": 2.0, "parity": 2.0, key: 0.83}
+    result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2 and not written and len(lines) == 1, result.stderr
+    assert lines[0].endswith(f"perr_gate.{key}.w of 0.83 um is less than the 0.84 um of two fingers of 0.42 um")
 
 
 # ------------------------------------------------------------------------------
