@@ -328,43 +328,83 @@ substrate tie and joins the storage cells' VSS in the row. The pitch is
 7.2 Parity error gate, ``perr_gate``
 ------------------------------------
 
-The error stack is one diffusion strip from ERR on the left through ``em``,
-NE and ``ep`` to VSS, and ``epre`` lies above it in the well. The row leaves
-2.735 um of diffusion height for the stack, so neither NMOS is folded, and the
-script stops with a message if a device grows past that. Where the strip
-steps from the width of ``em`` to that of ``ep``, the NE column is widened by
-0.05 um, so the taller side keeps 0.25 um of diffusion past its gate and
-0.08 um of space to the other gate's poly. The gate contacts of ``em`` and
-``ep`` sit above the strip, moved outward, and NE rises in li between them to
-the drain of ``epre``.
+The error stack is one diffusion strip of five contact columns, VSS, NE,
+ERR, NE and VSS, with a finger of ``em``, ``ep``, ``ep`` and ``em`` between
+them. The two ``ep`` fingers share the ERR column in the middle, so the error
+line sees one drain of half the width of ``ep``. Each finger is half of its
+device's width on the 5 nm grid. Where ``em`` and ``ep`` differ in width, the
+NE columns are widened by 0.05 um, so the taller side keeps 0.25 um of
+diffusion past its gate and 0.08 um of space to the other gate's poly.
+
+A poly bar joins the two ``ep`` gates above the strip, over the ERR column,
+whose li ends at its top contact. The PE contact sits on the bar, and PE runs
+on metal1 from it to the line track and out on the left edge. Each ``em``
+gate has a contact outside the strip's ends, and a metal1 track above the PE
+route joins the two. MATCH runs from the right contact to the line track and
+out on the right edge. The two NE columns rise in li to a bridge over the PE
+contact, and the left one goes on to the drain of ``epre`` in the well. The
+PCB contact sits above ``epre`` and is taken up to the metal2 column.
+
+The levels above the strip rise with the finger widths. The strip must stay
+0.34 um under the well, and the metal1 of the PCB contact must keep 0.14 um
+under the VDD rail, which sets the widths listed below. A wider ``inner``
+lowers the greatest stack width (4.53 um at an ``inner`` of 0.66 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Sizes key
+     - Least W (um)
+     - Greatest W (um)
+     - Condition
+   * - ``match``
+     - 0.84
+     - 5.05
+     - ``inner`` at 0.42 um
+   * - ``parity``
+     - 0.84
+     - 5.05
+     - ``inner`` at 0.42 um
+   * - ``inner``
+     - 0.42
+     - 0.66
+     - ``match`` and ``parity`` at 0.84 um
+
+The script stops with one line of message, naming the sizes key and the width
+that the row leaves, if a device is narrower or wider than the cell holds.
 
 The devices are drawn as listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 20 20 10 15
+   :widths: 16 12 12 20 16 10 14
 
    * - Device
      - Type
      - Fingers
-     - W (um)
+     - W per finger (um)
+     - Total W (um)
      - L (um)
      - Sizes key
-   * - em
-     - NMOS
-     - 1
-     - 2.26
-     - 0.15
-     - ``match``
    * - ep
      - NMOS
-     - 1
+     - 2
+     - 1.14
      - 2.28
      - 0.15
      - ``parity``
+   * - em
+     - NMOS
+     - 2
+     - 1.13
+     - 2.26
+     - 0.15
+     - ``match``
    * - epre
      - PMOS
      - 1
+     - 0.42
      - 0.42
      - 0.15
      - ``inner``
@@ -382,13 +422,13 @@ land on, and does not run through the row.
      - Place
    * - ERR
      - metal2
-     - pad at the lower left, under the line track
+     - pad on the ERR column, under the line track
    * - MATCH
      - metal1
-     - left edge, on the line track
+     - right edge, on the line track
    * - PE
      - metal1
-     - right edge, on the line track
+     - left edge, on the line track
    * - PCB
      - metal2
      - along the column over the full height, joined between rows
@@ -399,14 +439,16 @@ land on, and does not run through the row.
      - metal1
      - bottom rail
 
-The pitch is 1.66 um by 5.68 um and the area 9.429 um2, as measured from
-the GDS.
+The pitch is 2.57 um by 5.68 um and the area 14.598 um2, as measured from
+the GDS. With ``em`` and ``ep`` of equal width the NE columns are not
+widened, and the pitch is 2.47 um.
 
 7.3 Sign-off and tiling
 -----------------------
 
 The results of ``signoff run signoff/cam16x10_sky130.toml --only
-drc,lvs,pex`` on 2026-12-21 are given below.
+drc,lvs,pex`` are given below, for ``ml_pre`` from the run of 2026-12-21 and
+for ``perr_gate`` from a run on its folded layout at the present sizes.
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +466,12 @@ drc,lvs,pex`` on 2026-12-21 are given below.
      - 14.314
    * - ``perr_gate``
      - no violation
-     - 3 devices and 6 ports match
-     - 2.95
-     - 9.429
+     - 3 devices and 6 ports match, after the fingers are merged
+     - 3.75
+     - 14.598
+
+``perr_gate`` also passes drc and lvs with ``match`` and ``parity`` at 0.84
+and 0.84 um, 4.9 and 4.9 um, and 3.6 and 4.2 um.
 
 ``tests/test_row_tiling.py`` runs Magic's full rules on 2 by 2 tiles, each
 cell beside a storage cell (``ml_pre`` with ``cam_vbit`` on its left and with
@@ -435,11 +480,14 @@ beside itself, with the second row mirrored about VDD and, in a second tile,
 about VSS. Every tile is clean but for the storage cells' own pair of ties
 across VSS, and no error reaches a periphery cell. The same test runs each
 script on a garbled sizes file, which stops it with exit status 2 and one
-line of message.
+line of message. ``perr_gate`` is tiled beside itself and beside ``cam_bit``
+with ``match`` and ``parity`` at 0.84 um and at 4.9 um, and the script must
+stop with one line of message at a width 0.01 um past the greatest it
+reports, and under 0.84 um.
 
-The fault ``nand_input_open`` leaves out the mcon that joins MATCH to the
-poly contact of ``em``, so that gate floats. ``lvs:perr_gate`` catches it
-(port MATCH lacks one ``nfet_01v8`` gate).
+The fault ``nand_input_open`` leaves out the mcons that join MATCH to the
+poly contacts of ``em``, so both of its gates float. ``lvs:perr_gate``
+catches it (port MATCH lacks one ``nfet_01v8`` gate).
 
 8. Row sense, ``ml_sense``
 ==========================

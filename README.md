@@ -116,7 +116,7 @@ The reset device is placed in all three cells, so VRST clears the data and parit
 
 ### 5.2 Precharge and parity error gate
 
-`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with MATCH at the line side and PE at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and several such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of the design review record).
+`ml_pre` precharges ML and PL while the active-low precharge clock PCB is low. `perr_gate` is the row's share of the dynamic NAND on the error line, with PE at the line side and MATCH at VSS. Its inner node is precharged with the line, because a row whose parity failed in an earlier search leaves the node low, and several such rows matching at once with a good parity would pull the error line down by charge sharing (case C4 of the design review record).
 
 The 16 rows share four error lines of four rows each, merged in `ctrl` by a NAND4 into PERR. Two lines of eight rows could not bring PERR within 200 ps of MATCH at ss once the lines carried their wire (finding R15). The lines run down the sense column to `ctrl` between rows 7 and 8, so the outer line of each half is ten row pitches long (56.8 um) with its route.
 
@@ -126,9 +126,11 @@ The devices are listed below (drain, gate, source, bulk).
 |---|---|---|---|---|---|---|---|
 | `ml_pre` | `pre_ml` | PMOS | ML | PCB | VDD | VDD | `ml` |
 | `ml_pre` | `pre_pl` | PMOS | PL | PCB | VDD | VDD | `pl` |
-| `perr_gate` | `em` | NMOS | ERR | MATCH | NE | VSS | `match` |
-| `perr_gate` | `ep` | NMOS | NE | PE | VSS | VSS | `parity` |
+| `perr_gate` | `ep` | NMOS | ERR | PE | NE | VSS | `parity` |
+| `perr_gate` | `em` | NMOS | NE | MATCH | VSS | VSS | `match` |
 | `perr_gate` | `epre` | PMOS | NE | PCB | VDD | VDD | `inner` |
+
+`ep` and `em` are drawn in two fingers each, and the two `ep` fingers share one ERR drain. The netlist keeps one device of each name, and LVS merges the fingers. The layout and the widths it holds are given in the cell notes (Storage-and-compare cells, SKY130, section 7.2).
 
 ### 5.3 Row sense
 
