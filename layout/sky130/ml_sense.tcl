@@ -19,7 +19,9 @@ proc sense_sizes {path} {
         error "$path: ml_sense is missing"
     }
     set lvt {sense_p pass_p}
-    set keys {sense_p pass_p reset_n logic_p logic_n drive_p drive_n nand_n clock_p clock_n}
+    set folded {sense_p pass_p reset_n out_p miss_p}
+    set keys {sense_p pass_p reset_n logic_p logic_n drive_p drive_n out_p out_n miss_p miss_n
+        nand_n clock_p clock_n}
     foreach key $keys {
         foreach part {w l} {
             if {[catch {dict get $section $key $part} value]} {
@@ -39,12 +41,19 @@ proc sense_sizes {path} {
             # Logic columns are spaced for the least length.
             error "$path: ml_sense.$key.l must be 0.15 um for this layout"
         }
-        if {$w < 0.42 - 1e-6} {
-            error "$path: ml_sense.$key.w must be at least 0.42 um"
+        set least [expr {$key in $folded ? 0.84 : 0.42}]
+        if {$w < $least - 1e-6} {
+            error "$path: ml_sense.$key.w must be at least $least um"
         }
         dict set result $key [list [snap $w] [snap $l]]
     }
     return $result
+}
+
+# Two fingers on the 5 nm grid that add up to w
+proc finger_pair {w} {
+    set first [snap [expr {floor($w / 0.01 + 1e-6) * 0.005}]]
+    return [list $first [snap [expr {$w - $first}]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -261,31 +270,42 @@ proc draw_ml_sense {cell sizes_path} {
         set T($k) [snap [expr {$yml + 0.40 * ($k - 1)}]]
     }
     set ybar [expr {$pt - 0.42}]
+    set yclk [expr {$nb + 0.25}]
+    set yxr  [expr {$T(0) + 0.42}]
+    set yjump [snap [expr {($T(3) + $T(4)) / 2.0}]]
 
-    # sense and pass devices are folded in two, with X between the pairs
-    set sp1  [snap [expr {floor($w(sense_p) / 0.01) * 0.005}]]
-    set sp2  [snap [expr {$w(sense_p) - $sp1}]]
-    set sep1 [snap [expr {floor($w(pass_p) / 0.01) * 0.005}]]
-    set sep2 [snap [expr {$w(pass_p) - $sep1}]]
+    # folded devices, as key.0 and key.1
+    foreach key {sense_p pass_p reset_n out_p miss_p} {
+        lassign [finger_pair $w($key)] w($key.0) w($key.1)
+        set l($key.0) $l($key)
+        set l($key.1) $l($key)
+    }
 
-    # every width must leave its pads and tracks clear
+    # Every width must leave its pads and tracks clear. A poly contact keeps
+    # 0.19 um from N-diffusion (licon.14) and 0.235 um from P-diffusion
+    # (licon.9 + psdm.5a), hence 0.275 and 0.32 um from a pad's centre. The
+    # sense pair's step passes the SE pads diagonally and needs 0.18 um.
     set fits [list \
-        reset_n [expr {$T(0) - 0.275 - $nb}] \
+        reset_n [expr {2 * ($T(0) - 0.275 - $nb)}] \
         logic_n [expr {$T(0) - 0.275 - $nb}] \
         nand_n  [expr {$T(1) - 0.275 - $nb}] \
         drive_n [expr {2 * ($T(0) - 0.385 - $nb)}] \
+        out_n   [expr {2 * ($T(0) - 0.385 - $nb)}] \
+        miss_n  [expr {2 * ($T(0) - 0.385 - $nb)}] \
         clock_n [expr {$T(1) - 0.275 - $nb}] \
-        logic_p [expr {$pt - $T(5) - 0.275}] \
-        clock_p [expr {$pt - $T(3) - 0.275}] \
-        drive_p [expr {$pt - $T(4) - 0.275}] \
+        logic_p [expr {$pt - $T(5) - 0.32}] \
+        clock_p [expr {$pt - $T(4) - 0.32}] \
+        drive_p [expr {$pt - $T(2) - 0.32}] \
+        out_p   [expr {2 * ($pt - $yjump - 0.32)}] \
+        miss_p  [expr {2 * ($pt - $yjump - 0.32)}] \
         pass_p  [expr {2 * ($pt - $T(3) - 0.44)}] \
-        sense_p [expr {2 * ($pt - $T(2) - 0.30)}]]
+        sense_p [expr {2 * ($pt - $T(3) - 0.18)}]]
     foreach {key most} $fits {
         if {$w($key) > $most + 1e-6} {
-            error "$sizes_path: ml_sense.$key.w = $w($key) does not fit the row, at most [format %.3f $most] um"
+            error "$sizes_path: ml_sense.$key.w = [format %g $w($key)] does not fit the row, at most [format %.3f $most] um"
         }
     }
-    if {$sep1 > $sp1 || $sep2 > $sp2} {
+    if {$w(pass_p.0) > $w(sense_p.0) || $w(pass_p.1) > $w(sense_p.1)} {
         error "$sizes_path: ml_sense.pass_p.w must not exceed sense_p.w"
     }
 
@@ -297,27 +317,36 @@ proc draw_ml_sense {cell sizes_path} {
     set lp $l(pass_p)
     set lvt_rail [expr {0.175 + $ls / 2.0}]
 
-    # sense front: low-threshold PMOS above, reset stack below
+    # sense front in the PMOS row: the LINE pair, then the pass pair round X
     set x(c0)  0.65
     set x(g0)  [expr {$x(c0) + $lvt_rail}]
     set x(c1)  [expr {$x(g0) + $lvt_rail}]
-    set x(g1)  [expr {$x(c1) + 0.27 + $lp / 2.0}]
-    set x(c2)  [expr {$x(g1) + 0.265 + $lp / 2.0}]
-    set x(g2)  [expr {$x(c2) + 0.265 + $lp / 2.0}]
-    set x(c3)  [expr {$x(g2) + 0.27 + $lp / 2.0}]
-    set x(xr1) [expr {$x(c2) + 0.34}]
-    set x(xr)  [expr {$x(xr1) + 0.24}]
-    set x(xr0) [expr {$x(xr1) + 0.48}]
-    set x(xvs) [expr {$x(xr0) + 0.25}]
-    set x(g3)  [expr {max($x(c3) + $lvt_rail, $x(xr0) + 0.345 + $ls / 2.0)}]
-    set x(c4)  [expr {$x(g3) + $lvt_rail}]
+    set x(g1)  [expr {$x(c1) + $lvt_rail}]
+    set x(c2)  [expr {$x(g1) + $lvt_rail}]
+    set x(g2)  [expr {$x(c2) + 0.27 + $lp / 2.0}]
+    set x(c3)  [expr {$x(g2) + 0.265 + $lp / 2.0}]
+    set x(g3)  [expr {$x(c3) + 0.265 + $lp / 2.0}]
+    set x(c4)  [expr {$x(g3) + 0.27 + $lp / 2.0}]
+
+    # reset stack below, from X at c3 to the master's X column. XR rises in
+    # li beside the SEB pads and CLK drops in li beside its drain, so both
+    # keep 0.34 um to their neighbours (li.3).
+    set x(xr1a) [expr {$x(c3) + 0.34}]
+    set x(xra)  [expr {$x(xr1a) + 0.34}]
+    set x(xr0a) [expr {$x(xra) + 0.34}]
+    set x(xvs)  [expr {$x(xr0a) + 0.25}]
+    set x(xr0b) [expr {$x(xvs) + 0.25}]
+    set x(xrb)  [expr {$x(xr0b) + 0.34}]
+    set x(xr1b) [expr {$x(xrb) + 0.34}]
 
     # standard columns: name, distance from the last, PMOS part, NMOS part;
     # "|" ends the diffusion strips
     #   node: its net, or "-" for a series node without contact
-    #   gate: {net size pad}, pad a track number or "j" for the li jump
+    #   gate: {net size pad}, size a key or key.i for finger i of a folded
+    #         device, pad a track number, "j" for the li jump between T(3)
+    #         and T(4), or "b" for a poly bar to the last jump
     set columns {
-        bx    0.56  X                   X
+        bx    0     X                   X
         bm1   0.34  {SEB logic_p 5}     {SE logic_n 3}
         bmk   0.24  -                   -
         bm0   0.24  {Y logic_p 1}       {Y logic_n 1}
@@ -340,8 +369,10 @@ proc draw_ml_sense {cell sizes_path} {
         co2   0.34  OUTB                OUTB
         |     0     .                   .
         cov   0.56  VDD                 VSS
-        cog   0.25  {OUTB drive_p j}    {OUTB drive_n j}
+        cog   0.25  {OUTB out_p.0 j}    {OUTB out_n j}
         cout  0.34  OUT                 OUT
+        cob   0.25  {OUTB out_p.1 b}    .
+        cov2  0.25  VDD                 .
         |     0     .                   .
         dyb   0.56  YB                  YB
         dy    0.34  {Y logic_p 1}       {Y logic_n 1}
@@ -354,8 +385,10 @@ proc draw_ml_sense {cell sizes_path} {
         dm2   0.34  MISSB               MISSB
         |     0     .                   .
         dmv   0.56  VDD                 VSS
-        dmg   0.25  {MISSB drive_p j}   {MISSB drive_n j}
+        dmg   0.25  {MISSB miss_p.0 j}  {MISSB miss_n j}
         dmiss 0.34  MISS                MISS
+        dmb   0.25  {MISSB miss_p.1 b}  .
+        dmv2  0.25  VDD                 .
         |     0     .                   .
         ezb   0.56  ZB                  ZB
         ezg   0.34  {Z logic_p 1}       {Z logic_n 1}
@@ -372,9 +405,17 @@ proc draw_ml_sense {cell sizes_path} {
         eouth 0.34  OUT_H               OUT_H
     }
 
-    set at $x(c4)
+    # The reset stack continues into the master's NMOS strip.
+    set front_n [list \
+        [list node $x(c3) X]    [list gate $x(xr1a) $w(reset_n.0) 0.15] \
+        [list node $x(xra) XR]  [list gate $x(xr0a) $w(reset_n.0) 0.15] \
+        [list node $x(xvs) VSS] [list gate $x(xr0b) $w(reset_n.1) 0.15] \
+        [list node $x(xrb) XR]  [list gate $x(xr1b) $w(reset_n.1) 0.15]]
+
+    set at [expr {max($x(c4) + 0.56, $x(xr1b) + 0.34)}]
     set strips(p) [list {}]
-    set strips(n) [list {}]
+    set strips(n) [list $front_n]
+    set bars {}
     foreach {name step pspec nspec} $columns {
         set at [expr {$at + $step}]
         if {$name eq "|"} {
@@ -390,8 +431,18 @@ proc draw_ml_sense {cell sizes_path} {
             if {[llength $spec] == 3} {
                 lassign $spec net key pad
                 set item [list gate $at $w($key) $l($key)]
-                set y [expr {$pad eq "j" ? $T(4) : $T($pad)}]
-                lappend gate($name) $row $net $w($key) $y
+                switch -- $pad {
+                    j {
+                        set jump $at
+                        lappend gate($name) $row $net $w($key) $yjump
+                    }
+                    b {
+                        lappend bars $jump $at
+                    }
+                    default {
+                        lappend gate($name) $row $net $w($key) $T($pad)
+                    }
+                }
             } else {
                 set item [list node $at [expr {$spec eq "-" ? "" : $spec}]]
             }
@@ -406,18 +457,14 @@ proc draw_ml_sense {cell sizes_path} {
     # ----------------------------------------------------------------------
 
     set front_p [list \
-        [list node $x(c0) VDD] [list gate $x(g0) $sp1  $ls] \
-        [list node $x(c1) SPX] [list gate $x(g1) $sep1 $lp] \
-        [list node $x(c2) X]   [list gate $x(g2) $sep2 $lp] \
-        [list node $x(c3) SPX] [list gate $x(g3) $sp2  $ls] \
-        [list node $x(c4) VDD]]
-    set front_n [list \
-        [list node $x(c2) X]    [list gate $x(xr1) $w(reset_n) 0.15] \
-        [list node $x(xr) ""]   [list gate $x(xr0) $w(reset_n) 0.15] \
-        [list node $x(xvs) VSS]]
+        [list node $x(c0) SPX] [list gate $x(g0) $w(sense_p.0) $ls] \
+        [list node $x(c1) VDD] [list gate $x(g1) $w(sense_p.1) $ls] \
+        [list node $x(c2) SPX] [list gate $x(g2) $w(pass_p.0)  $lp] \
+        [list node $x(c3) X]   [list gate $x(g3) $w(pass_p.1)  $lp] \
+        [list node $x(c4) SPX]]
 
     set pspan [draw_strip p $front_p]
-    set nspan [draw_strip n $front_n]
+    set nspan [dict create]
     foreach strip $strips(p) {
         set pspan [dict merge $pspan [draw_strip p $strip]]
     }
@@ -425,12 +472,14 @@ proc draw_ml_sense {cell sizes_path} {
         set nspan [dict merge $nspan [draw_strip n $strip]]
     }
 
-    draw_gate $x(g0) $ls {} [list LINE $sp1 $T(1)]
-    draw_gate $x(g3) $ls {} [list LINE $sp2 $T(1)]
-    draw_gate $x(g1) $lp {} [list SE $sep1 $T(3)]
-    draw_gate $x(g2) $lp {} [list SE $sep2 $T(3)]
-    draw_gate $x(xr1) 0.15 [list CLK $w(reset_n) $T(0)] {}
-    draw_gate $x(xr0) 0.15 [list SEB $w(reset_n) $T(0)] {}
+    draw_gate $x(g0) $ls {} [list LINE $w(sense_p.0) $T(1)]
+    draw_gate $x(g1) $ls {} [list LINE $w(sense_p.1) $T(1)]
+    draw_gate $x(g2) $lp {} [list SE $w(pass_p.0) $T(3)]
+    draw_gate $x(g3) $lp {} [list SE $w(pass_p.1) $T(3)]
+    draw_gate $x(xr1a) 0.15 [list CLK $w(reset_n.0) $T(0)] {}
+    draw_gate $x(xr0a) 0.15 [list SEB $w(reset_n.0) $T(0)] {}
+    draw_gate $x(xr0b) 0.15 [list SEB $w(reset_n.1) $T(0)] {}
+    draw_gate $x(xr1b) 0.15 [list CLK $w(reset_n.1) $T(0)] {}
     foreach name [array names gate] {
         set n {}
         set p {}
@@ -440,10 +489,18 @@ proc draw_ml_sense {cell sizes_path} {
         draw_gate $x($name) 0.15 $n $p
     }
 
+    # The second PMOS finger of each output inverter has no pad. Its poly
+    # comes down to the first finger's pad and is joined to it by a bar
+    # that passes under the output's li strap.
+    foreach {from to} $bars {
+        paint_rect poly [expr {$to - 0.075}] [expr {$yjump - 0.075}] [expr {$to + 0.075}] [expr {$pt + 0.13}]
+        paint_rect poly $from [expr {$yjump - 0.075}] $to [expr {$yjump + 0.075}]
+    }
+
     # low-threshold channels, painted over the poly that made them plain pfet
-    foreach {name w_row l_row} [list g0 $sp1 $ls g1 $sep1 $lp g2 $sep2 $lp g3 $sp2 $ls] {
-        paint_rect pfetlvt [expr {$x($name) - $l_row / 2.0}] [expr {$pt - $w_row}] \
-            [expr {$x($name) + $l_row / 2.0}] $pt
+    foreach {name key} {g0 sense_p.0 g1 sense_p.1 g2 pass_p.0 g3 pass_p.1} {
+        paint_rect pfetlvt [expr {$x($name) - $l($key) / 2.0}] [expr {$pt - $w($key)}] \
+            [expr {$x($name) + $l($key) / 2.0}] $pt
     }
 
     # ----------------------------------------------------------------------
@@ -459,12 +516,13 @@ proc draw_ml_sense {cell sizes_path} {
 
     # The well keeps 0.3 um off both sides below the storage cells' well edge,
     # so it clears their storage NMOS when they abut.
-    set tallest [tcl::mathfunc::max $sp1 $sp2 $w(logic_p) $w(clock_p) $w(drive_p)]
+    set tallest [tcl::mathfunc::max $w(sense_p.0) $w(sense_p.1) $w(logic_p) $w(clock_p) \
+        $w(drive_p) $w(out_p.0) $w(out_p.1) $w(miss_p.0) $w(miss_p.1)]
     set nwell_low [expr {$pt - $tallest - 0.18}]
     paint_rect nwell 0 $nwell $width $height
     paint_rect nwell 0.30 $nwell_low [expr {$width - 0.30}] $height
 
-    foreach item [concat $front_n {*}$strips(n)] {
+    foreach item [concat {*}$strips(n)] {
         lassign $item kind xc net
         if {$kind eq "node" && $net eq "VSS"} {
             paint_rect psc [expr {$xc - 0.085}] 0.165 [expr {$xc + 0.085}] 0.335
@@ -485,11 +543,32 @@ proc draw_ml_sense {cell sizes_path} {
     # Straps from NMOS to PMOS drains
     # ----------------------------------------------------------------------
 
-    foreach name {c2 bx fseb fclkb cy co2 cout dyb dm2 dmiss ezb ez eouth} {
+    foreach name {c3 bx fseb fclkb cy co2 cout dyb dm2 dmiss ezb ez eouth} {
         set xc $x($name)
         li_column $xc [expr {[lindex [dict get $nspan $xc] 0] - 0.08}] \
             [expr {[lindex [dict get $pspan $xc] 1] + 0.08}]
     }
+
+    # ----------------------------------------------------------------------
+    # Reset stack
+    # ----------------------------------------------------------------------
+
+    # XR of the two fingers, joined in li over the SEB pads
+    foreach name {xra xrb} {
+        li_column $x($name) [lindex [dict get $nspan $x($name)] 1] [expr {$yxr + 0.085}]
+    }
+    li_row $yxr $x(xra) $x(xrb)
+
+    # The CLK pads have no metal1, because the SEB track runs over the
+    # second one. Each drops in li along its gate to the CLK line.
+    foreach name {xr1a xr1b} {
+        li_column $x($name) [expr {$yclk - 0.085}] $T(0)
+        mcon_at $x($name) $yclk
+    }
+
+    # CLK reaches the reset stack under the NMOS row, not beside LINE, which
+    # it would otherwise pull down as it falls.
+    m1_track $yclk $x(xr1a) $x(bmk)
 
     # ----------------------------------------------------------------------
     # Metal1 tracks
@@ -497,16 +576,15 @@ proc draw_ml_sense {cell sizes_path} {
 
     # net, track, contacts on it
     set tracks [list \
-        LINE  1 {g0 g3} \
-        CLK   0 {xr1} \
-        SEB   0 {xr0 fseb esk1} \
+        LINE  1 {g0 g1} \
+        SEB   0 {xr0a xr0b fseb esk1} \
         Y     1 {bm0 cy cn2 dy} \
         Z     1 {ezg ez} \
         CLK   2 {fclk} \
         CLKB  2 {fclkb cn1 dn1} \
         ZB    2 {ezb esk0 eoh} \
-        SE    3 {g1 g2 bm1 bse cn0 dn0 esf1 esk1} \
-        X     4 {c2 bx cx} \
+        SE    3 {g2 g3 bm1 bse cn0 dn0 esf1 esk1} \
+        X     4 {c3 bx cx} \
         YB    4 {dyb dn2 esf0} \
         SEB   5 {bm1 fseb esf1}]
     foreach {net k names} $tracks {
@@ -519,30 +597,28 @@ proc draw_ml_sense {cell sizes_path} {
     }
     m1_track $T(2) $x(bmk) $x(fclk)
 
-    # CLK reaches the reset stack under the NMOS row, not beside LINE, which
-    # it would otherwise pull down as it falls.
-    set yclk [expr {$nb + 0.25}]
-    paint_rect m1 [expr {$x(xr1) - 0.145}] [expr {$yclk - 0.115}] [expr {$x(xr1) + 0.145}] $T(0)
-    m1_track $yclk $x(xr1) $x(bmk)
-
     # LINE enters at the left edge on the storage cells' match line track
     paint_rect m1 0 [expr {$yml - 0.115}] $x(g0) [expr {$yml + 0.115}]
 
-    # VDD shield between LINE and the SE track, from the sense pair's source
-    li_column $x(c4) [expr {$T(2) - 0.085}] [expr {[lindex [dict get $pspan $x(c4)] 0] - 0.08}]
-    mcon_at $x(c4) $T(2)
-    m1_track $T(2) $x(g1) $x(c4)
+    # VDD shield from the sense pair's source, between the end of LINE and
+    # the start of the SE track
+    li_column $x(c1) [expr {$T(2) - 0.085}] [expr {[lindex [dict get $pspan $x(c1)] 0] - 0.08}]
+    mcon_at $x(c1) $T(2)
+    m1_track $T(2) $x(c1) $x(g2)
 
     # PMOS-side joins over the PMOS row
-    foreach {from to} {c1 c3 co1 co2 dm1 dm2} {
-        mcon_at $x($from) $ybar
-        mcon_at $x($to) $ybar
-        m1_track $ybar $x($from) $x($to)
+    foreach group {{c0 c2 c4} {co1 co2} {dm1 dm2}} {
+        set xs {}
+        foreach name $group {
+            mcon_at $x($name) $ybar
+            lappend xs $x($name)
+        }
+        m1_track $ybar [lindex $xs 0] [lindex $xs end]
     }
 
     # output NAND to its inverter, in li under the tracks
     foreach {from to} {co2 cog dm2 dmg} {
-        li_row $T(4) $x($from) $x($to)
+        li_row $yjump $x($from) $x($to)
     }
 
     # ----------------------------------------------------------------------
