@@ -28,12 +28,20 @@ def draw(sizes, folder):
     return magic(LAYOUT / "ml_sense.tcl", sizes, JMS_GDS_DIR=str(folder))
 
 
-def sizes_with(tmp_path, key, width):
+def sizes_with(tmp_path, **widths):
     data = json.loads(SIZES.read_text())
-    data["ml_sense"][key]["w"] = width
+    for key, width in widths.items():
+        data["ml_sense"][key]["w"] = width
     path = tmp_path / "sky130.json"
     path.write_text(json.dumps(data))
     return path
+
+
+def tile_errors(sizes):
+    result = magic(LAYOUT / "sense_tile_check.tcl", sizes)
+    found = re.findall(r"^sense_tile_check: (\d+) errors$", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout[-2000:] + result.stderr
+    return int(found[0])
 
 
 # ------------------------------------------------------------------------------
@@ -41,9 +49,43 @@ def sizes_with(tmp_path, key, width):
 # ------------------------------------------------------------------------------
 
 def test_sense_tiles_clean():
-    result = magic(LAYOUT / "sense_tile_check.tcl", SIZES)
-    found = re.findall(r"^sense_tile_check: (\d+) errors$", result.stdout, re.M)
-    assert result.returncode == 0 and found == ["0"], result.stdout[-2000:] + result.stderr
+    assert tile_errors(SIZES) == 0
+
+
+# The refinement moves reset_n from 0.84 to 1.10 um and out_p and miss_p from
+# 1.0 to 3.0 um. The last set is the most that the row height of the present
+# sizes takes.
+@pytest.mark.parametrize("reset_n, out_p, miss_p", [
+    (0.84, 1.0,  1.0),
+    (1.10, 3.0,  3.0),
+    (1.11, 3.36, 3.36),
+])
+def test_folded_devices_tile_clean(tmp_path, reset_n, out_p, miss_p):
+    sizes = sizes_with(tmp_path, reset_n=reset_n, out_p=out_p, miss_p=miss_p)
+    assert tile_errors(sizes) == 0
+
+
+@pytest.mark.parametrize("key, width, most", [
+    ("reset_n", 1.12, 1.11),
+    ("out_p",   3.37, 3.36),
+    ("miss_p",  3.37, 3.36),
+])
+def test_folded_device_past_its_limit_fails(tmp_path, key, width, most):
+    sizes = sizes_with(tmp_path, **{key: width})
+    result = draw(sizes, tmp_path / "gds")
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert lines == [f"ml_sense: {sizes}: ml_sense.{key}.w = {width} does not fit the row, "
+                     f"at most {most:.3f} um"]
+    assert not (tmp_path / "gds" / "ml_sense.gds").exists()
+
+
+def test_folded_device_under_two_fingers_fails(tmp_path):
+    sizes = sizes_with(tmp_path, reset_n=0.83)
+    result = draw(sizes, tmp_path / "gds")
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert lines == [f"ml_sense: {sizes}: ml_sense.reset_n.w must be at least 0.84 um"]
 
 
 def test_garbled_sizes_fail(tmp_path):
@@ -57,7 +99,7 @@ def test_garbled_sizes_fail(tmp_path):
 
 
 def test_width_beyond_the_row_fails(tmp_path):
-    sizes = sizes_with(tmp_path, "clock_n", 1.2)
+    sizes = sizes_with(tmp_path, clock_n=1.2)
     result = draw(sizes, tmp_path / "gds")
     lines = result.stderr.strip().splitlines()
     assert result.returncode == 2
