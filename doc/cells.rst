@@ -475,18 +475,33 @@ The stages are placed from left to right as follows:
 5. the YB inverter, the MISS NAND3 and the MISS inverter,
 6. the slave latch and the OUT_H driver.
 
-``sp`` and ``sep`` share one diffusion strip in the order VDD, ``sp``, SPX,
-``sep``, X, ``sep``, SPX, ``sp``, VDD, so X has a single contact. The two
-SPX contacts are joined on metal1 over the strip. Where a strip changes width
-between two gates, the step keeps 0.25 um of diffusion past the wider gate
-(poly.7). Next to a strapped drain it moves past the contact, which then
-takes the full width.
+``sp`` and ``sep`` share one diffusion strip in the order SPX, ``sp``, VDD,
+``sp``, SPX, ``sep``, X, ``sep``, SPX, so both LINE gates stand near the left
+edge and X has a single contact. The three SPX contacts are joined on metal1
+over the strip. Where a strip changes width between two gates, the step keeps
+0.25 um of diffusion past the wider gate (poly.7). Next to a strapped drain
+it moves past the contact, which then takes the full width.
+
+The reset stack is folded under and to the right of X in the order X,
+``xr1``, XR, ``xr0``, VSS, ``xr0``, XR, ``xr1``, X, and its last X is the
+master latch's X column. The two XR contacts rise in li and are joined above
+the SEB gate contacts. SEB is the only net on metal1 on the lowest track
+there. The CLK gate contacts carry no metal1 and drop in li along their poly
+to the CLK line under the NMOS row.
+
+The OUT and MISS inverters have their PMOS in two fingers, in the order VDD,
+gate, output, gate, VDD, and their NMOS in one finger. The first PMOS gate
+is shared with the NMOS and is contacted halfway between the fourth and the
+fifth track, where li from the NAND3 output reaches it. The second has no
+contact of its own and is joined to the first by a poly bar that passes under
+the output's li strap.
 
 The tracks are drawn 0.14 um wide between their contacts to keep coupling
 down. CLK reaches the reset stack along metal1 under the NMOS row. A CLK
 track beside LINE put 0.25 fF between the two, and CLK falls as the search
-starts, when the line is no longer driven. A VDD shield runs on the third
-track over the sense front, between LINE and the SE track.
+starts, when the line is no longer driven. LINE ends at the second ``sp``
+gate and the SE track starts at the first ``sep`` gate, and a VDD shield
+from the source of ``sp`` runs on the third track between the two.
 
 The devices are drawn as listed below. Every other device of section 5.3 is
 one finger at the width of its sizes key, with a length of 0.15 um.
@@ -513,11 +528,73 @@ one finger at the width of its sizes key, with a length of 0.15 um.
      - 1.67
      - 0.35
      - ``pass_p``
+   * - ``xr1``, ``xr0``
+     - 2 each
+     - 0.42
+     - 0.84
+     - 0.15
+     - ``reset_n``
+   * - ``outp``
+     - 2
+     - 0.63
+     - 1.26
+     - 0.15
+     - ``out_p``
+   * - ``missp``
+     - 2
+     - 0.63
+     - 1.26
+     - 0.15
+     - ``miss_p``
 
 The script stops with exit status 2 and one line of message when the sizes
 file is garbled, when a key is missing, when a logic device is not 0.15 um
-long, or when a width does not fit the row (for example ``clock_n`` above
-0.955 um at the present row height).
+long, when a device drawn in two fingers is under 0.84 um wide, or when a
+width does not fit the row. The greatest width that the present row height
+takes is given below for each key. The limits are set by the poly contacts
+beside the fingers, which keep 0.19 um from N-diffusion (licon.14) and 0.235 um
+from P-diffusion (licon.9 + psdm.5a), and by the tracks that pass over the
+output drains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Sizes key
+     - Fingers
+     - Most W (um)
+   * - ``sense_p``
+     - 2
+     - 4.04
+   * - ``pass_p``
+     - 2
+     - 3.52
+   * - ``reset_n``
+     - 2
+     - 1.11
+   * - ``out_p``, ``miss_p``
+     - 2
+     - 3.36
+   * - ``drive_p``
+     - 1
+     - 2.28
+   * - ``clock_p``
+     - 1
+     - 1.48
+   * - ``logic_p``
+     - 1
+     - 1.08
+   * - ``nand_n``, ``clock_n``
+     - 1
+     - 0.955
+   * - ``drive_n``, ``out_n``, ``miss_n``
+     - 1
+     - 0.89
+   * - ``logic_n``
+     - 1
+     - 0.555
+
+``pass_p`` must also not exceed ``sense_p``.
 
 8.2 Ports
 ---------
@@ -537,19 +614,19 @@ the GDS.
      - left edge, on the storage cells' ML track at 1.93 um
    * - SE
      - metal2
-     - x = 5.805 um, over the full height, joined between rows
+     - x = 6.795 um, over the full height, joined between rows
    * - CLK
      - metal2
-     - x = 5.065 um, over the full height, joined between rows
+     - x = 6.055 um, over the full height, joined between rows
    * - OUT
      - metal2
-     - x = 11.295 um, from the NMOS drain to the PMOS drain
+     - x = 12.285 um, from the NMOS drain to the PMOS drain
    * - OUT_H
      - metal2
-     - x = 19.065 um, from the NMOS drain to the PMOS drain
+     - x = 21.055 um, from the NMOS drain to the PMOS drain
    * - MISS
      - metal2
-     - x = 15.185 um, from the NMOS drain to the PMOS drain
+     - x = 16.675 um, from the NMOS drain to the PMOS drain
    * - VDD
      - metal1
      - top rail, 0.18 um to 0.47 um under the top edge
@@ -588,9 +665,13 @@ largely cancel.
 
 ``tests/test_sense_layout.py`` runs Magic's full rules on three rows of the
 cell, the outer two mirrored about the rails of the middle one, each with
-``cam_bit`` abutting its LINE side, and finds no error. The same test draws
-the cell from a garbled sizes file and from one with ``clock_n`` too wide,
-and both stop with exit status 2 and one line of message.
+``cam_bit`` abutting its LINE side, and finds no error. It does the same
+with ``reset_n``, ``out_p`` and ``miss_p`` at 0.84, 1.0 and 1.0 um, at 1.10,
+3.0 and 3.0 um and at their limits of 1.11, 3.36 and 3.36 um. The same test
+draws the cell from a garbled sizes file, from one with ``clock_n`` too wide,
+from one with each of the three folded widths 0.01 um past its limit and from
+one with ``reset_n`` under 0.84 um, and each stops with exit status 2 and
+one line of message.
 
 8.4 Extracted netlist in ngspice
 --------------------------------
@@ -631,12 +712,12 @@ is drawn.
 The ML and PL instances of a row use the same cell. The PL instance leaves
 its OUT NAND3 and inverter, its slave latch and its OUT_H driver unused, and
 the ML instance leaves its MISS NAND3 and inverter unused. From the column
-steps of ``layout/sky130/ml_sense.tcl``, the OUT path takes 2.74 um of the
-cell's width, the MISS path 2.74 um and the slave latch with the OUT_H driver
+steps of ``layout/sky130/ml_sense.tcl``, the OUT path takes 3.24 um of the
+cell's width, the MISS path 3.24 um and the slave latch with the OUT_H driver
 3.88 um. A parity-line variant without the first and the last would be
-6.62 um narrower, 37.6 um2 less per row at the row height of 5.68 um, and a
-match-line variant without the MISS path 15.6 um2 less. Together that is
-about 53 um2 per row, or 851 um2 over the 16 rows. These are estimates from the script's pitches; no
+7.12 um narrower, 40.4 um2 less per row at the row height of 5.68 um, and a
+match-line variant without the MISS path 18.4 um2 less. Together that is
+about 59 um2 per row, or 941 um2 over the 16 rows. These are estimates from the script's pitches; no
 variant has been drawn. One cell is kept, so that one layout is signed off
 and one extracted netlist serves the row bench for both lines.
 

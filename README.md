@@ -178,16 +178,16 @@ The 44 devices are listed below (drain, gate, source, bulk). Every size key belo
 | `nan0` | NMOS | OUTB | SE | NA1 | VSS | `nand_n` |
 | `nan1` | NMOS | NA1 | CLKB | NA2 | VSS | `nand_n` |
 | `nan2` | NMOS | NA2 | Y | VSS | VSS | `nand_n` |
-| `outp` | PMOS | OUT | OUTB | VDD | VDD | `drive_p` |
-| `outn` | NMOS | OUT | OUTB | VSS | VSS | `drive_n` |
+| `outp` | PMOS | OUT | OUTB | VDD | VDD | `out_p` |
+| `outn` | NMOS | OUT | OUTB | VSS | VSS | `out_n` |
 | `nmp0` | PMOS | MISSB | SE | VDD | VDD | `logic_p` |
 | `nmp1` | PMOS | MISSB | CLKB | VDD | VDD | `clock_p` |
 | `nmp2` | PMOS | MISSB | YB | VDD | VDD | `logic_p` |
 | `nmn0` | NMOS | MISSB | SE | NM1 | VSS | `nand_n` |
 | `nmn1` | NMOS | NM1 | CLKB | NM2 | VSS | `nand_n` |
 | `nmn2` | NMOS | NM2 | YB | VSS | VSS | `nand_n` |
-| `missp` | PMOS | MISS | MISSB | VDD | VDD | `drive_p` |
-| `missn` | NMOS | MISS | MISSB | VSS | VSS | `drive_n` |
+| `missp` | PMOS | MISS | MISSB | VDD | VDD | `miss_p` |
+| `missn` | NMOS | MISS | MISSB | VSS | VSS | `miss_n` |
 
 SE arrives last at the NAND3s, so `nan0` and `nmn0` are placed at the output end of their stacks. The three NMOS in series have a width of their own, `nand_n`. The CLKB inverter and the NAND3 PMOS that CLKB drives have theirs too (`clock_p`, `clock_n`), because they set how soon MATCH and PE return to zero after CLK rises, before the error line's precharge starts (case C2).
 
