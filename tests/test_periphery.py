@@ -37,8 +37,8 @@ PRECHARGE = (
 )
 
 ERROR_GATE = (
-    ("xem",     NFET, "ERR",  "MATCH", "NE",   "VSS", "match"),
-    ("xep",     NFET, "NE",   "PE",    "VSS",  "VSS", "parity"),
+    ("xep",     NFET, "ERR",  "PE",    "NE",   "VSS", "parity"),
+    ("xem",     NFET, "NE",   "MATCH", "VSS",  "VSS", "match"),
     ("xepre",   PFET, "NE",   "PCB",   "VDD",  "VDD", "inner"),
 )
 
