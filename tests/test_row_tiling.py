@@ -69,8 +69,8 @@ def test_taller_row_tiles_clean(cell, rail):
 # Error stack widths
 # ------------------------------------------------------------------------------
 
-# match and parity, least and greatest
-STACK_BOUNDS = [(0.84, 0.84), (4.9, 4.9)]
+# match and parity at the refinement's least and greatest widths
+STACK_BOUNDS = [(0.84, 0.84), (4.65, 4.65)]
 REFUSED = re.compile(r"^perr_gate: \S+: perr_gate\.(\w+)\.w of ([\d.]+) um is more than the "
                      r"([\d.]+) um that the row leaves for the stack in two fingers$")
 
@@ -111,11 +111,14 @@ def test_stack_just_past_the_row_is_refused(tmp_path, key):
     found = REFUSED.match(lines[0])
     assert found and found[1] == key, lines[0]
     most = float(found[3])
-    assert most >= 4.9
+    assert most >= STACK_BOUNDS[-1][0]
 
+    # the greatest width that the script takes must draw clean
     widths[key] = most
     result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
     assert result.returncode == 0 and written, result.stderr
+    sizes = stack_sizes(tmp_path, widths["match"], widths["parity"])
+    assert tile_errors("perr_gate", "perr_gate", "ML", "left", "VDD", sizes) == (0, 0)
 
     widths[key] = round(most + 0.01, 2)
     result, written = draw_stack(tmp_path, widths["match"], widths["parity"])
@@ -146,3 +149,27 @@ def test_garbled_sizes_stop_the_script(tmp_path, cell):
     assert result.returncode == 2
     assert result.stderr.strip() == f"{cell}: {sizes}: not valid JSON"
     assert not (tmp_path / f"{cell}.gds").exists()
+
+
+# ------------------------------------------------------------------------------
+# Precharge contact
+# ------------------------------------------------------------------------------
+
+# With a one-finger ML device beside a two-finger PL device the middle of the
+# VDD columns is the one at the cell's right edge, which the PCB bar does not
+# reach; the contact must go under the VDD column between the gates.
+@pytest.mark.parametrize("ml, pl", [(0.89, 1.47), (1.10, 0.78)])
+def test_precharge_gates_all_reach_pcb(tmp_path, ml, pl):
+    from jonmatchsizer import netlist
+    from jonmatchsizer.sizing import drawn
+    data = json.loads(SIZES.read_text())
+    data["ml_pre"]["ml"]["w"] = ml
+    data["ml_pre"]["pl"]["w"] = pl
+    for device in ("compare_bit", "compare_search", "reset"):
+        data["cam_bit"][device]["w"] = 0.58
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    netlist.write("sky130", tmp_path / "netlist", path)
+    extracted = drawn.row("sky130", path, tmp_path / "netlist", tmp_path, ("ml_pre",))
+    assert extracted["ml_pre"].is_file()
+    assert tile_errors("ml_pre", "cam_pbit", "PL", "right", "VDD", sizes=path) == (0, 0)

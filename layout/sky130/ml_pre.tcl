@@ -56,12 +56,22 @@ proc draw_ml_pre {cell sizes_path} {
             lappend vdd_spans $span
         }
     }
-    set middle [expr {[llength $vdd_columns] / 2}]
-    set xpcb [lindex $vdd_columns $middle]
+    # The contact goes under a VDD column between the gates, because the bar
+    # ends at the outer gates and would not reach one at the cell's edge.
+    set inner {}
+    foreach x $vdd_columns span $vdd_spans {
+        if {$x > [lindex $gates 0] && $x < [lindex $gates end]} {
+            lappend inner [list $x $span]
+        }
+    }
+    if {[llength $inner] == 0} {
+        error "$sizes_path: ml_pre has no VDD column between its gates for the PCB contact"
+    }
+    lassign [lindex $inner [expr {[llength $inner] / 2}]] xpcb pcb_span
 
     # The contact drops further when the column's contacts sit low in a
     # short finger, because its li must stay 0.17 um under the column's (li.3).
-    set ypc [expr {min($yb - 0.32, [lindex $vdd_spans $middle 0] - 0.08 - 0.17 - 0.165)}]
+    set ypc [expr {min($yb - 0.32, [lindex $pcb_span 0] - 0.08 - 0.17 - 0.165)}]
     rect poly [expr {[lindex $gates 0] - 0.075}] $ypc [expr {[lindex $gates end] + 0.075}] [expr {$yb - 0.13}]
     poly_contact $xpcb $ypc
 

@@ -43,11 +43,13 @@ proc perr_levels {grid fm fp w_pre} {
 }
 
 # True where the stack stays 0.34 um under the well (nwell to ndiff) and the
-# PCB contact's metal1 keeps 0.14 um under the VDD rail
+# PCB contact's metal1 keeps 0.14 um under the VDD rail. The check keeps 5 nm
+# more than that sum, because at the exact sum, with stacks of 4.85 um, the
+# pad came too close to the rail (met1.2).
 proc perr_fits {grid fm fp w_pre} {
     set levels [perr_levels $grid $fm $fp $w_pre]
     return [expr {[dict get $levels top] <= [dict get $grid nwell] - 0.34 + 1e-9
-                  && [dict get $levels y_pcb] <= [dict get $grid height] - 0.77 + 1e-9}]
+                  && [dict get $levels y_pcb] <= [dict get $grid height] - 0.77 - 0.005 + 1e-9}]
 }
 
 # Widest finger on the 5 nm grid that fits with both devices at that width,
