@@ -50,11 +50,13 @@ def header(kit, corner, temp=None):
     if not library.is_file():
         raise SpiceError(f"{library}: model library not found")
 
-    # a crossing of the corner, such as ss at -40 C, changes its temperature only
+    # a crossing of the corner, such as ss at -40 C, changes its temperature
+    # only and keeps the corner's trim code
     temp = corner.temp if temp is None else temp
     return (f'.lib "{library}" {corner.section}\n'
             f".temp {temp:g}\n"
-            f".param vdd={corner.vdd:g}\n")
+            f".param vdd={corner.vdd:g}\n"
+            f".param corner_id={corner.number}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -84,7 +86,14 @@ def _is_error(line):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(deck, folder, expect=(), hsa=False):
+def _allowed(line, names):
+    """A failed measure that the deck expects may fail and has a value set for."""
+    text = line.strip()
+    return any(re.search(rf"\b(?:meas tran|measure)\s+{re.escape(name)}\b", text, re.IGNORECASE)
+               for name in names)
+
+
+def run(deck, folder, expect=(), hsa=False, may_fail=()):
     folder = Path(folder)
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -107,7 +116,7 @@ def run(deck, folder, expect=(), hsa=False):
 
     # Checks
     errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if _is_error(line)]
+              if _is_error(line) and not _allowed(line, may_fail)]
     if result.returncode != 0:
         detail = f" ({errors[0]})" if errors else ""
         raise SpiceError(f"{log}: ngspice exited with status {result.returncode}{detail}")

@@ -72,7 +72,7 @@ def written(every_cell):
 # ------------------------------------------------------------------------------
 
 def test_one_file_per_cell(every_cell):
-    assert sorted(every_cell) == sorted(list(PORTS) + list(ROW_CELLS))
+    assert sorted(every_cell) == sorted(list(PORTS) + list(ROW_CELLS) + list(netlist.LOADS))
 
     for cell, path in every_cell.items():
         text = path.read_text()
@@ -161,6 +161,7 @@ def test_row_parameters_follow_the_sizes_and_the_word_testbench(tmp_path):
         "row_se_delay":  1.1e-9,
         "row_sl_delay":  timing.sl_delay,
         "row_pre_on":    timing.pre_on,
+        "row_encoder":   word_deck.ENCODER,
         "row_decide":    word_deck.DECIDE,
         "row_steps":     word_deck.STEPS,
         "row_c_sl":      load.c_sl,
@@ -201,10 +202,12 @@ def test_signoff_loads_the_row_parameters():
     (lambda data: data["device_data"].pop(size.CORNER), f"device_data.{size.CORNER} is missing"),
     (lambda data: data["device_data"][size.CORNER]["nfet"].pop("cgate_ff_per_um"),
      f"device_data.{size.CORNER}.nfet: device data lack cgate_ff_per_um"),
-    (lambda data: data["margin"].pop("target_mv"),
-     "margin.target_mv is missing or not a positive number"),
-    (lambda data: data["margin"].update(target_mv="184.5"),
-     "margin.target_mv is missing or not a positive number"),
+    (lambda data: data["margin"]["corners"].pop("ss"), "margin.corners.ss is missing"),
+    (lambda data: data["margin"]["corners"]["tt"].update(sigma_mv="68.3"),
+     'margin.corners.tt.sigma_mv = "68.3" is not a positive number'),
+    (lambda data: data["trim"].update(ff=8), "trim.ff = 8 is not a trim code from 0 to 7"),
+    (lambda data: data["trim"].update(nokit=1),
+     "trim.nokit is not a corner of the kit (known: tt, ss, ff)"),
 ])
 def test_row_parameters_refuse_missing_or_garbled_input(tmp_path, change, expected):
     sizes_path = committed_with(tmp_path, change)
@@ -232,7 +235,7 @@ def test_cli_writes_cells(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
-        [f"{cell}.spice" for cell in list(PORTS) + list(ROW_CELLS)] + [netlist.ROW_PARAMETERS])
+        [f"{cell}.spice" for cell in list(PORTS) + list(ROW_CELLS) + list(netlist.LOADS)] + [netlist.ROW_PARAMETERS])
 
 
 def test_cli_sg13g2_not_built(tmp_path):

@@ -88,6 +88,19 @@ def test_failed_meas_fails(tmp_path):
         spice.run(rc_deck(expect_level=1.5), tmp_path)
 
 
+def test_failed_meas_that_may_fail_is_taken(tmp_path):
+    # the deck sets the value that a failed measure leaves
+    deck = rc_deck(expect_level=1.5).replace(
+        "meas tran t50", "let t50 = 5e-9\nmeas tran t50").replace(
+        ".endc", 'echo "late = $&t50"\n.endc')
+    assert spice.run(deck, tmp_path, expect=("late",), may_fail=("t50",))["late"] == 5e-9
+
+
+def test_may_fail_names_only_its_own_measure(tmp_path):
+    with pytest.raises(spice.SpiceError, match="failed!"):
+        spice.run(rc_deck(expect_level=1.5), tmp_path, may_fail=("t5",))
+
+
 @pytest.mark.parametrize("element", ["X1 out 0 nosuch", "R2 out 0"])
 def test_bad_element_fails(tmp_path, element):
     deck = rc_deck().replace("C1 out 0 1p", f"C1 out 0 1p\n{element}")
@@ -151,8 +164,12 @@ def test_header_lines(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
 
     assert spice.header("sky130", "ss").splitlines() == [
-        f'.lib "{library}" ss', ".temp 100", ".param vdd=1.6"]
-    assert spice.header("sky130", "ff").splitlines()[1:] == [".temp -40", ".param vdd=1.95"]
+        f'.lib "{library}" ss', ".temp 100", ".param vdd=1.6", ".param corner_id=1"]
+    assert spice.header("sky130", "ff").splitlines()[1:] == [
+        ".temp -40", ".param vdd=1.95", ".param corner_id=2"]
+    # a crossing keeps the corner's trim code
+    assert spice.header("sky130", "ss", temp=-40).splitlines()[1:] == [
+        ".temp -40", ".param vdd=1.6", ".param corner_id=1"]
 
 
 def test_header_needs_pdk_root(monkeypatch):

@@ -33,6 +33,7 @@ class Corner:
     temp:     float
     section:  str
     passives: str
+    number:   int
 
 
 def load(name):

@@ -20,9 +20,10 @@ LVT_L_MIN = 0.13
 # Model library, relative to $PDK_ROOT
 MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/ngspice/models/cornerMOSlv.lib"
 
-# Corners
+# Corners; the last field is the locked corner_id, by which a deck picks
+# the trim code stored for its process corner
 CORNERS = {
-    "tt": Corner("tt", 1.20,  25.0, "mos_tt", "typical"),
-    "ss": Corner("ss", 1.08, 125.0, "mos_ss", "wcs R, wcs C"),
-    "ff": Corner("ff", 1.32, -40.0, "mos_ff", "bcs R, bcs C"),
+    "tt": Corner("tt", 1.20,  25.0, "mos_tt", "typical", 0),
+    "ss": Corner("ss", 1.08, 125.0, "mos_ss", "wcs R, wcs C", 1),
+    "ff": Corner("ff", 1.32, -40.0, "mos_ff", "bcs R, bcs C", 2),
 }

@@ -22,9 +22,10 @@ LVT_L_MIN = 0.35
 # Model library, relative to $PDK_ROOT
 MODEL_LIBRARY = f"{PDK_FOLDER}/libs.tech/combined/sky130.lib.spice"
 
-# Corners
+# Corners; the last field is the locked corner_id, by which a deck picks
+# the trim code stored for its process corner
 CORNERS = {
-    "tt": Corner("tt", 1.80,  25.0, "tt", "typical"),
-    "ss": Corner("ss", 1.60, 100.0, "ss", "high R, high C"),
-    "ff": Corner("ff", 1.95, -40.0, "ff", "low R, low C"),
+    "tt": Corner("tt", 1.80,  25.0, "tt", "typical", 0),
+    "ss": Corner("ss", 1.60, 100.0, "ss", "high R, high C", 1),
+    "ff": Corner("ff", 1.95, -40.0, "ff", "low R, low C", 2),
 }

@@ -10,10 +10,13 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .. import kits, sizes
-from . import cam, periphery, plain, segen, word
+from .. import kits, sizes, targets
+from . import cam, errload, periphery, plain, segen, word
 
 CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS
+
+# Testbench loads that are not drawn cells
+LOADS = (errload.CELL, errload.TRIP)
 
 # Kits whose generators exist
 GENERATED = ("sky130",)
@@ -42,6 +45,8 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
         modules = [cam.build(cell, cell_sizes) for cell in cam.CELLS]
         modules += [periphery.build(cell, cell_sizes) for cell in periphery.CELLS]
         modules.append(segen.build_driver(cell_sizes))
+        modules.append(errload.build(cell_sizes))
+        modules.append(errload.build_trip())
     except cam.SizeRuleError as error:
         raise NetlistError(f"{sizes.shown(cell_sizes.path)}: {error}") from None
     modules.append(word.build(bits))
@@ -71,6 +76,7 @@ def _check_sizes(cell_sizes):
     label = sizes.shown(cell_sizes.path)
     sections = [(cell, periphery.size_keys(cell)) for cell in periphery.CELLS]
     sections.append((segen.DRIVER, segen.size_keys()))
+    sections.append((errload.SECTION, errload.size_keys()))
     for cell, keys in sections:
         if cell not in cell_sizes.sections:
             raise NetlistError(f"{label}: {cell} is missing")
@@ -111,12 +117,14 @@ def _row_parameters(kit, cell_sizes, bits):
     except equations.ModelError as error:
         raise NetlistError(str(error)) from None
 
-    margin = table.get("margin")
-    target = margin.get("target_mv") if isinstance(margin, dict) else None
-    if isinstance(target, bool) or not isinstance(target, (int, float)) \
-            or not math.isfinite(target) or target <= 0:
-        raise NetlistError(f"{label}: margin.target_mv is missing or not a positive number")
-    target = target * 1e-3
+    try:
+        sigmas = targets.sigmas(table, kit.NAME, label)
+        codes = targets.codes(table, kit.NAME, label)
+    except sizes.SizesError as error:
+        raise NetlistError(str(error)) from None
+    target = targets.by_corner(kit.NAME, {corner: sigma.target_mv * 1e-3
+                                          for corner, sigma in sigmas.items()}, -1)
+    code = targets.by_corner(kit.NAME, codes, -1)
 
     timing = word_deck.Timing()
     load = word_deck.loads(corner, table, bits=bits, simulated=1)
@@ -131,17 +139,23 @@ def _row_parameters(kit, cell_sizes, bits):
         ("row_sl_delay",  timing.sl_delay),
         ("row_sl_edge",   timing.sl_edge),
         ("row_pre_on",    timing.pre_on),
+        ("row_encoder",   word_deck.ENCODER),
         ("row_decide",    word_deck.DECIDE),
         ("row_span",      word_deck.SPAN),
         ("row_steps",     word_deck.STEPS),
         ("row_c_sl",      load.c_sl),
         ("row_c_err",     load.c_err_rows + load.c_err_wire),
+        ("row_c_perr",    load.c_perr),
+        ("row_setup",     word_deck.LATCH_SETUP),
         ("row_slr_delay", segen.SLR_DELAY),
         ("row_trim_steps", segen.TRIM_STEPS),
-        ("row_target",    target),
     )
     lines = [f"* {ROW_PARAMETERS}",
              f"* Written by `jonmatchsizer netlist --kit {kit.NAME}` from {label}; "
              f"loads at {size.CORNER}"]
     lines += [f".param {name:<14} = {value:.6g}" for name, value in values]
+    lines += ["", "* stored with the sizes for each corner, picked by the locked corner_id;",
+              "* an unknown corner gets -1, which the benches refuse",
+              f".param row_target     = {target}",
+              f".param row_code       = {code}"]
     return "\n".join(lines) + "\n"
