@@ -33,7 +33,7 @@ $(STAMP): pyproject.toml
 # ------------------------------------------------------------------------------
 
 size: $(STAMP)
-	$(CLI) size --kit $(KIT) --words 16 --bits 8 --valid --parity
+	$(CLI) size --kit $(KIT) --words 16 --bits 8 --valid --parity --generations 5
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -10,7 +10,6 @@ from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import kits
 from jonmatchsizer.sizing import equations, size, word
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -156,7 +155,7 @@ def test_error_line_needs_a_row():
 
 def test_deck_and_hand_model_carry_the_wire():
     table, ss = committed()
-    text = word.deck(kits.load("sky130"), "", [], 1.6, table, ss, 1.0e-9, 0.105, final=True)
+    text = word.deck("", [], 1.6, table, ss, 1.0e-9, 0.105, final=True)
     wire = [line.split() for line in text.splitlines() if line.startswith("Cwire")]
     assert len(wire) == 1 and wire[0][1] == "err"
     assert float(wire[0][3]) == pytest.approx(word.WIRE_SL_PER_CELL * 10, rel=1e-3)

@@ -8,26 +8,19 @@ from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import kits
-from jonmatchsizer.sizing import devices, equations, refine, size, word
+from jonmatchsizer.sizing import equations, size, word
 
 ROOT = Path(__file__).resolve().parents[1]
+
 TOLERANCE = 0.30
 
 
 @pytest.fixture(scope="module")
-def point(tmp_path_factory):
-    """The committed sizes at ss: hand figures and one final word-deck run."""
-    folder = tmp_path_factory.mktemp("hand")
-    table = json.loads((ROOT / "sizes" / "sky130.json").read_text())
-    kit = kits.load("sky130")
-    data = devices.device_data("sky130", corners=[size.CORNER], folder=folder / "devices")
-    corner = equations.Corner.from_table(kit.CORNERS[size.CORNER].vdd, data[size.CORNER])
-    se_delay = table.get("clock", {}).get("se_delay_ns", 1.2) * 1e-9
-    target = table.get("margin", {}).get("target_mv", 105.0) * 1e-3
-    measured = refine.final_run("sky130", size.CORNER, corner, table, se_delay, target,
-                                folder / "word")
-    return size.hand_figures(corner, table, 8, 16), size.ngspice_figures(measured)
+def point(word_points):
+    """The committed sizes at ss: hand figures and the final word-deck run on the
+    drawn row."""
+    return (size.hand_figures(word_points["corner"], word_points["table"], 8, 16),
+            size.ngspice_figures(word_points["ss"]))
 
 
 @pytest.mark.parametrize("quantity", ["c_ml", "t_pre", "t_miss", "v_trip", "energy", "t_err"])
@@ -54,13 +47,14 @@ TABLE = {
 
 def test_sense_threshold_and_gate_load():
     corner = equations.Corner.from_table(1.6, TABLE)
-    # reset stack 0.42 * 300 * 0.55 = 69.3 uA against 3 um of 100 uA per um
+    # reference stack 0.42 * 300 * 0.55 = 69.3 uA against 3 um of 100 uA per um
     drive = 1.6 - 0.35
-    assert equations.v_trip(corner, 3.0, 0.42) == pytest.approx(
+    assert equations.trip_current(corner) == pytest.approx(69.3e-6)
+    assert equations.v_trip(corner, 3.0) == pytest.approx(
         drive - drive * (69.3 / 300.0) ** (1 / 1.5), rel=1e-6)
-    # a reset stack stronger than the PMOS leaves no trip point
+    # a sense PMOS weaker than the reference stack leaves no trip point
     with pytest.raises(equations.ModelError):
-        equations.v_trip(corner, 0.69, 0.42)
+        equations.v_trip(corner, 0.69)
     # the sense adds its low-threshold PMOS gate, 2.9 fF per um, to the line
     # the sense PMOS gate, 2.9 fF per um, loads the line below 1.25 V only:
     # over 1.6 V to 0 that is 1.25 / 1.6 of the swing, and none above 1.3 V
@@ -139,11 +133,18 @@ def test_garbled_device_data_fail():
 # ------------------------------------------------------------------------------
 
 def pwl_points(text, source):
-    """Time and level pairs of a PWL source in a deck, levels as written."""
-    for line in text.splitlines():
+    """Time and level pairs of a PWL source in a deck, levels as written,
+    over its continuation lines."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         if line.split()[:1] == [source]:
-            inside = line[line.index("pwl(") + 4:line.rindex(")")].split()
-            return [(float(inside[index]), inside[index + 1]) for index in range(0, len(inside), 2)]
+            body = line
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                body += " " + following[1:]
+            inside = body[body.index("pwl(") + 4:body.rindex(")")].split()
+            return [(float(inside[at]), inside[at + 1]) for at in range(0, len(inside), 2)]
     raise AssertionError(f"no {source} in the deck")
 
 
@@ -151,7 +152,7 @@ def test_search_lines_follow_both_clock_edges_by_one_delay():
     table = json.loads((ROOT / "sizes" / "sky130.json").read_text())
     corner = equations.Corner.from_table(1.6, table["device_data"]["ss"])
     timing = word.Timing()
-    text = word.deck(kits.load("sky130"), "", [], 1.6, table, corner, 1.0e-9, 0.105)
+    text = word.deck("", [], 1.6, table, corner, 1.0e-9, 0.105)
     clock = pwl_points(text, "Vclk")
     line = pwl_points(text, "Vsl0")
     precharge = pwl_points(text, "Vpcb")

@@ -11,11 +11,11 @@ VDD = 1.6
 TARGET = 0.1
 
 
-def result(margin, t_low=1.4e-9, t_high=0.6e-9, energy=1.2e-12, parity=180.0):
+def result(margin, t_low=1.4e-9, t_high=0.6e-9, energy=1.2e-12, parity=170.0):
     return word.WordResult({"parity_ps": parity}, margin, margin, margin, t_low, t_high, energy)
 
 
-def candidate(margin, energy, t_low=1.4e-9, t_high=0.6e-9, parity=180.0):
+def candidate(margin, energy, t_low=1.4e-9, t_high=0.6e-9, parity=170.0):
     chosen = refine.Candidate(widths=(0.42,) * len(refine.VARIABLES), se_delay=1e-9)
     chosen.word = result(margin, t_low, t_high, energy, parity)
     return refine.judge(chosen, TARGET, high=0.33)
@@ -50,8 +50,9 @@ def test_best_passes_over_a_candidate_just_over_the_cycle_limit():
 
 
 def test_best_passes_over_a_candidate_just_over_the_parity_delay():
-    slow = candidate(0.2, 0.5e-12, parity=200.1)
-    fast = candidate(0.2, 1.5e-12, parity=199.9)
+    # 180 ps: the parity_after_match row's 200 ps less the err_merge wiring
+    slow = candidate(0.2, 0.5e-12, parity=180.1)
+    fast = candidate(0.2, 1.5e-12, parity=179.9)
     assert not slow.feasible and fast.feasible
     assert refine.best([slow, fast]) is fast
     assert refine.best([fast, slow]) is fast
@@ -73,8 +74,9 @@ def test_penalty_ranks_every_infeasible_candidate_behind_every_feasible_one():
 # ------------------------------------------------------------------------------
 
 def figures(miss_decisions, match_decisions):
-    values = {"vtrip": 0.87, "miss_ps": 230.0, "latch_ps": 180.0, "parity_ps": 190.0,
-              "mlpre_ps": 630.0, "pre_ps": 400.0, "errpre_ps": 500.0, "energy_fj": 1200.0}
+    values = {"vtrip": 0.87, "miss_ps": 230.0, "latch_ps": 180.0, "parity_ps": 170.0,
+              "mlpre_ps": 630.0, "pre_ps": 400.0, "errpre_ps": 500.0, "reset_ml_ps": 560.0,
+              "reset_pl_ps": 540.0, "energy_fj": 1200.0}
     for index, (miss, match) in enumerate(zip(miss_decisions, match_decisions)):
         values[f"d_cm{index}"] = miss
         values[f"d_cb{index}"] = match
@@ -170,3 +172,29 @@ def test_missing_or_garbled_figures_fail():
     values["energy_fj"] = float("nan")
     with pytest.raises(word.WordError):
         word.result(values, VDD, 1e-9, TARGET)
+
+
+# ------------------------------------------------------------------------------
+# Phases from the word deck
+# ------------------------------------------------------------------------------
+
+def test_low_phase_adds_the_latch_set_up():
+    read = word.result(figures((0.0,) * 3, (VDD,) * 3), VDD, 1.1e-9, TARGET)
+    assert read.t_low == pytest.approx(1.1e-9 + 350e-12 + word.LATCH_SETUP)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("mlpre_ps", 700.0), ("errpre_ps", 710.0), ("reset_ml_ps", 720.0), ("reset_pl_ps", 730.0)])
+def test_high_phase_is_the_latest_of_the_lines_and_the_sense_resets(name, value):
+    values = figures((0.0,) * 3, (VDD,) * 3)
+    values[name] = value
+    read = word.result(values, VDD, 1.1e-9, TARGET)
+    assert read.t_high == pytest.approx(value * 1e-12)
+
+
+@pytest.mark.parametrize("name", ["reset_ml_ps", "reset_pl_ps"])
+def test_a_missing_reset_figure_fails(name):
+    values = figures((0.0,) * 3, (VDD,) * 3)
+    del values[name]
+    with pytest.raises(word.WordError, match=name):
+        word.result(values, VDD, 1.1e-9, TARGET)

@@ -102,32 +102,60 @@ def test_missing_error_line_section_is_refused(sizes_copy):
 
 
 # ------------------------------------------------------------------------------
-# Margin sigma
+# Margin sigmas and trim codes
 # ------------------------------------------------------------------------------
 
-RUN = "signoff sim signoff/cam16x10_sky130.toml row --schematic --samples 20 --corner ss"
+def run_text(corner, samples=20):
+    return f"signoff sim signoff/cam16x10_sky130.toml trim --samples {samples} --corner {corner}"
 
 
-@pytest.mark.parametrize("margin, words", [
-    ({"sigma_mv": 40.0}, ["margin.sigma_run"]),
-    ({"sigma_mv": 40.0, "sigma_source": "Pelgrom estimate"}, ["margin.sigma_run"]),
-    ({"sigma_mv": 40.0, "sigma_run": RUN.replace("20", "19")}, ["19 samples", "under 20"]),
-    ({"sigma_mv": 40.0, "sigma_run": "area estimate, --samples 20"}, ["signoff sim"]),
-    ({"sigma_mv": 0.0, "sigma_run": RUN}, ["margin.sigma_mv = 0.0"]),
-    ({"sigma_mv": "40", "sigma_run": RUN}, ["margin.sigma_mv"]),
-    ({"sigma_run": RUN}, ["margin.sigma_mv is missing"]),
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data["margin"]["corners"]["ff"].pop("run"),
+     ["margin.corners.ff names no Monte Carlo run"]),
+    (lambda data: data["margin"]["corners"]["ss"].update(run=run_text("ss", 19)),
+     ["19 samples", "under 20"]),
+    (lambda data: data["margin"]["corners"]["tt"].update(run="Pelgrom estimate"),
+     ["margin.corners.tt.run", "trim bench"]),
+    (lambda data: data["margin"]["corners"]["ss"].update(sigma_mv=0.0),
+     ["margin.corners.ss.sigma_mv = 0.0"]),
+    (lambda data: data["margin"]["corners"].pop("tt"), ["margin.corners.tt is missing"]),
+    (lambda data: data["margin"]["corners"].update(fs={}), ["margin.corners.fs"]),
+    (lambda data: data["margin"].update(corners="ss"), ["margin.corners is not a JSON object"]),
+    (lambda data: data["trim"].update(ss=9), ["trim.ss = 9"]),
+    (lambda data: data.pop("trim"), ["trim is missing"]),
 ])
-def test_sigma_without_its_monte_carlo_run_is_refused(sizes_copy, margin, words):
+def test_a_corner_without_its_sigma_run_or_code_is_refused(sizes_copy, change, words):
     data = json.loads(sizes_copy.read_text())
-    data["margin"] = margin
+    change(data)
     sizes_copy.write_text(json.dumps(data))
     before = sizes_copy.read_bytes()
     check_refused(size(GOOD, sizes_copy), sizes_copy, before, words)
 
 
-def test_stored_sigma_sets_the_target():
+def test_the_sizing_corner_sigma_sets_the_target(sizes_copy):
+    from jonmatchsizer import targets
+    data = json.loads(sizes_copy.read_text())
+    data["margin"]["corners"]["ss"].update(sigma_mv=40.0, run=run_text("ss"))
+    sigma = targets.sigmas(data, "sky130", "sizes/sky130.json")["ss"]
+    assert sigma.target_mv == pytest.approx(180.0)
+
+
+# ------------------------------------------------------------------------------
+# Match after a miss in the word deck
+# ------------------------------------------------------------------------------
+
+class Point:
+    def __init__(self, **figures):
+        self.figures = figures
+
+
+@pytest.mark.parametrize("figures, words", [
+    (dict(match2_v=1.6, held2_v=1.6, pe2_v=0.0), ""),
+    (dict(match2_v=0.79, held2_v=1.6, pe2_v=0.0), "MATCH of the match after a miss stays low"),
+    (dict(match2_v=1.6, held2_v=0.79, pe2_v=0.0), "MATCH_H of the match after a miss reads a miss"),
+    (dict(match2_v=1.6, held2_v=1.6, pe2_v=0.81), "PE rises in the match after a miss"),
+    (dict(held2_v=1.6, pe2_v=0.0), "MATCH of the match after a miss stays low"),
+])
+def test_match_after_a_miss_just_past_half_supply(figures, words):
     from jonmatchsizer.sizing import size as command
-    table = {"margin": {"sigma_mv": 40.0, "sigma_run": RUN}}
-    sigma, run = command.margin_sigma(table, "sizes/sky130.json")
-    assert sigma == pytest.approx(0.040)
-    assert run == RUN
+    assert command.after_miss(Point(**figures), 1.6) == words

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import kits, netlist, spice
+from jonmatchsizer import kits, netlist, spice, targets
 from jonmatchsizer.sizing import equations, refine, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,8 +65,9 @@ def test_early_sense_enable_latches_no_false_match(tmp_path):
     vdd = kit.CORNERS["ss"].vdd
     se_delay = table["clock"]["se_delay_ns"] * 1e-9 * (1.0 - word.TRIM_STEP)
     paths = netlist.write("sky130", tmp_path / "netlist")
-    text = word.deck(kit, spice.header("sky130", "ss"), paths, vdd, table, corner, se_delay,
-                     table["margin"]["target_mv"] * 1e-3, clean=True)
+    target = targets.sigmas(table, "sky130", "sizes/sky130.json")["ss"].target_mv * 1e-3
+    text = word.deck(spice.header("sky130", "ss"), paths, vdd, table, corner, se_delay,
+                     target, clean=True)
     figures = spice.run(text, tmp_path / "run",
                         expect=("matcha_max", "err_min", "perr_max", "pea_max"))
 
@@ -76,14 +77,26 @@ def test_early_sense_enable_latches_no_false_match(tmp_path):
     assert figures["pea_max"] > 0.9 * vdd
 
 
-@pytest.mark.parametrize("temp", [100.0, -40.0])
-def test_cycle_and_parity_delay_at_both_ss_temperatures(tmp_path, temp):
-    # cases R14 and R15: both search-line edges through one delay, and the
-    # error line with its wire, at the committed high share
-    table, corner = committed("ss")
-    result = refine.final_run("sky130", "ss", corner, table,
-                              table["clock"]["se_delay_ns"] * 1e-9,
-                              table["margin"]["target_mv"] * 1e-3, tmp_path, temp=temp)
-
+@pytest.mark.parametrize("point", ["ss", "ss_cold"])
+def test_cycle_and_parity_delay_at_both_ss_temperatures(word_points, point):
+    # cases R14, R15 and R20: both search-line edges through one delay, the
+    # error line with its wire, and the drawn row, at the committed high share
+    result = word_points[point]
+    table = word_points["table"]
     assert word.cycle(result, table["clock"]["high_share"]) <= refine.CYCLE_LIMIT
     assert result.figures["parity_ps"] * 1e-12 <= refine.PARITY_LIMIT
+
+
+@pytest.mark.parametrize("point", ["ss", "ss_cold"])
+def test_match_straight_after_a_miss(word_points, point):
+    # case R19: row A misses by one bit with its parity line failing too, and
+    # the next search, one high phase later, is row A's own word. Both its
+    # senses must have reset, so MATCH rises, MATCH_H holds the match by the
+    # time the encoder starts, and PE stays low.
+    figures = word_points[point].figures
+    vdd = kits.load("sky130").CORNERS["ss"].vdd
+    assert figures["match2_v"] > 0.9 * vdd
+    assert figures["held2_v"] > 0.9 * vdd
+    assert figures["pe2_v"] < 0.1 * vdd
+    high = word_points["table"]["clock"]["high_share"] * refine.CYCLE_LIMIT
+    assert max(figures["reset_ml_ps"], figures["reset_pl_ps"]) * 1e-12 < high

@@ -103,17 +103,29 @@ def stack_current(device, top, bottom):
 ALPHA = 1.5
 
 
-def v_trip(corner, sense, reset):
-    """Line level at which the sense PMOS pulls X to half supply against the reset stack.
+# The sense's trip point is taken against a two-high stack of this width
+# (um), the least width, and not against the sense's own reset stack, which
+# the sizing widens until the sense PMOS can no longer pull X up against it.
+TRIP_STACK = 0.42
+
+
+def trip_current(corner):
+    """Current of the trip point's reference stack, taken as saturated."""
+    return corner.nmos.idsat * TRIP_STACK * corner.nmos.stack
+
+
+def v_trip(corner, sense):
+    """Line level at which the sense PMOS pulls X to half supply against the
+    reference stack.
 
     The pass device has its full gate drive, so the sense device alone sets the
-    PMOS current. The reset stack is saturated at half supply.
+    PMOS current. The reference stack is saturated at half supply.
     """
     p, vdd = corner.pmos_lvt, corner.vdd
-    pull_down = corner.nmos.idsat * reset * corner.nmos.stack
+    pull_down = trip_current(corner)
     pull_up = p.idsat * sense
     if pull_down >= pull_up:
-        raise ModelError("the sense PMOS cannot overcome its reset stack")
+        raise ModelError("the sense PMOS cannot overcome the reference stack")
     drive = vdd - p.vth
     return drive - drive * (pull_down / pull_up) ** (1.0 / ALPHA)
 

@@ -14,28 +14,37 @@ from pathlib import Path
 from scipy.optimize import differential_evolution
 
 from .. import kits, netlist, spice
-from . import word
+from ..netlist import errload
+from . import drawn, word
 
-CYCLE_LIMIT  = 2.5e-9
-PARITY_LIMIT = 200e-12    # MATCH to PERR, the parity_after_match row
-GRID        = 0.01      # um, the layout grid of a width
+CYCLE_LIMIT  = word.CYCLE
+# MATCH to PERR at the latch input on the drawn row. The parity_after_match
+# row allows 200 ps; 20 ps of it are kept for the wiring of err_merge.
+PARITY_LIMIT = 180e-12
+GRID         = 0.01      # um, the layout grid of a width
 
 # Widths that the refinement moves: section, devices, least, greatest (um).
 # The layout draws the compare row at one width, so the two compare devices
-# and the reset device that shares their row move together. The NAND4 that
-# merges the error lines and the lines' precharge belong to ctrl, which is not
-# drawn yet. They are sized here, because the NAND4's PMOS sets how soon PERR
-# follows a falling error line and the precharge sets the high phase. The
-# greatest widths of pass_p and of the parity gate are the most that the drawn
-# cells hold at the row height of the narrowest compare row.
+# and the reset device that shares their row move together. The compare row
+# sets the row's height, and the greatest widths of the sense and error-gate
+# devices are the most that the drawn cells hold at its least width here,
+# 0.56 um. The sense draws its reset stack and its two return-to-zero PMOS
+# drivers in two fingers, and perr_gate its two devices, hence their least
+# widths. The NAND4 that merges the error lines and the lines' precharge
+# belong to err_merge, which is not drawn yet. They are sized here, because
+# the NAND4's PMOS sets how soon PERR follows a falling error line and the
+# precharge sets the high phase.
 VARIABLES = (
     ("ml_pre",    ("ml",),                                    0.42, 3.00),
     ("ml_pre",    ("pl",),                                    0.42, 1.50),
-    ("cam_bit",   ("compare_bit", "compare_search", "reset"), 0.42, 0.64),
-    ("ml_sense",  ("sense_p",),                               1.00, 4.00),
+    ("cam_bit",   ("compare_bit", "compare_search", "reset"), 0.56, 0.64),
+    ("ml_sense",  ("sense_p",),                               1.00, 3.80),
     ("ml_sense",  ("pass_p",),                                1.00, 3.15),
-    ("perr_gate", ("match",),                                 0.42, 2.45),
-    ("perr_gate", ("parity",),                                0.42, 2.45),
+    ("ml_sense",  ("reset_n",),                               0.84, 1.04),
+    ("ml_sense",  ("out_p",),                                 1.00, 3.15),
+    ("ml_sense",  ("miss_p",),                                1.00, 3.15),
+    ("perr_gate", ("match",),                                 0.84, 4.65),
+    ("perr_gate", ("parity",),                                0.84, 4.65),
     ("perr_merge", ("nand_p",),                               0.84, 4.00),
     ("perr_merge", ("precharge",),                            0.84, 3.00),
 )
@@ -139,13 +148,28 @@ def best(candidates):
 # Evaluation
 # ------------------------------------------------------------------------------
 
+# Hdl21 elaboration keeps module state, so netlists are written one set at a time
+_NETLISTS = threading.Lock()
+
+
 def _netlists(kit_name, folder, sizes, bits):
     """The cell netlists of one set of sizes, written into a run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sizes_path = folder / "sizes.json"
     sizes_path.write_text(json.dumps(sizes, indent=2))
-    return netlist.write(kit_name, folder / "netlist", sizes_path, bits=bits)
+    with _NETLISTS:
+        return netlist.write(kit_name, folder / "netlist", sizes_path, bits=bits)
+
+
+def _drawn_row(kit_name, folder, sizes, bits):
+    """The netlists that the word deck includes: the word row and its sense as
+    drawn and extracted at these sizes, the error line's load and the trip
+    point's reference."""
+    folder = Path(folder)
+    paths = {path.stem: path for path in _netlists(kit_name, folder, sizes, bits)}
+    extracted = drawn.row(kit_name, folder / "sizes.json", folder / "netlist", folder)
+    return [extracted[cell] for cell in drawn.CELLS] + [paths[errload.CELL], paths[errload.TRIP]]
 
 
 class Evaluator:
@@ -193,16 +217,15 @@ class Evaluator:
 
         folder = self._worker_folder()
         sizes = apply(self.base, widths)
-        # Hdl21 elaboration keeps module state, so netlists are written one at a time
-        with self._lock:
-            paths = _netlists(self.kit.NAME, folder, sizes, self.bits)
-        text = word.deck(self.kit, self.header, paths, self.vdd, sizes, self.corner, se_delay,
-                         self.target, bits=self.bits, rows=self.words)
         try:
+            paths = _drawn_row(self.kit.NAME, folder, sizes, self.bits)
+            text = word.deck(self.header, paths, self.vdd, sizes, self.corner,
+                             se_delay, self.target, bits=self.bits, rows=self.words,
+                             extracted=True)
             figures = spice.run(text, folder, expect=("energy_fj",))
             candidate.word = word.result(figures, self.vdd, se_delay, self.target)
             judge(candidate, self.target, self.high)
-        except (spice.SpiceError, word.WordError) as error:
+        except (spice.SpiceError, word.WordError, drawn.DrawnError) as error:
             candidate.reason = str(error).splitlines()[0]
         self._report(count, candidate)
         return candidate
@@ -247,13 +270,16 @@ def refine(evaluator, starts, workers, seed=1, generations=3, population=8):
 
 
 def final_run(kit_name, corner_name, corner, sizes, se_delay, target, folder,
-              bits=word.BITS, words=word.ROWS, temp=None):
-    """One set of sizes with row C's load read and the offsets bisected."""
+              bits=word.BITS, words=word.ROWS, temp=None, bisect=True):
+    """One set of sizes on the drawn row, with row C's load read and the offsets
+    bisected; without bisect, the refinement's deck, which gives every timing
+    figure in one transient run."""
     kit = kits.load(kit_name)
-    paths = _netlists(kit.NAME, folder, sizes, bits)
+    paths = _drawn_row(kit.NAME, folder, sizes, bits)
     vdd = kit.CORNERS[corner_name].vdd
-    text = word.deck(kit, spice.header(kit.NAME, corner_name, temp), paths, vdd, sizes, corner,
-                     se_delay, target, bits=bits, rows=words, final=True)
-    figures = spice.run(text, folder, expect=("energy_fj", "miss_mv", "match_mv",
-                                              "early_miss_mv", "early_match_mv"))
-    return word.result(figures, vdd, se_delay, target, final=True)
+    text = word.deck(spice.header(kit.NAME, corner_name, temp), paths, vdd, sizes, corner,
+                     se_delay, target, bits=bits, rows=words, final=bisect, extracted=True)
+    expect = ("energy_fj", "miss_mv", "match_mv", "early_miss_mv", "early_match_mv") \
+        if bisect else ("energy_fj",)
+    figures = spice.run(text, folder, expect=expect)
+    return word.result(figures, vdd, se_delay, target, final=bisect)

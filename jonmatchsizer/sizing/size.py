@@ -7,22 +7,19 @@ import copy
 import json
 import math
 import os
-import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import kits, sizes, spice
-from ..netlist import periphery
-from . import devices, equations, refine, word
+from .. import kits, sizes, spice, targets
+from ..netlist import errload, periphery
+from . import devices, drawn, equations, refine, word
 
 WORDS = (2, 64)
 BITS  = (1, 16)
 
-MARGIN_FLOOR = 0.060          # V, the specification's margin
-SIGMA_SAMPLES = 20            # least Monte Carlo samples behind a stored sigma
-CORNER       = "ss"
+CORNER = "ss"
 
 # Points at which the final sizes are checked besides the sizing corner: the
 # other corners, and ss at -40 C, where the precharge is slowest
@@ -58,35 +55,10 @@ def check_arguments(kit_name, words, bits, valid, parity):
         raise SizeError("ngspice is not on the path")
     try:
         spice.header(kit.NAME, CORNER)
-    except spice.SpiceError as error:
+        drawn.check_tools(kit.NAME)
+    except (spice.SpiceError, drawn.DrawnError) as error:
         raise SizeError(str(error)) from None
     return kit
-
-
-def margin_sigma(table, path):
-    """Sigma of the decision margin and the Monte Carlo run that measured it.
-
-    An estimate is refused: the sigma must name the signoff sim run, with at
-    least SIGMA_SAMPLES samples, that measured it.
-    """
-    label = sizes.shown(path)
-    margin = table.get("margin")
-    if not isinstance(margin, dict) or "sigma_mv" not in margin:
-        raise SizeError(f"{label}: margin.sigma_mv is missing")
-    sigma = margin["sigma_mv"]
-    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) \
-            or not math.isfinite(sigma) or sigma <= 0:
-        raise SizeError(f"{label}: margin.sigma_mv = {json.dumps(sigma)} is not a positive number")
-    run = margin.get("sigma_run")
-    if not isinstance(run, str):
-        raise SizeError(f"{label}: margin.sigma_mv names no Monte Carlo run in margin.sigma_run")
-    found = re.search(r"--samples\s+(\d+)", run)
-    if not run.startswith("signoff sim ") or found is None:
-        raise SizeError(f"{label}: margin.sigma_run is not a signoff sim run with --samples")
-    if int(found.group(1)) < SIGMA_SAMPLES:
-        raise SizeError(f"{label}: margin.sigma_run has {found.group(1)} samples, "
-                        f"under {SIGMA_SAMPLES}")
-    return sigma * 1e-3, run
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +88,22 @@ def sense_loads(corner, table):
     return every, steady
 
 
+def _output_ramp(corner, table, driver, gate):
+    """Rise of MATCH or PE: the output inverter's own ramp into the stack's gate,
+    plus half of the ramp at its input, which the NAND3 pulls down through
+    three NMOS in series."""
+    sense = table["ml_sense"]
+    p, n = sense[f"{driver}_p"]["w"], sense[f"{driver}_n"]["w"]
+    own = equations.ramp(corner, corner.nmos.cgate * gate + corner.pmos.cdrain * p
+                         + corner.nmos.cdrain * n, p)
+    nand = sense["nand_n"]["w"]
+    load = corner.pmos.cgate * p + corner.nmos.cgate * n + corner.nmos.cdrain * nand \
+        + corner.pmos.cdrain * (2 * sense["logic_p"]["w"] + sense["clock_p"]["w"])
+    # three in series, the two-high ratio scaled by 2/3
+    current = corner.nmos.idsat * nand * corner.nmos.stack * 2.0 / 3.0
+    return own + 0.5 * load * corner.vdd / current
+
+
 def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     """Hand figures of the word deck's rows at one corner, SI units."""
     cells = bits + 1
@@ -123,8 +111,7 @@ def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     line = (_width(table, "cam_bit", "compare_bit"), _width(table, "cam_bit", "compare_search"),
             _width(table, "ml_pre", "ml"), _width(table, "ml_sense", "sense_p"),
             word.WIRE_ML_PER_CELL + word.WIRE_ML_PERIPHERY / cells)
-    trip = equations.v_trip(corner, _width(table, "ml_sense", "sense_p"),
-                            _width(table, "ml_sense", "reset_n"))
+    trip = equations.v_trip(corner, _width(table, "ml_sense", "sense_p"))
 
     # the line's load over each swing that a figure covers
     c_full = equations.c_ml(corner, cells, *line)
@@ -140,20 +127,22 @@ def hand_figures(corner, table, bits, words, error_rows=word.ERROR_ROWS):
     # keeper's inverter and the NAND4 input, and the precharged inner node of the row in error
     nand_n = _width(table, "perr_merge", "nand_n")
     nand_p = _width(table, "perr_merge", "nand_p")
+    # perr_gate's two fingers of each device share the line's drain and the two
+    # inner nodes
+    match = _width(table, "perr_gate", "match")
+    parity = _width(table, "perr_gate", "parity")
     c_err = load.c_err_wire + load.c_err_rows \
-        + 3 * corner.nmos.cdrain * _width(table, "perr_gate", "match") \
+        + 3 * corner.nmos.cdrain * parity / 2.0 \
         + corner.pmos.cdrain * _width(table, "perr_merge", "precharge") \
         + corner.pmos.cdrain * _width(table, "perr_merge", "keeper") \
-        + corner.nmos.cgate * (0.42 + nand_n) + corner.pmos.cgate * (0.42 + nand_p) \
-        + corner.nmos.cdrain * (_width(table, "perr_gate", "match")
-                                + _width(table, "perr_gate", "parity")) \
+        + corner.nmos.cgate * (_width(table, "perr_merge", "feedback_n") + nand_n) \
+        + corner.pmos.cgate * (_width(table, "perr_merge", "feedback_p") + nand_p) \
+        + corner.nmos.cdrain * (match + parity) / 2.0 \
         + corner.pmos.cdrain * _width(table, "perr_gate", "inner")
-    # MATCH: the sense's output inverter drives the stack's gate
-    match = _width(table, "perr_gate", "match")
-    c_match = corner.nmos.cgate * match \
-        + corner.pmos.cdrain * _width(table, "ml_sense", "drive_p") \
-        + corner.nmos.cdrain * _width(table, "ml_sense", "drive_n")
-    match_ramp = equations.ramp(corner, c_match, _width(table, "ml_sense", "drive_p"))
+    # MATCH and PE: each sense's output inverter drives its gate of the stack,
+    # and the later of the two ramps starts the discharge
+    match_ramp = max(_output_ramp(corner, table, "out", match),
+                     _output_ramp(corner, table, "miss", parity))
     t_err = equations.t_err(corner, c_err, match, _width(table, "perr_gate", "parity"),
                             nand_p,
                             load.c_perr + corner.nmos.cdrain * nand_n
@@ -210,7 +199,7 @@ def hand_start(corner, table, bits, words, target):
         start["perr_gate"]["match"]["w"] = width
         start["perr_gate"]["parity"]["w"] = width
         return hand_figures(corner, start, bits, words)["t_err"] <= BUDGET_ERR
-    width = round(_solve(error_fits, 0.42, 2.0), 2)
+    width = round(_solve(error_fits, 0.84, 4.65), 2)
     start["perr_gate"]["match"]["w"] = width
     start["perr_gate"]["parity"]["w"] = width
 
@@ -229,6 +218,20 @@ def hand_start(corner, table, bits, words, target):
 # Command
 # ------------------------------------------------------------------------------
 
+def after_miss(result, vdd):
+    """What goes wrong in the word deck's second search, in which row A matches
+    straight after its miss, or an empty string."""
+    figures = result.figures
+    wrong = []
+    if figures.get("match2_v", 0.0) < 0.5 * vdd:
+        wrong.append("MATCH of the match after a miss stays low")
+    if figures.get("held2_v", 0.0) < 0.5 * vdd:
+        wrong.append("MATCH_H of the match after a miss reads a miss")
+    if figures.get("pe2_v", vdd) > 0.5 * vdd:
+        wrong.append("PE rises in the match after a miss")
+    return ", ".join(wrong)
+
+
 def _vector(table, se_delay):
     values = [table[section][names[0]]["w"] for section, names, _, _ in refine.VARIABLES]
     bounded = [min(max(value, low), high)
@@ -243,12 +246,15 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     path = Path(out) if out else sizes.default_path(kit.NAME)
     sizes.load(kit.NAME, path)
     table = json.loads(path.read_text())
-    # the error-line periphery is not a netlist cell, so the netlist writer
-    # does not check its section; the testbench needs it
-    for device in ("precharge", "keeper", "nand_n", "nand_p"):
-        if device not in table.get("perr_merge", {}):
-            raise SizeError(f"{sizes.shown(path)}: perr_merge.{device} is missing")
-    sigma, sigma_run = margin_sigma(table, path)
+    # the error-line load is not a drawn cell, so the netlist writer is the
+    # first to read its section; the hand start needs it before
+    for device in errload.size_keys():
+        if device not in table.get(errload.SECTION, {}):
+            raise SizeError(f"{sizes.shown(path)}: {errload.SECTION}.{device} is missing")
+    # the sizing corner's target, from the sigma of the trim bench's Monte
+    # Carlo run there; every corner's sigma must name its run
+    sigma = targets.sigmas(table, kit.NAME, sizes.shown(path))[CORNER]
+    targets.codes(table, kit.NAME, sizes.shown(path))
     workers = workers or os.cpu_count() or 1
     folder = sizes.ROOT / "build" / kit.NAME / "size"
 
@@ -260,7 +266,7 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     corner = corners[CORNER]
 
     # hand model
-    target = MARGIN_FLOOR + 3.0 * sigma
+    target = sigma.target_mv * 1e-3
     start, se_delay = hand_start(corner, table, bits, words, target)
     progress(f"hand start at {CORNER}: SE {se_delay * 1e9:.3f} ns after CLK falls, "
              f"margin target {target * 1e3:.1f} mV")
@@ -298,7 +304,22 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     with ThreadPoolExecutor(max_workers=min(workers, len(CHECKS))) as pool:
         others = dict(zip((label for label, _, _ in CHECKS), pool.map(check, CHECKS)))
     points = {CORNER: checked, **others}
+    corner_of = {CORNER: CORNER, **{label: name for label, name, _ in CHECKS}}
+    failures = []
+    for label, result in points.items():
+        missed = after_miss(result, kit.CORNERS[corner_of[label]].vdd)
+        if missed:
+            failures.append(f"{label}: {missed}")
+        if label in (CORNER, "ss_cold") and result.figures["parity_ps"] * 1e-12 > refine.PARITY_LIMIT:
+            failures.append(f"{label}: MATCH to PERR {result.figures['parity_ps']:.1f} ps, "
+                            f"over {refine.PARITY_LIMIT * 1e12:.0f} ps")
+    if failures:
+        raise refine.RefineError("the chosen sizes fail at " + "; ".join(failures))
     high, cycle = word.balanced_share(list(points.values()))
+    if cycle > refine.CYCLE_LIMIT:
+        raise refine.RefineError(
+            f"the chosen sizes need a cycle of {cycle * 1e9:.3f} ns at the best high share "
+            f"{high:.2f}, over {refine.CYCLE_LIMIT * 1e9:.1f} ns")
     for label, result in points.items():
         parity = result.figures["parity_ps"]
         over = [f"MATCH to PERR {parity:.1f} ps"] if parity * 1e-12 > refine.PARITY_LIMIT else []
@@ -314,18 +335,21 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     measured = ngspice_figures(checked)
     output = copy.deepcopy(final)
     output["note"] = (f"Generated by `jonmatchsizer size --kit {kit.NAME} --words {words} "
-                      f"--bits {bits} --valid --parity`. Run the command again to change it.")
+                      f"--bits {bits} --valid --parity --generations {generations} "
+                      f"--population {population}`. Run the command again to change it. "
+                      f"`jonmatchsizer trim` writes each corner's code in trim, and "
+                      f"margin.corners holds each corner's sigma with the Monte Carlo run "
+                      f"that measured it.")
     output["clock"] = {"high_share": high,
                        "se_delay_ns": round(chosen.se_delay * 1e9, 3)}
     output["margin"] = {
-        "target_mv": round(target * 1e3, 1),
-        "sigma_mv": round(sigma * 1e3, 1),
-        "sigma_run": sigma_run,
+        "corners": table["margin"]["corners"],
         "miss_side_mv": round(checked.miss_side * 1e3, 1),
         "match_side_mv": round(checked.match_side * 1e3, 1),
         "early_miss_side_mv": round(checked.early_miss * 1e3, 1),
         "early_match_side_mv": round(checked.early_match * 1e3, 1),
     }
+    output["trim"] = table["trim"]
     output["figures"] = {
         "corner": CORNER,
         "hand": _rounded(hand),

@@ -11,24 +11,32 @@ import jinja2
 
 ROWS      = 16
 BITS      = 8
+CYCLE     = 2.5e-9    # s, the search_cycle limit
 SIMULATED = 3         # rows in the deck
 DRAIN     = 20e-6     # A, the current that reads row C's match-line load
 DECIDE    = 0.35e-9   # s after SE, when a copy's master node is read
+RESET     = 0.10      # share of VDD that a sense node must fall to before CLK falls
+ENCODER   = 0.42e-9   # s, the priority encoder's share of the high phase
 TEMPLATE  = Path(__file__).with_name("word_row.sp.j2")
+
+# Set-up of the PERR latch before CLK rises, which t_low includes. err_merge,
+# which holds the latch, is not drawn yet; the figure is one transmission gate
+# and one inverter at ss.
+LATCH_SETUP = 50e-12
 
 # ------------------------------------------------------------------------------
 # Wiring of the drawn cells
 # ------------------------------------------------------------------------------
 
-# Pitch of the drawn cam_bit with the compare row at 0.63 um; the cell grows
+# Pitch of the drawn cam_bit with the compare row at 0.61 um; the cell grows
 # taller with that width
 CELL_WIDTH = 2.73         # um, along the row (ML)
-ROW_PITCH  = 5.68         # um, along the column (SL, error line)
+ROW_PITCH  = 5.59         # um, along the column (SL, error line)
 
 # Sum of every coupling capacitance on the net in `signoff extract` of cam_bit,
-# drawn with the compare row at 0.63 um. Re-read them when the cell is redrawn.
-WIRE_ML_PER_CELL = 0.611e-15
-WIRE_SL_PER_CELL = 1.320e-15
+# drawn with the compare row at 0.61 um. Re-read them when the cell is redrawn.
+WIRE_ML_PER_CELL = 0.569e-15
+WIRE_SL_PER_CELL = 1.305e-15
 
 WIRE_ROW_PER_UM    = WIRE_ML_PER_CELL / CELL_WIDTH    # F per um
 WIRE_COLUMN_PER_UM = WIRE_SL_PER_CELL / ROW_PITCH
@@ -36,9 +44,10 @@ WIRE_COLUMN_PER_UM = WIRE_SL_PER_CELL / ROW_PITCH
 # What the drawn cam_word adds to ML beyond its storage cells' own wiring
 # (the periphery, the metal3 route past the parity cell to the sense, and the
 # neighbours), and the whole wiring of PL, from `signoff extract` of cam_word
-# at the committed sizes
-WIRE_ML_PERIPHERY = 5.88e-15
-WIRE_PL_ROW       = 2.62e-15
+# at the committed sizes. The word deck takes the extracted row itself; these
+# serve the hand model.
+WIRE_ML_PERIPHERY = 5.57e-15
+WIRE_PL_ROW       = 2.10e-15
 
 # The error lines run down the sense column like SL, to the merging NAND4 in
 # ctrl between rows 7 and 8. The outermost line of each half passes every row
@@ -84,7 +93,7 @@ class Timing:
     sl_delay: float = 0.42e-9    # CLK buffer, clocked gate and driver, either edge
     sl_edge:  float = 60e-12
     se_edge:  float = 60e-12
-    se_off:   float = 0.32e-9    # SE falls after CLK rises, replica recharge
+    se_off:   float = 0.25e-9    # SE falls after CLK rises, the latest se_drv may
 
     @property
     def t_fall(self):
@@ -121,15 +130,18 @@ def search_word(bits):
 
 
 def _search_lines(bits):
+    """Each line's level in the first search and in the second, which searches
+    row A's word: bit 0 and the search parity change."""
     lines = []
     for index, bit in enumerate(search_word(bits)):
-        lines.append({"name": f"sl{index}", "high": bit == 1})
-        lines.append({"name": f"slb{index}", "high": bit == 0})
+        second = bit ^ 1 if index == 0 else bit
+        lines.append({"name": f"sl{index}", "high": bit == 1, "next": second == 1})
+        lines.append({"name": f"slb{index}", "high": bit == 0, "next": second == 0})
     search_parity = parity(search_word(bits) + (1,))
-    lines.append({"name": "slv", "high": True})
-    lines.append({"name": "slbv", "high": False})
-    lines.append({"name": "slp", "high": search_parity == 1})
-    lines.append({"name": "slbp", "high": search_parity == 0})
+    lines.append({"name": "slv", "high": True, "next": True})
+    lines.append({"name": "slbv", "high": False, "next": False})
+    lines.append({"name": "slp", "high": search_parity == 1, "next": search_parity == 0})
+    lines.append({"name": "slbp", "high": search_parity == 0, "next": search_parity == 1})
     return lines
 
 
@@ -151,7 +163,7 @@ def miss_line(bits):
     return "sl0" if search_word(bits)[0] == 1 else "slb0"
 
 
-def _initial(vdd, bits, names, clean=False):
+def _initial(vdd, bits, names, clean=False, joint="."):
     states = []
     cells = [f"xb{index}" for index in range(bits)] + ["xv", "xp"]
     for row, stored in _stored(bits, clean).items():
@@ -159,7 +171,7 @@ def _initial(vdd, bits, names, clean=False):
             continue
         for cell, bit in zip(cells, stored):
             high, low = (vdd, 0.0) if bit else (0.0, vdd)
-            states.append(f"v(x{row}.{cell}.q)={high:g} v(x{row}.{cell}.qb)={low:g}")
+            states.append(f"v(x{row}.{cell}{joint}q)={high:g} v(x{row}.{cell}{joint}qb)={low:g}")
         states.append(f"v(x{row}.ml)={vdd:g} v(x{row}.pl)={vdd:g}")
     states.append(f"v(err)={vdd:g}")
     return "\n+ ".join(states)
@@ -188,25 +200,36 @@ def loads(corner, sizes, bits=BITS, rows=ROWS, simulated=SIMULATED, error_rows=E
     c_sl = max(0, rows - simulated) * corner.nmos.cgate * search + rows * WIRE_SL_PER_CELL
     c_ml_wire = (bits + 1) * WIRE_ML_PER_CELL + WIRE_ML_PERIPHERY
 
-    # error line
+    # error line; each row's two fingers of the line-side device share one drain
     per_line = min(error_rows, rows)
-    stack = sizes["perr_gate"]["match"]["w"]
-    c_err_rows = max(0, per_line - simulated) * corner.nmos.cdrain * stack
+    drain = sizes["perr_gate"]["parity"]["w"] / 2.0
+    c_err_rows = max(0, per_line - simulated) * corner.nmos.cdrain * drain
     c_err_wire = WIRE_COLUMN_PER_UM * error_wire(per_line, rows)
     return Loads(c_sl, c_ml_wire, c_err_rows, c_err_wire)
 
 
-def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Timing(),
-         bits=BITS, rows=ROWS, final=False, error_rows=ERROR_ROWS, clean=False):
+def high_phase(sizes):
+    """High phase before the second search: the stored share of the cycle limit."""
+    clock = sizes.get("clock") if isinstance(sizes, dict) else None
+    share = clock.get("high_share") if isinstance(clock, dict) else None
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 < share < 1:
+        raise WordError(f"clock.high_share = {share!r} is not a share of the cycle")
+    return share * CYCLE
+
+
+def deck(header, netlists, vdd, sizes, corner, se_delay, target, timing=Timing(),
+         bits=BITS, rows=ROWS, final=False, error_rows=ERROR_ROWS, clean=False,
+         extracted=False):
     """Text of the word-row deck for one candidate.
 
     se_delay runs from CLK falling to SE at 50 %. Row A misses by one bit and
-    row B matches. A refinement deck carries decision copies at fixed shares
-    of the margin target; a final deck adds row C, which reads the match-line
-    load, and bisects one copy's offset on each side.
+    row B matches; a second search after the stored high phase searches row
+    A's word, so row A must match straight after its miss. A refinement deck
+    carries decision copies at fixed shares of the margin target; a final deck
+    adds row C, which reads the match-line load, and bisects one copy's offset
+    on each side. With extracted rows the netlists are the flat extractions of
+    cam_word and ml_sense, whose wiring replaces the deck's line wires.
     """
-    # error-line periphery of the future ctrl cell, sized in its own section
-    merge = sizes["perr_merge"]
     # row C matches with a good parity, so its stack joins the error line as in
     # an array where other rows match; the final deck also drains its ML
     names = ("a", "b", "c")
@@ -214,6 +237,12 @@ def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Tim
     t_se = timing.t_fall + se_delay - timing.se_edge / 2.0
     t_early = t_se - TRIM_STEP * se_delay
     t_rise = timing.t_rise
+    t_fall2 = t_rise + high_phase(sizes)
+    t_rise2 = t_fall2 + CYCLE - high_phase(sizes)
+    # MATCH_H of the second search must hold its match by the time the
+    # encoder has to start in the next high phase
+    t_held = t_rise2 + high_phase(sizes) - ENCODER
+    joint = "_" if extracted else "."
     if final:
         copies = [{"name": "fa", "row": "xa", "sign": "+", "offset": "v(offa)", "se": "se"},
                   {"name": "fb", "row": "xb", "sign": "-", "offset": "v(offb)", "se": "se"},
@@ -232,26 +261,27 @@ def deck(kit, header, netlists, vdd, sizes, corner, se_delay, target, timing=Tim
     template = environment.from_string(TEMPLATE.read_text())
     return template.render(
         header=header, netlists=[str(path) for path in netlists], vdd=vdd,
-        nmos=kit.NMOS, pmos=kit.PMOS,
-        t_fall=timing.t_fall, t_rise=t_rise, edge=timing.edge,
+        t_fall=timing.t_fall, t_rise=t_rise, t_fall2=t_fall2, edge=timing.edge,
         t_pre_on=t_rise + timing.pre_on,
         t_se=t_se, t_se_off=t_rise + timing.se_off, se_edge=timing.se_edge, t_early=t_early,
+        t_se2=t_fall2 + se_delay - timing.se_edge / 2.0,
         t_sl=timing.sl_start(timing.t_fall), t_sl_off=timing.sl_start(t_rise),
+        t_sl2=timing.sl_start(t_fall2), t_sl_off2=timing.sl_start(t_rise2),
         sl_edge=timing.sl_edge,
         search_lines=_search_lines(bits), c_sl=f"{load.c_sl:.4e}",
         rows=[{"name": row, "instance": f"x{row}"} for row in names],
         final=final, row_c="xc", drain_current=DRAIN, t_drain=timing.t_fall + 0.1e-9,
-        bit_ports=_bit_ports(bits), c_ml_wire=f"{load.c_ml_wire:.4e}",
-        c_pl_wire=f"{load.c_pl_wire:.4e}",
-        initial=_initial(vdd, bits, names, clean), clean=clean,
+        bit_ports=_bit_ports(bits), extracted=extracted, joint=joint,
+        c_ml_wire=f"{load.c_ml_wire:.4e}", c_pl_wire=f"{load.c_pl_wire:.4e}",
+        initial=_initial(vdd, bits, names, clean, joint), clean=clean,
         c_err_rows=f"{load.c_err_rows:.4e}", c_err_wire=f"{load.c_err_wire:.4e}",
-        c_perr=f"{load.c_perr:.4e}",
-        err_pre=merge["precharge"]["w"], keeper_w=merge["keeper"]["w"],
-        keeper_l=merge["keeper"]["l"], nand_n=merge["nand_n"]["w"], nand_p=merge["nand_p"]["w"],
+        c_perr=f"{load.c_perr:.4e}", reset_level=RESET * vdd,
         copies=copies, bisect=final, span=SPAN, steps=STEPS,
         t_decided=t_se + timing.se_edge + DECIDE,
         t_decided_early=t_early + timing.se_edge + DECIDE, probe_line=miss_line(bits), row_a="xa",
-        step_time=10e-12, t_stop=t_rise + timing.high * timing.period,
+        step_time=20e-12, t_energy=t_fall2, t_rise2=t_rise2,
+        t_pre_on2=t_rise2 + timing.pre_on, t_se_off2=t_rise2 + timing.se_off,
+        t_held=t_held, t_stop=t_held + 50e-12,
     )
 
 
@@ -285,9 +315,9 @@ def _levels(figures, prefix, vdd, target, want_high):
     return largest
 
 
-def result(figures, vdd, se_delay, target, encoder=0.42e-9, final=False):
+def result(figures, vdd, se_delay, target, encoder=ENCODER, final=False):
     need = ["vtrip", "miss_ps", "latch_ps", "parity_ps", "mlpre_ps", "pre_ps", "errpre_ps",
-            "energy_fj"]
+            "reset_ml_ps", "reset_pl_ps", "energy_fj"]
     if final:
         need += ["cml_ff", "miss_mv", "match_mv", "early_miss_mv", "early_match_mv",
                  "d_fa", "d_fb", "d_ea", "d_eb"]
@@ -313,8 +343,11 @@ def result(figures, vdd, se_delay, target, encoder=0.42e-9, final=False):
         miss_side = match_side = math.nan
         early_miss = _levels(figures, "cm", vdd, target, want_high=False)
         early_match = _levels(figures, "cb", vdd, target, want_high=True)
-    t_low = se_delay + (figures["latch_ps"] + figures["parity_ps"]) * 1e-12
-    t_high = max(figures["mlpre_ps"] * 1e-12, figures["errpre_ps"] * 1e-12, encoder)
+    t_low = se_delay + (figures["latch_ps"] + figures["parity_ps"]) * 1e-12 + LATCH_SETUP
+    # the high phase ends once the lines are back and the senses of row A,
+    # which missed, are reset
+    t_high = max(figures["mlpre_ps"] * 1e-12, figures["errpre_ps"] * 1e-12,
+                 figures["reset_ml_ps"] * 1e-12, figures["reset_pl_ps"] * 1e-12, encoder)
     return WordResult(figures, min(early_miss, early_match), miss_side, match_side,
                       t_low, t_high, figures["energy_fj"] * 1e-15, early_miss, early_match)
 

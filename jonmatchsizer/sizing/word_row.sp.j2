@@ -13,10 +13,14 @@
 Vdd   vdd   0 {vdd}
 Vddc  vddc  0 {vdd}
 Vss   vss   0 0
-Vclk  clk   0 pwl(0 {vdd} {{ t_fall }} {vdd} {{ t_fall + edge }} 0 {{ t_rise }} 0 {{ t_rise + edge }} {vdd})
-Vpcb  pcb   0 pwl(0 0 {{ t_fall }} 0 {{ t_fall + edge }} {vdd} {{ t_pre_on }} {vdd} {{ t_pre_on + edge }} 0)
-Vse   se    0 pwl(0 0 {{ t_se }} 0 {{ t_se + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0)
-Vsee  see   0 pwl(0 0 {{ t_early }} 0 {{ t_early + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0)
+Vclk  clk   0 pwl(0 {vdd} {{ t_fall }} {vdd} {{ t_fall + edge }} 0 {{ t_rise }} 0 {{ t_rise + edge }} {vdd}
++ {{ t_fall2 }} {vdd} {{ t_fall2 + edge }} 0 {{ t_rise2 }} 0 {{ t_rise2 + edge }} {vdd})
+Vpcb  pcb   0 pwl(0 0 {{ t_fall }} 0 {{ t_fall + edge }} {vdd} {{ t_pre_on }} {vdd} {{ t_pre_on + edge }} 0
++ {{ t_fall2 }} 0 {{ t_fall2 + edge }} {vdd} {{ t_pre_on2 }} {vdd} {{ t_pre_on2 + edge }} 0)
+Vse   se    0 pwl(0 0 {{ t_se }} 0 {{ t_se + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0
++ {{ t_se2 }} 0 {{ t_se2 + se_edge }} {vdd} {{ t_se_off2 }} {vdd} {{ t_se_off2 + se_edge }} 0)
+Vsee  see   0 pwl(0 0 {{ t_early }} 0 {{ t_early + se_edge }} {vdd} {{ t_se_off }} {vdd} {{ t_se_off + se_edge }} 0
++ {{ t_se2 }} 0 {{ t_se2 + se_edge }} {vdd} {{ t_se_off2 }} {vdd} {{ t_se_off2 + se_edge }} 0)
 Vwl   wl    0 0
 Vrst  vrst  0 0
 
@@ -25,9 +29,9 @@ Vrst  vrst  0 0
 * ------------------------------------------------------------------------------
 
 * both edges follow their CLK edge by the same delay, as one clock buffer,
-* clocked gate and driver make them
+* clocked gate and driver make them; the second search is row A's word
 {% for line in search_lines %}
-V{{ line.name }} {{ line.name }} 0 pwl(0 0 {{ t_sl }} 0 {{ t_sl + sl_edge }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off + sl_edge }} 0)
+V{{ line.name }} {{ line.name }} 0 pwl(0 0 {{ t_sl }} 0 {{ t_sl + sl_edge }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off }} {{ '{vdd}' if line.high else 0 }} {{ t_sl_off + sl_edge }} 0 {{ t_sl2 }} 0 {{ t_sl2 + sl_edge }} {{ '{vdd}' if line.next else 0 }} {{ t_sl_off2 }} {{ '{vdd}' if line.next else 0 }} {{ t_sl_off2 + sl_edge }} 0)
 C{{ line.name }} {{ line.name }} 0 {{ c_sl }}
 {%- endfor %}
 
@@ -39,8 +43,10 @@ C{{ line.name }} {{ line.name }} 0 {{ c_sl }}
 X{{ row.name }} wl vrst pcb se clk err match_{{ row.name }} matchh_{{ row.name }} pe_{{ row.name }}
 + {{ bit_ports }}
 + vdd vss cam_word
+{%- if not extracted %}
 C{{ row.name }}ml {{ row.instance }}.ml 0 {{ c_ml_wire }}
 C{{ row.name }}pl {{ row.instance }}.pl 0 {{ c_pl_wire }}
+{%- endif %}
 {%- endfor %}
 
 {%- if final %}
@@ -51,23 +57,12 @@ Bdis {{ row_c }}.ml 0 i={{ drain_current }} * u(time - {{ t_drain }}) * (1 - exp
 
 * ------------------------------------------------------------------------------
 * Error line: the other rows' drains, wire, precharge, keeper and merging NAND4,
-* whose other three lines stay precharged
+* whose other three lines stay precharged, and the PERR latch's input
 * ------------------------------------------------------------------------------
 
 Cerr  err   0 {{ c_err_rows }}
 Cwire err   0 {{ c_err_wire }}
-Xepre err   pcb  vdd vdd {{ pmos }} w={{ err_pre }} l=0.15
-Xekn  errb  err  vss vss {{ nmos }} w=0.42 l=0.15
-Xekp  errb  err  vdd vdd {{ pmos }} w=0.42 l=0.15
-Xkeep err   errb vdd vdd {{ pmos }} w={{ keeper_w }} l={{ keeper_l }}
-Xna   perr  err  nab vss {{ nmos }} w={{ nand_n }} l=0.15
-Xnb   nab   vdd  nac vss {{ nmos }} w={{ nand_n }} l=0.15
-Xnc   nac   vdd  nad vss {{ nmos }} w={{ nand_n }} l=0.15
-Xnd   nad   vdd  vss vss {{ nmos }} w={{ nand_n }} l=0.15
-Xpa   perr  err  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
-Xpb   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
-Xpc   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
-Xpd   perr  vdd  vdd vdd {{ pmos }} w={{ nand_p }} l=0.15
+Xerr  err   pcb  perr vdd vss err_load
 Cperr perr  0 {{ c_perr }}
 
 * ------------------------------------------------------------------------------
@@ -87,16 +82,18 @@ Voffeb offeb 0 dc 0
 {%- endif %}
 
 * sense threshold: the line level at which the sense PMOS pulls X to half
-* supply against the reset stack (CLK high, SE low)
+* supply against the reference stack, with the sense's own reset off (CLK and
+* SE low)
 Vline line 0 {vdd}
-Xtrip line vss vddc otrip htrip mtrip vddc vss ml_sense
+Xtrip line vss vss otrip htrip mtrip vddc vss ml_sense
+Xref  xtrip.x vddc vss trip_ref
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 
 .control
-dc vline 0 {{ vdd }} 0.002
+dc vline 0 {{ vdd }} 0.01
 meas dc vtrip when v(xtrip.x)={{ vdd / 2 }}
 set vtrip_text = "$&vtrip"
 tran {{ step_time }} {{ t_stop }}
@@ -126,7 +123,12 @@ meas tran t_cml    when v({{ row_c }}.ml)=$vtrip_text fall=1
 meas tran t_errpre when v(err)={{ 0.95 * vdd }} rise=1 from={{ t_rise }}
 {%- endif %}
 meas tran t_mfall  when v(match_b)={{ vdd / 2 }} fall=1 from={{ t_rise }}
-meas tran e_vdd    integ i(vdd) from=0 to={{ t_stop }}
+meas tran t_xml    when v({{ row_a }}.xsm{{ joint }}x)={{ reset_level }} fall=1 from={{ t_rise }}
+meas tran t_xpl    when v({{ row_a }}.xsp{{ joint }}x)={{ reset_level }} fall=1 from={{ t_rise }}
+meas tran match2   max v(match_a) from={{ t_fall2 }} to={{ t_rise2 }}
+meas tran held2    find v(matchh_a) at={{ t_held }}
+meas tran pe2      max v(pe_a) from={{ t_fall2 }} to={{ t_held }}
+meas tran e_vdd    integ i(vdd) from=0 to={{ t_energy }}
 {%- for line in search_lines %}
 meas tran e_{{ line.name }} integ i(v{{ line.name }}) from=0 to={{ t_rise }}
 {%- endfor %}
@@ -147,6 +149,8 @@ let cml_ff    = {{ drain_current }} * (t_cml - {{ t_drain }}) / (v_cml0 - $vtrip
 let errpre_ps = (t_errpre - {{ t_rise }}) * 1e12
 {%- endif %}
 let mfall_ps  = (t_mfall - {{ t_rise }}) * 1e12
+let reset_ml_ps = (t_xml - {{ t_rise }}) * 1e12
+let reset_pl_ps = (t_xpl - {{ t_rise }}) * 1e12
 let energy_fj = -(e_vdd{% for line in search_lines %} + e_{{ line.name }}{% endfor %}) * {{ vdd }} * 1e15
 echo "miss_ps = $&miss_ps"
 echo "latch_ps = $&latch_ps"
@@ -162,6 +166,11 @@ echo "cml_ff = $&cml_ff"
 echo "errpre_ps = $&errpre_ps"
 {%- endif %}
 echo "mfall_ps = $&mfall_ps"
+echo "reset_ml_ps = $&reset_ml_ps"
+echo "reset_pl_ps = $&reset_pl_ps"
+echo "match2_v = $&match2"
+echo "held2_v = $&held2"
+echo "pe2_v = $&pe2"
 echo "energy_fj = $&energy_fj"
 {%- for copy in copies %}
 echo "d_{{ copy.name }} = $&d_{{ copy.name }}"

@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# conftest.py
+# Long runs that several test files share, started together
+# ------------------------------------------------------------------------------
+
+import json
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from jonmatchsizer import kits, netlist, spice, targets, trim
+from jonmatchsizer.measure import trim as figures
+from jonmatchsizer.sizing import drawn, equations, refine, size
+
+ROOT  = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "sizes" / "sky130.json"
+TRIM_CORNER = "ss"
+
+
+def _word_points(folder):
+    """The committed sizes on the drawn and extracted row at ss, once with the
+    offsets bisected and once at -40 C without, run side by side."""
+    table = json.loads(SIZES.read_text())
+    corner = equations.Corner.from_table(kits.load("sky130").CORNERS[size.CORNER].vdd,
+                                         table["device_data"][size.CORNER], size.CORNER)
+    se_delay = table["clock"]["se_delay_ns"] * 1e-9
+    target = targets.sigmas(table, "sky130", "sizes/sky130.json")[size.CORNER].target_mv * 1e-3
+    points = {"ss": dict(temp=None, bisect=True), "ss_cold": dict(temp=-40.0, bisect=False)}
+
+    def run(label):
+        return label, refine.final_run("sky130", size.CORNER, corner, table, se_delay, target,
+                                       folder / label, **points[label])
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        results = dict(pool.map(run, points))
+    return {"table": table, "corner": corner, "target": target, **results}
+
+
+def _trim(folder):
+    """The trim command at ss on a copy of the sizes file, then every code on the
+    cells that it drew and extracted, one run each."""
+    copy = folder / "sky130.json"
+    shutil.copy(SIZES, copy)
+    lines = []
+    code, visited = trim.run("sky130", TRIM_CORNER, copy, progress=lines.append)
+    work = ROOT / "build" / "sky130" / "trim" / TRIM_CORNER
+    netlists = work / "netlist"
+    extracted = {cell: work / "build" / "extracted" / f"{cell}.spice" for cell in trim.DRAWN}
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        results = list(pool.map(
+            lambda value: trim.evaluate("sky130", TRIM_CORNER, netlists, folder / "sweep", value,
+                                        extracted), range(figures.CODES)))
+    return {"target": results[0][0], "code": code, "visited": visited, "lines": lines,
+            "table": {value: entry for value, (_, _, entry) in enumerate(results)},
+            "stored": json.loads(copy.read_text())["trim"][TRIM_CORNER]}
+
+
+LONG_FIXTURES = ("word_points", "trim_sweep")
+LONG_KEY = pytest.StashKey[bool]()
+
+
+# Tests that wait for a long run go last, so the others run meanwhile
+def pytest_collection_modifyitems(session, config, items):
+    waiting = [item for item in items
+               if any(name in item.fixturenames for name in LONG_FIXTURES)]
+    config.stash[LONG_KEY] = bool(waiting)
+    items[:] = [item for item in items if item not in waiting] + waiting
+
+
+# The long runs start with the first test, so they overlap the serial tests,
+# but only when a collected test needs them.
+@pytest.fixture(scope="session", autouse=True)
+def start_long_runs(request):
+    if request.config.stash.get(LONG_KEY, False):
+        request.getfixturevalue("long_runs")
+
+
+@pytest.fixture(scope="session")
+def long_runs(tmp_path_factory):
+    """Both long runs, started at once in the background on first use."""
+    pool = ThreadPoolExecutor(max_workers=2)
+    runs = {"word": pool.submit(_word_points, tmp_path_factory.mktemp("word")),
+            "trim": pool.submit(_trim, tmp_path_factory.mktemp("trim"))}
+    yield runs
+    pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="session")
+def word_points(long_runs):
+    return long_runs["word"].result()
+
+
+@pytest.fixture(scope="session")
+def trim_sweep(long_runs):
+    return long_runs["trim"].result()
