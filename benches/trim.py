@@ -10,6 +10,8 @@ import sys
 sys.path.insert(0, os.getcwd())
 from jonmatchsizer.measure.trim import TrimError, figures
 
+FORMATS = {"codes": "{}", "code": "{}"}
+
 folder = os.environ.get("SIGNOFF_DIR", ".")
 try:
     with open(os.path.join(folder, "run.log")) as log:
@@ -17,6 +19,5 @@ try:
 except (OSError, TrimError) as error:
     print(f"trim: {error}", file=sys.stderr)
     sys.exit(1)
-print(f"codes = {result['codes']}")
-print(f"step_pct = {result['step_pct']:.2f}")
-print(f"code = {result['code']}")
+for name, value in result.items():
+    print(f"{name} = " + FORMATS.get(name, "{:.2f}").format(value))

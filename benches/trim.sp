@@ -1,4 +1,4 @@
-* trim: SE delay and row margin at each trim code
+* trim: SE delay, decision and low phase at each trim code
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -6,28 +6,35 @@
 
 * The row_* parameters come from row_params.spice, as in the row bench. SE is
 * made by se_gen, so the decision times follow the SE that each run measures.
+* Three searches: a match whose parity fails, a one-bit miss whose parity
+* holds, and the first match again, straight after the miss.
 
 .param t_fall1   = {row_start}
 .param t_low     = {(1 - row_high) * row_period}
-.param t_rise1   = {t_fall1 + t_low}
 .param t_fall2   = {t_fall1 + row_period}
-.param t_rise2   = {t_rise1 + row_period}
+.param t_fall3   = {t_fall2 + row_period}
+.param t_rise3   = {t_fall3 + t_low}
 .param t_sl      = {t_fall1 + row_sl_delay - row_sl_edge / 2}
 .param t_slr     = {t_fall1 + row_slr_delay - row_sl_edge / 2}
 
 * copies for the .control section
 .csparam supply      = {vdd}
 .csparam half        = {vdd / 2}
+.csparam tenth       = {vdd / 10}
 .csparam fall1       = {t_fall1}
 .csparam fall2       = {t_fall2}
-.csparam rise2       = {t_rise2}
+.csparam fall3       = {t_fall3}
 .csparam decide      = {row_se_edge / 2 + row_decide}
-.csparam stop        = {t_rise2 + row_se_edge + row_decide}
+.csparam stop        = {t_rise3 + 0.4e-9}
 .csparam span        = {row_span}
 .csparam steps       = {row_trim_steps}
 .csparam target      = {row_target}
+.csparam stored      = {row_code}
+.csparam latch_setup = {row_setup}
+.csparam low_limit   = {t_low}
 .csparam first_code  = 0
 .csparam last_code   = 7
+.csparam bisect      = 1
 
 * ------------------------------------------------------------------------------
 * Supplies and clocks
@@ -50,15 +57,18 @@ Vtrim2 trim2 0 dc 0
 * Search lines
 * ------------------------------------------------------------------------------
 
-* As in the row bench: cycle 1 searches the stored word, cycle 2 the same
-* word with bit 0 set. The replica line rises in both.
+* Searches 1 and 3 look for the stored word, search 2 for the same word with
+* bit 0 set, so bit 0 and the search parity change in search 2. The replica
+* line rises in every search.
 
 Vret  ret   0 0
 
 Vslr  slr   ret pulse(0 {vdd} {t_slr} {row_sl_edge} {row_sl_edge} {t_low - row_sl_edge} {row_period})
 
-Vslb0 slb0  ret pwl(0 0 {t_sl} 0 {t_sl + row_sl_edge} {vdd} {t_sl + t_low} {vdd} {t_sl + t_low + row_sl_edge} 0)
-Vslbp slbp  ret pwl(0 0 {t_sl} 0 {t_sl + row_sl_edge} {vdd} {t_sl + t_low} {vdd} {t_sl + t_low + row_sl_edge} 0)
+Vslb0 slb0  ret pwl(0 0 {t_sl} 0 {t_sl + row_sl_edge} {vdd} {t_sl + t_low} {vdd} {t_sl + t_low + row_sl_edge} 0
++ {t_sl + 2 * row_period} 0 {t_sl + 2 * row_period + row_sl_edge} {vdd})
+Vslbp slbp  ret pwl(0 0 {t_sl} 0 {t_sl + row_sl_edge} {vdd} {t_sl + t_low} {vdd} {t_sl + t_low + row_sl_edge} 0
++ {t_sl + 2 * row_period} 0 {t_sl + 2 * row_period + row_sl_edge} {vdd})
 Vsl0  sl0   ret pwl(0 0 {t_sl + row_period} 0 {t_sl + row_period + row_sl_edge} {vdd} {t_sl + row_period + t_low} {vdd} {t_sl + row_period + t_low + row_sl_edge} 0)
 Vslp  slp   ret pwl(0 0 {t_sl + row_period} 0 {t_sl + row_period + row_sl_edge} {vdd} {t_sl + row_period + t_low} {vdd} {t_sl + row_period + t_low + row_sl_edge} 0)
 
@@ -116,9 +126,13 @@ Xrow  wl vrst pcb se clk err match matchh pe
 + vdd vdd sl4 slb4 vdd vdd sl5 slb5 vdd vdd sl6 slb6 vdd vdd sl7 slb7
 + vdd vdd slv slbv vdd vdd slp slbp vdd vss cam_word
 
+* Error line: the stack drains of the other rows on it and its wire, then its
+* share of err_merge (precharge, keeper, NAND4) and the PERR latch's input
 Cerr  err   0 {row_c_err}
+Xerr  err   pcb perr vdd vss err_load
+Cperr perr  0 {row_c_perr}
 
-* stored data 01010100 (bit 7 first), valid 1, parity 1
+* stored data 01010100 (bit 7 first), valid 1, parity 1 where 0 is right
 .ic v(xrow.xb0.q)=0      v(xrow.xb0.qb)={vdd}
 .ic v(xrow.xb1.q)=0      v(xrow.xb1.qb)={vdd}
 .ic v(xrow.xb2.q)={vdd}  v(xrow.xb2.qb)=0
@@ -136,6 +150,7 @@ Cerr  err   0 {row_c_err}
 * ------------------------------------------------------------------------------
 
 * As in the row bench, read at the master node Y. Both take the generated SE.
+* A decides in search 2, the miss; B in search 3, the match after the miss.
 Voffa offa  0 dc 0
 Voffb offb  0 dc 0
 Ecpa  linea 0 vol='v(xrow.ml) + v(offa)'
@@ -147,13 +162,25 @@ Xcpb  lineb se clk outb holdb missb vddc vss ml_sense
 * Measurements
 * ------------------------------------------------------------------------------
 
-* For each code: one run with both offsets at zero gives the SE delays and
-* the decision times, then both offsets are bisected as in the row bench. The
-* SE delay printed is that of cycle 2, the one-bit miss, and se_off the fall
-* of SE after CLK rises.
+* Each code is decided by one run with both copies at the target offset. That
+* run also gives the SE delays, the low phase to PERR with the latch's set-up,
+* and how long before CLK falls each sense node of the row is back under a
+* tenth of VDD after its line fell. Only at the code stored for the corner are
+* the two offsets bisected. A copy is read no later than 20 ps before SE
+* falls, because the falling SE reopens the master. An edge that does not
+* come before the run ends is taken at its end: a late code whose PERR never
+* rises does not fit the low phase, and a sense node that stays high gives a
+* negative reserve.
 .control
 let target_mv = target * 1000
+let limit_ps = low_limit * 1e12
 echo "target_mv = $&target_mv"
+echo "low_limit_ps = $&limit_ps"
+echo "stored_code = $&stored"
+if stored < 0
+  echo "trim: no trim code is stored for this corner"
+  quit 1
+end
 let code = first_code
 while code <= last_code
   setplot const
@@ -166,82 +193,132 @@ while code <= last_code
   alter vtrim0 dc = $&v0
   alter vtrim1 dc = $&v1
   alter vtrim2 dc = $&v2
+  alter voffa dc = $&target
+  alter voffb dc = $&target
   set label = "$&code"
 
-  tran 10p $&stop
+  tran 20p $&stop
   meas tran t_clk1 when v(clk)=$&half fall=1
   meas tran t_clk2 when v(clk)=$&half fall=2
+  meas tran t_clk3 when v(clk)=$&half fall=3
+  meas tran t_up1  when v(clk)=$&half rise=1
+  meas tran t_up2  when v(clk)=$&half rise=2
+  meas tran t_up3  when v(clk)=$&half rise=3
   meas tran t_se1  when v(se)=$&half rise=1
   meas tran t_se2  when v(se)=$&half rise=2
-  meas tran t_clkr when v(clk)=$&half rise=1
-  meas tran t_off  when v(se)=$&half fall=1
+  meas tran t_se3  when v(se)=$&half rise=3
+  let t_off2 = stop
+  let t_off3 = stop
+  let t_perr = stop
+  let t_xpl  = stop
+  let t_xml  = stop
+  meas tran t_off2 when v(se)=$&half fall=1 from=$&t_up2
+  meas tran t_off3 when v(se)=$&half fall=1 from=$&t_up3
+  meas tran t_perr when v(perr)=$&half rise=1 from=$&fall3
+  meas tran t_xpl  when v(xrow.xsp.x)=$&tenth fall=1 from=$&t_up1
+  meas tran t_xml  when v(xrow.xsm.x)=$&tenth fall=1 from=$&t_up2
   let se_ps    = (t_se2 - t_clk2) * 1e12
   let first_ps = (t_se1 - t_clk1) * 1e12
-  let off_ps   = (t_off - t_clkr) * 1e12
-  let at_b = t_se1 + decide
+  let off_ps   = (t_off2 - t_up2) * 1e12
+  let low_ps   = (t_perr - t_clk3 + latch_setup) * 1e12
+  let spare_pl = (t_clk2 - t_xpl) * 1e12
+  let spare_ml = (t_clk3 - t_xml) * 1e12
   let at_a = t_se2 + decide
+  if at_a > t_off2 - 20e-12
+    let at_a = t_off2 - 20e-12
+  end
+  let at_b = t_se3 + decide
+  if at_b > t_off3 - 20e-12
+    let at_b = t_off3 - 20e-12
+  end
   meas tran d_a find v(xcpa.y) at=$&at_a
   meas tran d_b find v(xcpb.y) at=$&at_b
+  let pass = 0
+  if d_a < half
+    if d_b > half
+      let pass = 1
+    end
+  end
   set se_text = "$&se_ps"
   set first_text = "$&first_ps"
   set off_text = "$&off_ps"
-  set at_a_text = "$&at_a"
-  set at_b_text = "$&at_b"
-  let stop_b = at_a + 50e-12
-  set stop_text = "$&stop_b"
-  set a_text = "$&d_a"
-  set b_text = "$&d_b"
+  set low_text = "$&low_ps"
+  set pl_text = "$&spare_pl"
+  set ml_text = "$&spare_ml"
+  set pass_text = "$&pass"
+  if code = stored
+    set at_a_text = "$&at_a"
+    set at_b_text = "$&at_b"
+    let stop_b = at_b + 50e-12
+    set stop_text = "$&stop_b"
+    set stored_pass_a = "$&d_a"
+    set stored_pass_b = "$&d_b"
+  end
   destroy
-
-  setplot const
-  let lo_a = 0
-  let hi_a = span
-  if $a_text > $&half
-    let lo_a = -span
-    let hi_a = 0
-  end
-  let lo_b = 0
-  let hi_b = span
-  if $b_text < $&half
-    let lo_b = -span
-    let hi_b = 0
-  end
-  let step = 0
-  while step < steps
-    setplot const
-    let mid_a = (lo_a + hi_a) / 2
-    let mid_b = (lo_b + hi_b) / 2
-    alter voffa dc = $&mid_a
-    alter voffb dc = $&mid_b
-    tran 10p $stop_text
-    meas tran qa find v(xcpa.y) at=$at_a_text
-    meas tran qb find v(xcpb.y) at=$at_b_text
-    set qa_text = "$&qa"
-    set qb_text = "$&qb"
-    destroy
-    setplot const
-    if $qa_text < $&half
-      let lo_a = mid_a
-    else
-      let hi_a = mid_a
-    end
-    if $qb_text > $&half
-      let lo_b = mid_b
-    else
-      let hi_b = mid_b
-    end
-    let step = step + 1
-  end
-  alter voffa dc = 0
-  alter voffb dc = 0
-  let miss_mv = lo_a * 1000
-  let match_mv = lo_b * 1000
   echo "se_ps_$label = $se_text"
   echo "se_first_ps_$label = $first_text"
   echo "se_off_ps_$label = $off_text"
-  echo "miss_mv_$label = $&miss_mv"
-  echo "match_mv_$label = $&match_mv"
+  echo "low_ps_$label = $low_text"
+  echo "reserve_pl_ps_$label = $pl_text"
+  echo "reserve_ml_ps_$label = $ml_text"
+  echo "pass_$label = $pass_text"
   let code = code + 1
+end
+
+* bisection at the stored code, from the side of the target that its run gave
+setplot const
+if bisect > 0
+let bit0 = stored - 2 * floor(stored / 2)
+let bit1 = floor(stored / 2) - 2 * floor(stored / 4)
+let bit2 = floor(stored / 4)
+let v0 = bit0 * supply
+let v1 = bit1 * supply
+let v2 = bit2 * supply
+alter vtrim0 dc = $&v0
+alter vtrim1 dc = $&v1
+alter vtrim2 dc = $&v2
+let lo_a = target
+let hi_a = span
+if $stored_pass_a > $&half
+  let lo_a = -span
+  let hi_a = target
+end
+let lo_b = target
+let hi_b = span
+if $stored_pass_b < $&half
+  let lo_b = -span
+  let hi_b = target
+end
+let step = 0
+while step < steps
+  setplot const
+  let mid_a = (lo_a + hi_a) / 2
+  let mid_b = (lo_b + hi_b) / 2
+  alter voffa dc = $&mid_a
+  alter voffb dc = $&mid_b
+  tran 20p $stop_text
+  meas tran qa find v(xcpa.y) at=$at_a_text
+  meas tran qb find v(xcpb.y) at=$at_b_text
+  set qa_text = "$&qa"
+  set qb_text = "$&qb"
+  destroy
+  setplot const
+  if $qa_text < $&half
+    let lo_a = mid_a
+  else
+    let hi_a = mid_a
+  end
+  if $qb_text > $&half
+    let lo_b = mid_b
+  else
+    let hi_b = mid_b
+  end
+  let step = step + 1
+end
+let miss_mv = lo_a * 1000
+let match_mv = lo_b * 1000
+echo "miss_mv = $&miss_mv"
+echo "match_mv = $&match_mv"
 end
 .endc
 .end

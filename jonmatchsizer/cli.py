@@ -77,7 +77,7 @@ def parser():
 def main(argv=None):
     from . import trim
     from .measure.trim import TrimError
-    from .sizing import equations, refine, size, word
+    from .sizing import drawn, equations, refine, size, word
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
@@ -86,7 +86,7 @@ def main(argv=None):
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return EXIT_INPUT
     except (spice.SpiceError, refine.RefineError, equations.ModelError,
-            word.WordError, TrimError) as error:
+            word.WordError, drawn.DrawnError, TrimError) as error:
         print(f"{PROGRAM}: {str(error).splitlines()[0]}", file=sys.stderr)
         return EXIT_RUN
 

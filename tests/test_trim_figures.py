@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,17 +17,23 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "trim_run.txt"
 
 
-def bench_text(delays, misses, matches=None, target=184.5):
-    matches = matches or [500.0] * len(delays)
-    lines = ["Note: a line the bench prints", f"target_mv = {target}"]
-    for code, (delay, miss, match) in enumerate(zip(delays, misses, matches)):
+def bench_text(delays, passes, lows=None, reserves=None, target=184.5, stored=1,
+               limit=1600.0, miss=210.0, match=560.0):
+    lows = lows or [1200.0 + 60.0 * code for code in range(len(delays))]
+    reserves = reserves or [(250.0, 300.0)] * len(delays)
+    lines = ["Note: a line the bench prints", f"target_mv = {target}",
+             f"low_limit_ps = {limit}", f"stored_code = {stored}"]
+    for code, (delay, met, low, (pl, ml)) in enumerate(zip(delays, passes, lows, reserves)):
         lines += [f"se_ps_{code} = {delay}", f"se_first_ps_{code} = {delay + 20}",
-                  f"miss_mv_{code} = {miss}", f"match_mv_{code} = {match}"]
+                  f"se_off_ps_{code} = 200.0", f"low_ps_{code} = {low}",
+                  f"reserve_pl_ps_{code} = {pl}", f"reserve_ml_ps_{code} = {ml}",
+                  f"pass_{code} = {int(met)}"]
+    lines += [f"miss_mv = {miss}", f"match_mv = {match}"]
     return "\n".join(lines) + "\n"
 
 
 RISING  = [800.0, 850.0, 900.0, 950.0, 1000.0, 1050.0, 1100.0, 1150.0]
-MARGINS = [50.0, 160.0, 270.0, 380.0, 490.0, 600.0, 710.0, 820.0]
+PASSES  = [False, False, True, True, True, True, True, True]
 
 # ------------------------------------------------------------------------------
 # Codes that rise
@@ -94,31 +101,32 @@ def test_step_needs_eight_delays():
 # Chosen code
 # ------------------------------------------------------------------------------
 
-def test_code_at_the_target_meets_it():
-    margins = MARGINS[:]
-    margins[2] = 184.5
-    assert trim.chosen_code(margins, 184.5) == 2
+def test_least_code_that_met_the_target_is_chosen():
+    assert trim.chosen_code(PASSES) == 2
 
 
-def test_code_just_under_the_target_does_not():
-    margins = MARGINS[:]
-    margins[1] = 184.4
-    assert trim.chosen_code(margins, 184.5) == 2
+def test_no_code_meeting_the_target_gives_8():
+    assert trim.chosen_code([False] * 8) == 8
 
 
-def test_no_code_reaching_the_target_gives_8():
-    assert trim.chosen_code([m - 1000.0 for m in MARGINS], 184.5) == 8
+def test_least_code_is_chosen_when_a_later_one_fails():
+    decisions = PASSES[:]
+    decisions[4] = False
+    assert trim.chosen_code(decisions) == 2
 
 
-def test_least_code_is_chosen_when_a_later_one_dips():
-    margins = MARGINS[:]
-    margins[3] = 100.0
-    assert trim.chosen_code(margins, 184.5) == 2
+def test_code_0_meeting_the_target_is_chosen():
+    assert trim.chosen_code([True] * 8) == 0
 
 
-@pytest.mark.parametrize("miss, match", [(150.0, 400.0), (400.0, 150.0)])
-def test_margin_is_the_smaller_side_in_either_order(miss, match):
-    assert trim.margin({"miss_mv": miss, "match_mv": match}) == 150.0
+@pytest.mark.parametrize("pl, ml", [(120.0, 300.0), (300.0, 120.0)])
+def test_reserve_is_the_later_sense_in_either_order(pl, ml):
+    assert trim.reserve({"reserve_pl_ps": pl, "reserve_ml_ps": ml}) == 120.0
+
+
+@pytest.mark.parametrize("low, fits", [(1600.0, True), (1600.1, False), (1599.9, True)])
+def test_low_phase_just_past_the_limit_does_not_fit(low, fits):
+    assert trim.fits({"low_ps": low}, 1600.0) is fits
 
 
 # ------------------------------------------------------------------------------
@@ -126,28 +134,53 @@ def test_margin_is_the_smaller_side_in_either_order(miss, match):
 # ------------------------------------------------------------------------------
 
 def test_figures_from_a_whole_run():
-    result = trim.figures(bench_text(RISING, MARGINS))
-    assert result == {"codes": 8, "step_pct": pytest.approx(5.0), "code": 2}
+    result = trim.figures(bench_text(RISING, PASSES))
+    assert result == {"codes": 8, "step_pct": pytest.approx(5.0), "code": 2,
+                      "reserve_ps": 250.0, "se_ps": 850.0, "se_off_ps": 200.0,
+                      "low_ps": 1260.0, "low_slack_ps": 340.0, "miss_mv": 210.0,
+                      "match_mv": 560.0, "margin_mv": 210.0}
 
 
-def test_match_side_under_the_target_moves_the_code():
-    matches = [100.0, 100.0, 100.0, 500.0, 500.0, 500.0, 500.0, 500.0]
-    assert trim.figures(bench_text(RISING, MARGINS, matches))["code"] == 3
+@pytest.mark.parametrize("miss, match", [(150.0, 400.0), (400.0, 150.0)])
+def test_margin_is_the_smaller_side_in_either_order(miss, match):
+    result = trim.figures(bench_text(RISING, PASSES, miss=miss, match=match))
+    assert result["margin_mv"] == 150.0
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_least_reserve_over_the_codes_first_or_last(where):
+    reserves = [(250.0, 300.0)] * 8
+    reserves[where] = (300.0, -10.0)
+    assert trim.figures(bench_text(RISING, PASSES, reserves=reserves))["reserve_ps"] == -10.0
+
+
+def test_figures_at_the_stored_code_follow_it():
+    result = trim.figures(bench_text(RISING, PASSES, stored=5))
+    assert (result["se_ps"], result["low_ps"]) == (1050.0, 1500.0)
+    assert result["low_slack_ps"] == 100.0
 
 
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("se_ps_5 = 1050.0\n", ""),
-    lambda text: text.replace("miss_mv_0 = 50.0\n", ""),
+    lambda text: text.replace("pass_0 = 0\n", ""),
+    lambda text: text.replace("low_ps_3 = 1380.0\n", ""),
+    lambda text: text.replace("reserve_ml_ps_7 = 300.0\n", ""),
     lambda text: text.replace("target_mv = 184.5\n", ""),
+    lambda text: text.replace("stored_code = 1\n", ""),
+    lambda text: text.replace("low_limit_ps = 1600.0\n", ""),
+    lambda text: text.replace("miss_mv = 210.0\n", ""),
     lambda text: text.replace("se_ps_2 = 900.0", "se_ps_2 = 9OO"),
-    lambda text: text.replace("match_mv_7 = 500.0", "match_mv_7 = nan"),
+    lambda text: text.replace("low_ps_7 = 1620.0", "low_ps_7 = nan"),
     lambda text: text.replace("se_ps_0 = 800.0", "se_ps_0 = -800.0"),
+    lambda text: text.replace("pass_3 = 1", "pass_3 = 0.5"),
+    lambda text: text.replace("stored_code = 1", "stored_code = 8"),
+    lambda text: text.replace("stored_code = 1", "stored_code = -1"),
     lambda text: text.replace("target_mv = 184.5", "target_mv = 0"),
     lambda text: "",
 ])
 def test_missing_or_garbled_output_fails(damage):
     with pytest.raises(trim.TrimError):
-        trim.figures(damage(bench_text(RISING, MARGINS)))
+        trim.figures(damage(bench_text(RISING, PASSES)))
 
 
 # ------------------------------------------------------------------------------
@@ -169,6 +202,8 @@ def test_post_script_on_a_bench_log(tmp_path):
     assert int(printed["codes"]) == expected["codes"]
     assert float(printed["step_pct"]) == pytest.approx(expected["step_pct"], abs=0.01)
     assert int(printed["code"]) == expected["code"]
+    assert float(printed["reserve_ps"]) == pytest.approx(expected["reserve_ps"], abs=0.01)
+    assert float(printed["low_slack_ps"]) == pytest.approx(expected["low_slack_ps"], abs=0.01)
 
 
 def test_post_script_without_a_log_fails(tmp_path):
@@ -182,4 +217,5 @@ def test_post_script_on_a_cut_log_fails(tmp_path):
     (tmp_path / "run.log").write_text(text[: text.index("se_ps_6")])
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "se_ps_6" in result.stderr or "miss_mv_6" in result.stderr
+    # the cut takes codes 6 and 7 and the margins after them
+    assert re.search(r"(_6|_7|miss_mv|match_mv) is missing", result.stderr)

@@ -1,23 +1,37 @@
 # ------------------------------------------------------------------------------
 # measure/trim.py
-# Trim figures from the per-code SE delays and margins
+# Trim figures from the per-code runs of the trim bench
 # ------------------------------------------------------------------------------
 
 import math
 import re
+from dataclasses import dataclass, field
 
 CODES = 8
 
 # the code whose delay the steps are taken against
 REFERENCE = 4
 
-# printed by benches/trim.sp for each code
-_LINE = re.compile(r"^\s*(se_ps|se_first_ps|se_off_ps|miss_mv|match_mv)_(\d+)\s*=\s*(\S+)\s*$")
-_TARGET = re.compile(r"^\s*target_mv\s*=\s*(\S+)\s*$")
+# printed by benches/trim.sp for each code, and once per run
+PER_CODE = ("se_ps", "se_first_ps", "se_off_ps", "low_ps", "reserve_pl_ps", "reserve_ml_ps",
+            "pass")
+ONCE     = ("target_mv", "low_limit_ps", "stored_code", "miss_mv", "match_mv")
+
+_LINE = re.compile(rf"^\s*({'|'.join(PER_CODE)})_(\d+)\s*=\s*(\S+)\s*$")
+_ONE  = re.compile(rf"^\s*({'|'.join(ONCE)})\s*=\s*(\S+)\s*$")
 
 
 class TrimError(ValueError):
     pass
+
+
+@dataclass
+class TrimRun:
+    target:  float                  # mV
+    limit:   float                  # ps, the low phase at the stored high share
+    stored:  int                    # code stored for the corner
+    table:   dict                   # code: {figure: value}
+    margins: dict = field(default_factory=dict)    # miss_mv, match_mv at the stored code
 
 
 def _number(text, name):
@@ -30,40 +44,61 @@ def _number(text, name):
     return value
 
 
-def read(text, codes=range(CODES)):
-    """Target and per-code figures from the bench's output, for the codes asked for."""
-    target = None
+def read(text, codes=range(CODES), margins=True):
+    """Everything the bench printed for the codes asked for, each present and in range."""
+    once = {}
     table = {}
     for line in text.splitlines():
-        found = _TARGET.match(line)
+        found = _ONE.match(line)
         if found:
-            target = _number(found.group(1), "target_mv")
+            once[found.group(1)] = _number(found.group(2), found.group(1))
             continue
         found = _LINE.match(line)
         if found:
             name, code, value = found.group(1), int(found.group(2)), found.group(3)
             table.setdefault(code, {})[name] = _number(value, f"{name}_{code}")
-    return check(target, table, codes)
+    return check(once, table, codes, margins)
 
 
-def check(target, table, codes):
-    """The target and the figures of the codes asked for, each present and in range."""
-    if target is None:
-        raise TrimError("target_mv is missing")
-    if target <= 0:
-        raise TrimError(f"target_mv = {target:g} is not positive")
+def check(once, table, codes, margins=True):
+    needed = ["target_mv", "low_limit_ps", "stored_code"] + (["miss_mv", "match_mv"] if margins else [])
+    for name in needed:
+        if name not in once:
+            raise TrimError(f"{name} is missing")
+    for name in ("target_mv", "low_limit_ps"):
+        if once[name] <= 0:
+            raise TrimError(f"{name} = {once[name]:g} is not positive")
+    stored = once["stored_code"]
+    if stored != int(stored) or not 0 <= stored < CODES:
+        raise TrimError(f"stored_code = {stored:g} is not a trim code from 0 to {CODES - 1}")
     for code in codes:
-        for name in ("se_ps", "miss_mv", "match_mv"):
-            if name not in table.get(code, {}):
+        entry = table.get(code, {})
+        for name in PER_CODE:
+            if name not in entry:
                 raise TrimError(f"{name}_{code} is missing")
-        if table[code]["se_ps"] <= 0:
-            raise TrimError(f"se_ps_{code} = {table[code]['se_ps']:g} is not positive")
-    return target, {code: table[code] for code in codes}
+        for name in ("se_ps", "se_off_ps", "low_ps"):
+            if entry[name] <= 0:
+                raise TrimError(f"{name}_{code} = {entry[name]:g} is not positive")
+        if entry["pass"] not in (0.0, 1.0):
+            raise TrimError(f"pass_{code} = {entry['pass']:g} is neither 0 nor 1")
+    return TrimRun(target=once["target_mv"], limit=once["low_limit_ps"], stored=int(stored),
+                   table={code: table[code] for code in codes},
+                   margins={name: once[name] for name in ("miss_mv", "match_mv") if margins})
 
 
-def margin(entry):
-    """The decision margin of a code: the smaller of its two sides."""
-    return min(entry["miss_mv"], entry["match_mv"])
+def passes(entry):
+    """Whether both copies decided right with the target offset."""
+    return entry["pass"] == 1.0
+
+
+def reserve(entry):
+    """Time from the later of the two sense nodes' resets to CLK falling."""
+    return min(entry["reserve_pl_ps"], entry["reserve_ml_ps"])
+
+
+def fits(entry, limit):
+    """Whether CLK falling to PERR with the latch's set-up fits the low phase."""
+    return entry["low_ps"] <= limit
 
 
 def rising_codes(delays):
@@ -81,18 +116,26 @@ def step_pct(delays):
     return 100.0 * max(steps) / delays[REFERENCE]
 
 
-def chosen_code(margins, target):
-    """Least code whose margin reaches the target, CODES when none does."""
-    for code, value in enumerate(margins):
-        if value >= target:
+def chosen_code(decisions):
+    """Least code whose decisions met the target, CODES when none did."""
+    for code, met in enumerate(decisions):
+        if met:
             return code
     return CODES
 
 
 def figures(text):
-    target, table = read(text)
-    delays = [table[code]["se_ps"] for code in range(CODES)]
-    margins = [margin(table[code]) for code in range(CODES)]
+    run = read(text)
+    delays = [run.table[code]["se_ps"] for code in range(CODES)]
+    stored = run.table[run.stored]
     return {"codes": rising_codes(delays),
             "step_pct": step_pct(delays),
-            "code": chosen_code(margins, target)}
+            "code": chosen_code([passes(run.table[code]) for code in range(CODES)]),
+            "reserve_ps": min(reserve(run.table[code]) for code in range(CODES)),
+            "se_ps": stored["se_ps"],
+            "se_off_ps": stored["se_off_ps"],
+            "low_ps": stored["low_ps"],
+            "low_slack_ps": run.limit - stored["low_ps"],
+            "miss_mv": run.margins["miss_mv"],
+            "match_mv": run.margins["match_mv"],
+            "margin_mv": min(run.margins["miss_mv"], run.margins["match_mv"])}
