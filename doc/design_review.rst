@@ -155,11 +155,14 @@ the same form.
        measured after a parity-error search, and a clean match follows one
        in the pattern.
      - ``ml_sense`` gates OUT and MISS with CLK, and its ngspice test holds
-       OUT's fall within 150 ps of CLK rising at tt. In the final sizing
-       deck at ss, at the sizes of 2026-12-21, MATCH falls 164.7 ps after
-       CLK rises, 285 ps before the error line's precharge starts, and the
-       line is back at 95 % 775 ps after CLK rises following row B's parity
-       error, which sets t_high. The pattern case is not built yet.
+       OUT's fall within 150 ps of CLK rising at tt. The schematic meets
+       it and the extracted cell at the committed sizes takes 154.2 ps, a
+       listed miss (cell notes, section 8.4). In the sizing's final deck
+       at ss on the extracted row, MATCH falls 258.8 ps after CLK rises,
+       211 ps before PCB reaches 50 %, and the line is back at 95 %
+       756 ps after CLK rises following row B's parity error, which sets
+       t_high (sizing notes, section 4). The pattern case is not built
+       yet.
    * - C3
      - Stepping the margin offset with alterparam and reset could redraw the
        mismatch, so the margin would be that of the luckiest sample.
@@ -214,10 +217,11 @@ below gives the case, the fix and the test or run that covers it.
        reset node and nothing fights, and the sizes store a sigma measured
        by a 20-sample run, which ``jonmatchsizer size`` refuses without.
      - The 20-sample tables at tt, ss and ff of the sizing notes,
-       section 5 (``row`` bench on the drawn and extracted row,
+       section 5 (``trim`` bench on the drawn and extracted cells,
        ``signoff sim ... --samples 20``, 2026-12-21). The least miss
-       margin is 302.3 mV at mean minus 3 sigma, at ss. The
-       size command's refusal is tested in
+       margin at mean minus 3 sigma is 60.6 mV, at ff and code 3, close to
+       the 60 mV limit because the trim stops at the least code that meets
+       the target. The size command's refusal is tested in
        ``tests/test_size_command.py``. The ``miss_margin`` row on the array
        is not built yet.
    * - R13
@@ -230,10 +234,10 @@ below gives the case, the fix and the test or run that covers it.
        (10 %) early.
      - ``tests/test_word_cases.py``: with SE one step early at ss, a row one
        bit off with a failing parity latches no MATCH, the error line keeps
-       its charge and PERR stays low. The size run of 2026-12-21, with the
-       drawn row's wiring on the testbench rows, gives 276.4 mV with SE
-       one step early at ss, over the 184.5 mV target (sizing notes,
-       sections 4 and 4.1). The pattern cases are not built yet.
+       its charge and PERR stays low. The size run of 2026-12-21 on the
+       drawn and extracted row gives 289.6 mV with SE one step early at
+       ss, over the 199.5 mV target (sizing notes, sections 4 and
+       5). The pattern cases are not built yet.
    * - R14
      - The search lines fell 0.21 ns after CLK rose but rose 0.42 ns after
        CLK fell, through the same gate and driver, which hid 0.26 ns of the
@@ -244,7 +248,7 @@ below gives the case, the fix and the test or run that covers it.
      - ``tests/test_hand_model.py`` holds both edges to one delay, and
        ``tests/test_word_cases.py`` holds the cycle at the stored h to
        2.5 ns at ss 100 C and -40 C. The sizing notes, section 4, give
-       2.298 ns at h = 0.36. The ``search_cycle`` row is not built yet.
+       2.417 ns at h = 0.33. The ``search_cycle`` row is not built yet.
    * - R15
      - The error line had no wire. With 7.2 fF added, MATCH to PERR was
        231 ps at ss, against 200 ps.
@@ -255,8 +259,8 @@ below gives the case, the fix and the test or run that covers it.
        NAND4.
      - ``tests/test_error_line.py`` holds the wire to the extraction of the
        cells, and ``tests/test_word_cases.py`` holds MATCH to PERR to
-       200 ps at ss 100 C and -40 C. The ``parity_after_match`` row is not
-       built yet.
+       180 ps at ss 100 C and -40 C on the extracted row (finding R20).
+       The ``parity_after_match`` row is not built yet.
 
 4. Findings from the first runs of the sense-enable generator
 =============================================================
@@ -282,9 +286,11 @@ covers it.
      - serious
      - The replica's search line is driven off the clock buffer by a gate
        of its own, 0.21 ns after CLK falls in the testbenches.
-     - The ``trim`` bench on the extracted cells: code 0 gives 168.0 mV at
-       ss, under the 184.5 mV target, and code 1 meets it (sizing notes,
-       section 7.2).
+     - The ``trim`` bench on the extracted cells (sizing notes, section
+       7.3): code 0 misses the corner's target at tt and codes 0 to 2 at
+       ff, so the trim can place SE below the target there. At ss, with
+       the per-corner target of finding R21, code 0 meets it and is
+       stored, so the trim sits at its least code at that corner.
    * - R17
      - Load units behind minimum transmission gates followed the replica
        line by 0.3 V of its 0.84 V fall, so a unit moved SE by 40 ps
@@ -302,5 +308,102 @@ covers it.
      - Each unit's node is precharged with the line by a PMOS on PCB.
      - The ``trim`` bench takes the SE delay of the second search. The
        first (``se_first_ps``), which starts from the operating point, is
-       31 ps later at code 0 and 37 ps later at code 7, at ss on the
+       40.2 ps later at code 0 and 48.3 ps later at code 7, at ss on the
+       extracted cells (sizing notes, section 7.3).
+
+5. Findings of the review of the row, the trim and the plan for the array
+=========================================================================
+
+A review of the plan for the searched array, with ngspice runs on the
+project's netlists and extractions of 2026-12-21, broke the signed-off row
+and the trim in five places. Each row below gives the case, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - In a match, one-bit miss and match at ss, SE fell 468 ps after CLK
+       rose, X of both senses of the row that missed was still at 0.90 V
+       when CLK fell for the third search, and MATCH_H read a miss. The
+       reset of X waited for SE to fall, and the 0.42 um stack then fought
+       the sense PMOS while ML was still precharging.
+     - serious
+     - A 16 um PMOS on CLKB beside the clocked gate's own pulls node C of
+       ``se_drv`` up once CLK rises, so SE falls within 0.25 ns of CLK
+       rising at ss. The
+       refinement sizes ``ml_sense.reset_n``, and the word deck, the
+       ``row`` bench and the ``trim`` bench each run a match straight
+       after a one-bit miss.
+     - ``tests/test_word_cases.py`` holds MATCH, MATCH_H and PE of the
+       match after a miss at ss 100 C and -40 C, and
+       ``tests/test_trim_command.py`` requires both senses to reset before
+       CLK falls at every code. The ``trim`` bench prints the reserve
+       (stretch row ``trim_reset_reserve``), least at ss with 104.3 ps
+       without mismatch and 66.0 ps at mean minus 3 sigma over 20 samples
+       (sizing notes, section 5). The sign-off holds MATCH and MATCH_H of
+       the ``row`` bench's third search to 90 % of VDD at tt, ss and ff
+       (``row_match_after_miss``, ``row_held_after_miss``), and the
+       crossings were run once (sizing notes, section 4.2). MATCH_H takes
+       479 ps after SE at ss, in time for the encoder but only just after
+       CLK rises. The array's benches are not built yet.
+   * - R20
+     - MATCH to PERR was 213.7 ps at ss and 217.5 ps at ss -40 C with the
+       extracted ``cam_word`` in the sizing's final deck, against 186.4 and
+       189.4 ps with schematic rows, because PE reached ``perr_gate``
+       19.8 ps after MATCH and drove the VSS-side device.
+     - serious
+     - PE drives the line-side device, the PL sense's output inverter is
+       sized on its own, and the sizing's deck takes the drawn and
+       extracted row. MATCH to PERR must be at most 180 ps, which keeps
+       20 ps of the limit for the wiring of ``err_merge``.
+     - ``tests/test_word_cases.py`` holds MATCH to PERR to 180 ps at ss
+       100 C and -40 C on the extracted row, 170.6 and 170.4 ps in the
+       size run (sizing notes, section 4). The ``parity_after_match`` row
+       on the array is not built yet.
+   * - R21
+     - At ff code 4 gave 187.5 mV without mismatch, 3 mV over a target
+       whose sigma came from a bench with an ideal SE. The extracted
+       ``se_gen`` spread SE by 7.39 ps sigma there, about 47 mV of margin
+       sigma, so mean minus 3 sigma was near 41 mV.
+     - serious
+     - The target is per corner, 60 mV plus three sigma of that corner's
+       margin from a 20-sample run of the ``trim`` bench, whose samples
+       draw ``se_gen`` and the row together. The sizes hold each corner's
+       sigma with its code and run, and the size and trim commands refuse a
+       corner without one.
+     - The 20-sample tables of the sizing notes, section 5. The stored
+       sigmas are 50.6, 46.5 and 56.2 mV at tt, ss and ff, the targets
+       211.8, 199.5 and 228.6 mV, and mean minus 3 sigma at the stored
+       codes 69.6, 109.5 and 60.6 mV.
+       ``tests/test_targets.py`` refuses a missing, garbled or
+       unknown-corner sigma. The ``miss_margin`` row on the array is not
+       built yet.
+   * - R22
+     - The CI budget cannot hold 60 samples of the whole extracted array.
+     - serious
+     - The Monte Carlo deck of the array is a critical-path netlist of
        extracted cells.
+     - The issue that assembles ``cam_array`` covers it. Nothing is built
+       for it yet.
+   * - R23
+     - One code for every corner had to be at least 4, and code 4 at ss
+       gave a low phase of 1.642 ns against the 1.60 ns of 2.5 ns at
+       h = 0.36.
+     - serious
+     - One code per corner. ``jonmatchsizer trim --corner C`` stores the
+       least code that meets the corner's target and refuses a code whose
+       low phase, CLK falling to PERR with the latch's set-up, does not fit
+       (1 - h) of 2.5 ns.
+     - ``tests/test_trim_command.py`` refuses a code 0.1 ps past the
+       low-phase limit and accepts one at it. The trim runs of the sizing
+       notes, section 7.4, store codes 1, 0 and 3 at tt, ss and ff, whose
+       low phases of 1105.3, 1508.8 and 901.5 ps fit the 1675 ps of
+       h = 0.33. At ss only codes 0 to 2 fit. The ``search_cycle`` row on
+       the array is not built yet.

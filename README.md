@@ -41,10 +41,10 @@ The make targets are listed below.
 `make size` runs the sizing command, which can also be called from the venv after `make setup`:
 
 ```
-.venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity
+.venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity --generations 5
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. On the 8-core machine its last run took 290 s on 2026-12-21, against an aim of 60 s, and the sizing notes (Sizing of the word row) say where the time goes. The same notes give the method and the figures. The sizes feed the cell layouts, so `make build` follows the command.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. The committed sizes come from a run with five generations after the first, 80 evaluations, which took 967 s on the 8-core machine on 2026-12-21, against an aim of 60 s. Each evaluation draws and extracts the word row at its sizes before ngspice runs it, and the sizing notes (Sizing of the word row) say where the time goes. The same notes give the method and the figures. The sizes feed the cell layouts, so `make build` follows the command.
 
 ## 3. Kits
 
@@ -63,7 +63,11 @@ The SG13G2 kit is data only so far, and its netlist command exits with status 2.
 
 Device sizes are read from `sizes/<kit>.json`, in um. Every section other than `note` and `kit` whose entries carry `w` or `l` is a device section, and each of its devices must have a numeric `w` and `l` inside the kit bounds (limits included). The `cam_bit` section is required. Any fault names the file and the key on one line, for example `sizes/sky130.json: cam_bit.access.w = 0.41 is below 0.42 um`.
 
-The file also holds the clock (`clock.se_delay_ns`, the SE delay after CLK falls, and `clock.high_share`, the high share h of the cycle) and the margin (`margin.sigma_mv` and `margin.sigma_run`). The sigma is that of the decision margin in a Monte Carlo run of the `row` bench, and `sigma_run` names the `signoff sim` command, with at least 20 samples, that measured it. `jonmatchsizer size` refuses a sigma without such a run with a one-line error and exit status 2, because an area estimate gave a third of the sigma that was later measured (finding R12). The margin target of the sizing is 60 mV plus three times the stored sigma.
+The file also holds the clock (`clock.se_delay_ns`, the SE delay after CLK falls, and `clock.high_share`, the high share h of the cycle), the trim code of each corner and the margin sigma of each corner.
+
+The trim codes are in `trim`, one entry per corner (`"ss": 0`), and `jonmatchsizer trim` writes them. The sigmas are in `margin.corners`, one entry per corner with the sigma of the decision margin (`sigma_mv`), the code at which it was measured (`code`) and the run that measured it (`run`). That run must be `signoff sim` of the `trim` bench at the same corner, with at least 20 samples, so that each sample draws `se_gen` and the row together. The margin target at a corner is 60 mV plus three times its sigma. `jonmatchsizer size`, `jonmatchsizer trim` and `jonmatchsizer netlist` refuse a sizes file with a corner that has no sigma, no run or no code, a garbled entry, or an entry for a corner that the kit does not have, with a one-line error and exit status 2. An area estimate gave a third of the sigma that was later measured (finding R12), and a row bench with an ideal SE left out the replica's own spread (finding R21). The committed file holds codes 1, 0 and 3 at tt, ss and ff, with sigmas of 50.6, 46.5 and 56.2 mV measured at those codes on 2026-12-21, so the targets are 211.8, 199.5 and 228.6 mV (Sizing of the word row, sections 5 and 7.4).
+
+`jonmatchsizer netlist` writes both tables into `row_params.spice` as expressions of `corner_id`, the parameter that the locked corners carry (0 for tt, 1 for ss, 2 for ff), so that a bench picks its own corner's code and target (`row_code`, `row_target`). A corner of another number gets -1, which the trim bench refuses. A crossing such as ss at -40 C keeps the code of its process corner.
 
 The device bounds are given below.
 
@@ -229,16 +233,24 @@ A device exactly on a bin edge (W = 1 um) can take the other bin under the two s
 
 ### 5.6 Row bench
 
-`benches/row.sp` runs one `cam_word` over two search cycles at the 2.5 ns cycle limit and the stored h. The first cycle matches the stored word, whose parity is inverted, and the second misses by the far-end bit. Two decision copies of `ml_sense` read the row's ML plus an offset, with the row's SE and CLK, and each copy's decision is read at its master node Y 0.35 ns after SE. Each offset is bisected inside one run to the largest value at which its copy still decides as its row should, so a sample keeps its mismatch draw. The figures are given below.
+`benches/row.sp` runs one `cam_word` over three search cycles at the 2.5 ns cycle limit and the stored h, with an ideal SE at the sized delay that falls 0.25 ns after CLK rises. The first cycle matches the stored word, whose parity is inverted, the second misses by the far-end bit with a parity that holds, and the third matches again, straight after the miss (finding R19). Two decision copies of `ml_sense` read the row's ML plus an offset, with the row's SE and CLK: the miss copy decides in the second cycle and the match copy in the third. Each copy's decision is read at its master node Y 0.35 ns after SE. Each offset is bisected inside one run to the largest value at which its copy still decides as its row should, so a sample keeps its mismatch draw. The error line carries the other rows' drains and wire and the line's share of `err_merge` (`err_load`, below). The figures are given below.
 
 | Figure | Measured |
 |---|---|
 | `row.miss_mv` | miss-side margin, far-end bit |
-| `row.match_mv` | match-side margin |
+| `row.match_mv` | match-side margin, in the match straight after the miss |
 | `row.miss_ps` | search line at 50 % to ML at the sense trip point, far-end bit |
 | `row.latch_ps` | SE at 50 % to MATCH at 50 % |
 | `row.parity_ps` | MATCH at 50 % to ERR at 50 % falling, row with a parity error |
+| `row.perr_ps` | MATCH at 50 % to PERR at 50 %, through the NAND4 of `err_load` |
 | `row.energy_fj` | VDD and search-line energy of the miss cycle |
+| `row.match3_v`, `row.held3_v` | MATCH at its peak in the third cycle, and MATCH_H of that cycle at the latest start of the encoder, 0.42 ns (`row_encoder`) before the next high phase ends |
+| `row.match3_pct`, `row.held3_pct` | the same in % of VDD, which the sign-off holds to at least 90 % (`row_match_after_miss`, `row_held_after_miss`) |
+| `row.held_ps` | SE at 50 % to MATCH_H at 50 % rising in the third cycle |
+
+The trip point is the line level at which the sense PMOS pulls the sense node X to half supply against a fixed stack of two 0.42 um NMOS (`trip_ref`), with the sense's own reset off. The sense's reset stack is wider than that, so the sense could no longer reach half supply against it.
+
+Two netlists that `jonmatchsizer netlist` writes are testbench loads and not drawn cells: `err_load`, the precharge, keeper (with its feedback inverter) and one NAND4 input of one error line, sized from the `perr_merge` section, which stands in for `err_merge` until that cell is drawn, and `trip_ref`. The sign-off configuration includes both.
 
 The timing and the loads of the other rows come from `row_params.spice`, which `jonmatchsizer netlist` writes beside the netlists from the sizes file and the word testbench, and which the sign-off configuration includes. The bench runs on the extracted `cam_word`, whose ML carries its drawn wire. With `--schematic` it runs on the netlist, which has no wire on ML. The 20-sample margin tables of the sizing notes, section 5, come from `signoff sim signoff/cam16x10_sky130.toml row --samples 20 --corner C` at each corner. A whole `signoff run` prints the same stretch rows, with the margins' 20 samples at tt only. With the samples at ss and ff as well, the whole check took 17.6 minutes on the 8-core machine, past the 15 minutes that the row's samples may take in CI, so the ss and ff samples are run outside CI with `signoff sim`.
 
@@ -257,14 +269,31 @@ SLR is the replica's search line. It must rise in every search while CLK is low,
 
 ### 5.8 Trim bench
 
-`benches/trim.sp` runs `se_gen`, one `cam_word` and the SE load of the other fifteen rows (a 30-fold `ml_sense`) over the row bench's two search cycles, once for each code from 0 to 7. At each code it prints the SE delay of the miss cycle from CLK falling (`se_ps_<code>`), the SE fall after CLK rises (`se_off_ps_<code>`) and the row's two decision margins without mismatch (`miss_mv_<code>`, `match_mv_<code>`), bisected as in the row bench but from the generated SE. `benches/trim.py` then prints the figures below from that output, and fails on a missing or unreadable value.
+`benches/trim.sp` runs `se_gen`, one `cam_word` and the SE load of the other fifteen rows (a 30-fold `ml_sense`) over three search cycles at the 2.5 ns cycle limit and the stored h: a match whose parity fails, a one-bit miss whose parity holds, and the match again, straight after the miss. The error line carries `err_load` and the PERR latch's input. Each code from 0 to 7 is decided by one run with both decision copies at the corner's margin target (`row_target`): the miss copy must still latch a miss in the second search and the match copy a match in the third. That run also gives the code's SE delays, the low phase and how soon both senses of the row reset. Only at the code stored for the corner (`row_code`) are the two offsets then bisected, in nine steps from the side of the target that the code's run gave. The figures per code are given below.
+
+| Figure | Measured |
+|---|---|
+| `se_ps_<code>` | SE at 50 % after CLK falls, miss search |
+| `se_first_ps_<code>` | the same in the first search, which starts from the operating point |
+| `se_off_ps_<code>` | SE falling at 50 % after CLK rises |
+| `low_ps_<code>` | CLK falling to PERR at 50 % in the third search, with the PERR latch's set-up of 50 ps |
+| `reserve_pl_ps_<code>`, `reserve_ml_ps_<code>` | X of the PL sense (after the first search) and of the ML sense (after the second) under 10 % of VDD, to CLK falling |
+| `pass_<code>` | 1 when both copies decided right at the target offset |
+
+An edge that does not come before the run ends is taken at its end, so a code whose PERR does not rise in the low phase does not fit it, and a sense node that stays high gives a negative reserve. `benches/trim.py` prints the figures below, and fails on a missing or unreadable value.
 
 | Figure | Measured |
 |---|---|
 | `trim.codes` | code 0, and every code whose SE delay is above that of the code below it |
 | `trim.step_pct` | largest step between neighbouring codes, in % of the SE delay at code 4 |
-| `trim.code` | least code whose smaller margin reaches the target stored with the sizes, 8 when none does |
+| `trim.code` | least code whose copies met the target, 8 when none did |
+| `trim.reserve_ps` | least reset reserve over both senses and every code |
+| `trim.se_ps`, `trim.se_off_ps`, `trim.low_ps` | at the stored code |
+| `trim.low_slack_ps` | (1 - h) of the 2.5 ns cycle less `trim.low_ps` |
+| `trim.miss_mv`, `trim.match_mv`, `trim.margin_mv` | margins at the stored code, and the smaller of the two |
+
+The margin target of each corner comes from `signoff sim signoff/cam16x10_sky130.toml trim --samples 20 --corner C`, in which every sample draws `se_gen`, the row and the copies together. Its sigma of `trim.margin_mv` is stored with the sizes (section 4).
 
 ### 5.9 Trim command
 
-`jonmatchsizer trim --kit sky130 --corner ss` finds the trim code on the sized netlists. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay and margins, and prints the least code whose margin reaches the target (`code = 1`), or 8. At ss on 2026-12-21 it visited codes 4, 2, 1 and 0 and chose code 1 in 94 s on the 8-core machine. An unknown kit, an unknown corner, a missing sizes file or a missing ngspice ends it with a one-line error and exit status 2.
+`jonmatchsizer trim --kit sky130 --corner ss` finds the trim code of a corner and stores it in the sizes file. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, draws `cam_word`, `ml_sense` and `se_gen` and extracts them with `signoff extract`, so that the code is chosen on the drawn cells as the sign-off bench chooses it. It then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay, low phase and decision, and takes the least code that meets the corner's target. A code whose low phase, with the PERR latch's set-up, does not fit (1 - h) of the 2.5 ns cycle is refused (finding R23), as is a corner where no code meets the target; either ends the command with a one-line error and exit status 1 and leaves the sizes file as it was. An unknown kit, an unknown corner, a missing sizes file, a corner without its sigma and run, or a missing ngspice, Magic or `signoff` ends it with a one-line error and exit status 2. When the stored code differs from the code at which the corner's sigma was measured, the command says so in its last line, because the Monte Carlo run of the trim bench takes the stored code and so can only follow the trim.
