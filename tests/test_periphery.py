@@ -37,8 +37,8 @@ PRECHARGE = (
 )
 
 ERROR_GATE = (
-    ("xem",     NFET, "ERR",  "MATCH", "NE",   "VSS", "match"),
-    ("xep",     NFET, "NE",   "PE",    "VSS",  "VSS", "parity"),
+    ("xep",     NFET, "ERR",  "PE",    "NE",   "VSS", "parity"),
+    ("xem",     NFET, "NE",   "MATCH", "VSS",  "VSS", "match"),
     ("xepre",   PFET, "NE",   "PCB",   "VDD",  "VDD", "inner"),
 )
 
@@ -50,10 +50,10 @@ SENSE_SIZES = {
     "xxr0":  "reset_n",
     "xohp":  "drive_p",
     "xohn":  "drive_n",
-    "xoutp": "drive_p",
-    "xoutn": "drive_n",
-    "xmissp": "drive_p",
-    "xmissn": "drive_n",
+    "xoutp": "out_p",
+    "xoutn": "out_n",
+    "xmissp": "miss_p",
+    "xmissn": "miss_n",
     "xclkbp": "clock_p",
     "xclkbn": "clock_n",
     "xnap1": "clock_p",
