@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 13.9 minutes on 2026-12-21 from a clean clone with an empty HOME (set-up 28 s, build 4 s, tests 369 s, sign-off 431 s). The sign-off's spec stage took 422 s of it, running among others the `row` bench's 20 Monte Carlo samples at tt and the `trim` bench's eight codes at each corner, which took 309 s alone with `signoff sim` on the same day. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put this check near 55 minutes there, and the full macro's past the 60-minute CI budget.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 15.2 minutes on 2026-12-21 from a clean clone with an empty HOME (set-up 61 s, build 13 s, tests 326 s, sign-off 510 s), while a layout job of another branch shared the cores. The tests start the two long runs that several tests share (the sizing deck on the drawn row at both ss temperatures, and the trim command with a run of every code) with the first test and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt and the `trim` bench at each corner. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put this check near 60 minutes there, past the 40 minutes that the 8-core machine is allowed, and the full macro's further still.
 
 ## 2. Tools
 
