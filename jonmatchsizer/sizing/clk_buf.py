@@ -209,19 +209,31 @@ def section(table):
 # Hand delay
 # ------------------------------------------------------------------------------
 
-# A stage's delay is tau (p + g h), with tau and the parasitic delay from the
-# device data: tau = C_gate VDD / (2 I_on) of a unit inverter, and p = 1 for an
-# inverter whose drains add about its own gate capacitance.
-PARASITIC = {"inverter": 1.0, "nand": 2.0}
+# A stage's delay is tau (p + h), tau = C_gate VDD / (2 I) of a unit inverter.
+# I is half the saturation current, because the 40 ps input ramp and the slow
+# edges inside the chain keep the device below saturation for about half the
+# swing. p is the drain over the gate capacitance from the device data.
+EFFECTIVE_CURRENT = 0.5
 
 
 def tau(table, vdd, corner=CORNER):
     data = table["device_data"][corner]
     caps = _gate_caps(table, corner)
     ratio = _ratio(table, corner)
-    current = data["nfet"]["idsat_ua_per_um"] * 1e-6
+    current = EFFECTIVE_CURRENT * data["nfet"]["idsat_ua_per_um"] * 1e-6
     capacitance = (caps["n"] + ratio * caps["p"]) * 1e-15
     return capacitance * vdd / (2.0 * current)
+
+
+def parasitic(table, corner=CORNER):
+    data = table["device_data"][corner]
+    caps = _gate_caps(table, corner)
+    ratio = _ratio(table, corner)
+    try:
+        drain = data["nfet"]["cdrain_ff_per_um"] + ratio * data["pfet"]["cdrain_ff_per_um"]
+    except (KeyError, TypeError):
+        raise ClockError(f"device_data.{corner} lacks cdrain_ff_per_um") from None
+    return drain / (caps["n"] + ratio * caps["p"])
 
 
 def insertion(table, vdd, branch, corner=CORNER):
@@ -229,8 +241,9 @@ def insertion(table, vdd, branch, corner=CORNER):
     if branch not in ("CLK_ROW", "CLK_REG", "CLK_SL"):
         raise ClockError(f"no hand delay for {branch}")
     caps = _gate_caps(table, corner)
-    widths = {stage: (table[SECTION][f"{stage}_n"]["w"], table[SECTION][f"{stage}_p"]["w"])
-              for stage in INVERTERS + NANDS}
+    widths = {}
+    for stage in INVERTERS + NANDS:
+        widths[stage] = (_width(table, SECTION, f"{stage}_n"), _width(table, SECTION, f"{stage}_p"))
     load = loads(table, corner)
     first, last = BRANCHES[branch]
     branch_load = load[branch] + (input_cap(widths, caps, "hold_a") if branch == "CLK_SL" else 0.0)
@@ -238,5 +251,12 @@ def insertion(table, vdd, branch, corner=CORNER):
     chain = (("in", input_cap(widths, caps, "trunk")), ("trunk", trunk),
              (first, input_cap(widths, caps, last)), (last, branch_load))
     unit = tau(table, vdd, corner)
-    return sum(unit * (PARASITIC["inverter"] + out / input_cap(widths, caps, stage))
-               for stage, out in chain)
+    own = parasitic(table, corner)
+    return sum(unit * (own + out / input_cap(widths, caps, stage)) for stage, out in chain)
+
+
+def longest(table, vdd, corner=CORNER):
+    """CLK branch with the longest hand insertion delay, and that delay in s."""
+    delays = {branch: insertion(table, vdd, branch, corner) for branch in ("CLK_ROW", "CLK_REG", "CLK_SL")}
+    branch = max(delays, key=delays.get)
+    return branch, delays[branch]
