@@ -1452,3 +1452,257 @@ storage cells' VRST to VDD, WL to VSS) without tie cells, and the sign-off
 runs no antenna rules. ``ml_pre`` has no VSS port, so its substrate tie
 reaches VSS by abutment only. The replica row needs its own place beside the
 array, because its columns are tied.
+
+11. Clock buffer
+================
+
+``clk_buf`` makes the array's clock phases from the macro's CLK pin (CK). A
+shared trunk of two inverters drives one branch per consumer group. Each CLK
+branch adds two inverters, so CLK_ROW, CLK_SL and CLK_REG follow CK through
+four stages. The two PCB branches are NAND2 gates of the trunk and of
+CLK_SL delayed by two hold stages. PCB therefore rises with the trunk when
+CK falls, and falls only after CLK_SL has risen and the search lines have
+had the time of the clocked gate and driver of ``sl_drv`` to fall. The
+delayed falling edge also keeps the error lines from being precharged
+before the PERR latch on CLK_REG has closed.
+
+11.1 Ports
+----------
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CK
+     - input
+     - macro clock, high for precharge
+   * - CLK_ROW
+     - output
+     - CLK of the 16 rows (32 senses) and of ``se_gen``
+   * - PCB_ROW
+     - output
+     - active-low precharge of the rows (``ml_pre``, ``perr_gate``) and of ``se_gen``
+   * - PCB_ERR
+     - output
+     - active-low precharge of the four error lines in ``err_merge``
+   * - CLK_SL
+     - output
+     - clocked gates of ``sl_drv`` (20 search lines and SLR)
+   * - CLK_REG
+     - output
+     - input latches, output register and PERR latch
+   * - VDD, VSS
+     - supply
+     - core supply and ground
+
+11.2 Loads and sizes
+--------------------
+
+``jonmatchsizer.sizing.clk_buf`` computes each branch's load at ss from
+the gates on CLK or PCB in the device tables of the consumers, their widths
+in the sizes file and the gate capacitance per um of the device data, and
+adds the wire at the column or row density of the drawn bit cell over the
+branch's run. ``sl_drv`` and ``ctrl`` have no sizes yet, so each of their
+clocked inputs is taken as the least logic pair of ``ml_sense`` (0.42 um
+NMOS and 0.84 um PMOS): 21 on CLK_SL and 30 on CLK_REG. The loads are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 20 15
+
+   * - Branch
+     - Consumers
+     - Wire run (um)
+     - Load (fF)
+   * - CLK_ROW
+     - 32 ``ml_sense``, ``se_drv``
+     - 100.6, column
+     - 177.8
+   * - PCB_ROW
+     - 16 ``ml_pre`` and ``perr_gate``, ``se_gen``
+     - 100.6, column
+     - 122.2
+   * - PCB_ERR
+     - 4 error-line precharges
+     - 55.9, column
+     - 26.5
+   * - CLK_SL
+     - 21 clocked gates
+     - 32.8, row
+     - 43.7
+   * - CLK_REG
+     - 30 latch and register inputs
+     - 55.9, column
+     - 65.7
+
+Every stage is sized back from its load at a fan-out of 4, with the PMOS
+wider than the NMOS by the ratio of their saturation currents at ss (2.23).
+The NAND2 gates take the logical effort 4/3 and a doubled NMOS. Widths are
+clamped to 0.42 um and 20 um and rounded to 0.01 um. The committed sizes
+are listed below (all lengths 0.15 um). ``row_p`` is held at the 20 um
+bound, where the fan-out would ask for 22.1 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Stage
+     - Drives
+     - NMOS (um)
+     - PMOS (um)
+   * - ``in``
+     - trunk
+     - 0.93
+     - 2.08
+   * - ``trunk``
+     - first stage of each branch, both NAND2
+     - 3.73
+     - 8.33
+   * - ``row_a``, ``row``
+     - CLK_ROW
+     - 2.32, 9.90
+     - 5.17, 20.00
+   * - ``reg_a``, ``reg``
+     - CLK_REG
+     - 0.91, 3.66
+     - 2.04, 8.17
+   * - ``sl_a``, ``sl``
+     - CLK_SL and the hold stages
+     - 0.65, 2.60
+     - 1.45, 5.81
+   * - ``hold_a``, ``hold``
+     - both NAND2
+     - 0.69, 2.76
+     - 1.54, 6.16
+   * - ``pcb_row``
+     - PCB_ROW
+     - 13.64
+     - 15.23
+   * - ``pcb_err``
+     - PCB_ERR
+     - 2.96
+     - 3.30
+
+11.3 Layout
+-----------
+
+``layout/sky130/clk_buf.tcl`` draws the cell in the row pitch of 5.59 um
+with the rails, wells and ties of the storage cells, from the column
+procedures of ``se_drv``. The stages stand in one row from CK at the left to
+PCB_ERR at the right. CKT runs on track T1 through the cell, and the
+outputs leave on metal2 columns at each stage's last output column. Every
+PMOS finger keeps to the 2.18 um that a pad on T1 leaves, and every NMOS
+finger to 1.44 um, so that the well edge clears both rows. A stage shares
+the rail column of the one before it only where both rows of that column
+are rails. The cell is 50.68 um by 5.59 um (283.30 um2 from the GDS) and is
+placed in the corner under the error column.
+
+11.4 Sign-off
+-------------
+
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
+2026-12-21 passed DRC in the KLayout deck and Magic's full rules, LVS (28
+devices and 8 ports match) and extraction (67.81 fF of wiring). Antenna
+rules were not run.
+
+11.5 Bench figures
+------------------
+
+``benches/clk_buf.sp`` runs the extracted cell with each branch loaded by
+its computed load as a lumped capacitor at every corner, from a CK of
+2.5 ns period with 40 ps edges. Delays are CK at 50 % to the branch at
+50 % in the second cycle. The skew is the largest spread of CLK_ROW, CLK_SL
+and CLK_REG over both edges, and the edge is the 10 to 90 % time of the
+slowest of these branches. The figures below come from ``signoff sim
+signoff/cam16x10_sky130.toml clk_buf --samples 0`` on 2026-12-21, without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (ps)
+     - tt
+     - ss
+     - ff
+   * - CLK_ROW rise, fall
+     - 303.2, 307.7
+     - 430.0, 430.7
+     - 239.4, 245.3
+   * - CLK_SL rise, fall
+     - 310.7, 316.8
+     - 444.6, 444.4
+     - 241.2, 252.9
+   * - CLK_REG rise, fall
+     - 303.9, 313.3
+     - 433.3, 440.0
+     - 238.3, 248.6
+   * - PCB_ROW fall (CK rising), rise (CK falling)
+     - 552.6, 249.9
+     - 805.8, 342.3
+     - 421.2, 204.6
+   * - PCB_ERR fall, rise
+     - 555.8, 251.7
+     - 811.9, 344.4
+     - 422.8, 206.9
+   * - ``clk_buf.insertion_ps``
+     - 316.8
+     - 444.6
+     - 252.9
+   * - ``clk_buf.skew_ps``
+     - 9.1
+     - 14.6
+     - 7.5
+   * - ``clk_buf.edge_ps``
+     - 123.0
+     - 164.7
+     - 103.3
+   * - ``clk_buf.pcb_hold_ps`` (PCB_ROW fall after CLK_REG rise)
+     - 248.7
+     - 372.4
+     - 182.9
+
+The crossings were run once outside CI on the same day, with ``--corner ss
+--at temp=-40`` and with ``--corner ff --at temp=100 --at vdd=1.6``. Their
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (ps)
+     - ss, -40 C
+     - ff, 100 C, 1.6 V
+   * - ``clk_buf.insertion_ps``
+     - 462.7
+     - 336.2
+   * - ``clk_buf.skew_ps``
+     - 15.7
+     - 8.8
+   * - ``clk_buf.edge_ps``
+     - 179.9
+     - 130.9
+   * - ``clk_buf.pcb_hold_ps``
+     - 375.8
+     - 262.2
+
+The logical-effort delay of the four stages to the slowest CLK branch, with
+the unit delay from half the NMOS saturation current and the parasitic
+delay from the drain capacitance of the device data, is 463 ps at ss
+against the bench's 444.6 ps. ``tests/test_clk_buf.py`` holds them within
+30 % on a fresh run, and all nine of its cases passed on 2026-12-21.
+
+Note that the insertion delay at ss is 0.44 ns, twice the 0.21 ns that the
+row benches assume from CLK to SLR. The phases are measured from the
+buffered clock at each consumer, so only the 15 ps skew enters the cycle,
+but the benches' source timing must be moved to the buffer's outputs once
+the array is built. PCB_ROW falls 376 ps after CLK_ROW rises at ss, against
+the 450 ps (``row_pre_on``) that the row bench gives the search lines, so
+the drawn ``sl_drv`` must bring its lines down within 360 ps of CLK_SL. The
+loads of ``sl_drv`` and ``ctrl`` are estimates until those cells are sized.
