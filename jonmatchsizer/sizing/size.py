@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import kits, sizes, spice, targets
 from ..netlist import errload, periphery
-from . import devices, drawn, equations, refine, word
+from . import clk_buf, devices, drawn, equations, refine, word
 
 WORDS = (2, 64)
 BITS  = (1, 16)
@@ -371,6 +371,9 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     output["refinement"] = {"evaluations": len(evaluator.candidates), "seed": seed,
                             "generations": generations, "population": population}
     output["device_data"] = data
+
+    # the clock buffer follows its consumers' chosen widths and the device data
+    output[clk_buf.SECTION] = clk_buf.section(output)
 
     # written last, through a checked temporary file, so a failed run leaves the old one
     temporary = path.with_suffix(".json.new")
