@@ -1251,6 +1251,17 @@ starts from the operating point, SE comes 15 to 20 ps later than in the
 second at tt, 40 to 48 ps at ss and 6 to 11 ps at ff (``se_first_ps``).
 The bench takes the second.
 
+The sign-off's own schematic run of the bench stops on subcircuits that it
+writes twice (a tool row of the open items). The same deck run on the
+project's schematic netlists at ss, one run a code on 2026-12-21 (14 s
+each), gives SE 805.6 ps after CLK falls at code 0, 240 ps earlier than on
+the drawn cells, and meets the target only from code 1. The schematic
+row's line falls sooner as well, but by less than SE moves, so a code
+chosen on the schematic would be one code later than the drawn cells need
+at ss.
+``tests/test_trim_command.py`` runs that deck at the stored code of ss and
+holds its SE, its low phase and its reset, but not its decision.
+
 7.4 Trim command
 ----------------
 

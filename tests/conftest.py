@@ -56,7 +56,7 @@ def _trim(folder):
             "stored": json.loads(copy.read_text())["trim"][TRIM_CORNER]}
 
 
-LONG_FIXTURES = ("word_points", "trim_sweep")
+LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim")
 LONG_KEY = pytest.StashKey[bool]()
 
 
@@ -76,12 +76,23 @@ def start_long_runs(request):
         request.getfixturevalue("long_runs")
 
 
+def _schematic_trim(folder):
+    """The trim bench on the schematic netlists at ss and its stored code, the
+    check that stands in for signoff's schematic run of the bench."""
+    netlists = folder / "netlist"
+    netlist.write("sky130", netlists, SIZES)
+    code = json.loads(SIZES.read_text())["trim"][TRIM_CORNER]
+    target, limit, entry = trim.evaluate("sky130", TRIM_CORNER, netlists, folder / "run", code)
+    return {"code": code, "target": target, "limit": limit, "entry": entry}
+
+
 @pytest.fixture(scope="session")
 def long_runs(tmp_path_factory):
-    """Both long runs, started at once in the background on first use."""
-    pool = ThreadPoolExecutor(max_workers=2)
+    """The long runs, started at once in the background on first use."""
+    pool = ThreadPoolExecutor(max_workers=3)
     runs = {"word": pool.submit(_word_points, tmp_path_factory.mktemp("word")),
-            "trim": pool.submit(_trim, tmp_path_factory.mktemp("trim"))}
+            "trim": pool.submit(_trim, tmp_path_factory.mktemp("trim")),
+            "schematic": pool.submit(_schematic_trim, tmp_path_factory.mktemp("schematic"))}
     yield runs
     pool.shutdown(wait=True)
 
@@ -94,3 +105,8 @@ def word_points(long_runs):
 @pytest.fixture(scope="session")
 def trim_sweep(long_runs):
     return long_runs["trim"].result()
+
+
+@pytest.fixture(scope="session")
+def schematic_trim(long_runs):
+    return long_runs["schematic"].result()

@@ -231,3 +231,21 @@ def test_a_code_away_from_the_sigma_run_is_noted(measured, chosen, noted):
     assert bool(note) == noted
     if noted:
         assert f"measured at code {measured}, not at code {chosen}" in note
+
+
+# ------------------------------------------------------------------------------
+# Schematic run of the bench
+# ------------------------------------------------------------------------------
+
+def test_trim_bench_runs_on_the_schematic(schematic_trim, sweep):
+    # signoff's --schematic run of the bench stops on subcircuits written
+    # twice; this run of the same deck on the project's schematic netlists
+    # stands in. Without the wiring SE comes earlier. The schematic's decision
+    # is not held, because the code is chosen on the drawn cells.
+    entry = schematic_trim["entry"]
+    code = schematic_trim["code"]
+    assert schematic_trim["target"] == pytest.approx(sweep["target"])
+    assert 0.0 < entry["se_ps"] < sweep["table"][code]["se_ps"]
+    assert figures.fits(entry, schematic_trim["limit"])
+    assert figures.reserve(entry) > 0.0
+    assert entry["pass"] in (0.0, 1.0)
