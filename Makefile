@@ -10,7 +10,7 @@ VENV   := .venv
 BUILD  := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 WORD   := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense cam_word
-CELLS  := $(WORD) se_drv se_gen
+CELLS  := $(WORD) se_drv se_gen err_merge
 STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
@@ -67,6 +67,7 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl layout/sky130/cam_cell.tcl layout/sk
 build/sky130/gds/cam_word.gds: $(WORD:%=layout/sky130/%.tcl)
 build/sky130/gds/se_drv.gds: layout/sky130/ml_sense.tcl
 build/sky130/gds/se_gen.gds: $(WORD:%=layout/sky130/%.tcl) layout/sky130/se_drv.tcl
+build/sky130/gds/err_merge.gds: layout/sky130/ml_sense.tcl layout/sky130/se_drv.tcl
 
 build: netlist gds
 

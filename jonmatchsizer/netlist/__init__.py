@@ -11,9 +11,9 @@ from pathlib import Path
 import hdl21 as h
 
 from .. import kits, sizes, targets
-from . import cam, errload, periphery, plain, segen, word
+from . import cam, errload, errmerge, periphery, plain, segen, word
 
-CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS
+CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS + (errmerge.CELL,)
 
 # Testbench loads that are not drawn cells
 LOADS = (errload.CELL, errload.TRIP)
@@ -47,6 +47,7 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
         modules.append(segen.build_driver(cell_sizes))
         modules.append(errload.build(cell_sizes))
         modules.append(errload.build_trip())
+        modules.append(errmerge.build(cell_sizes))
     except cam.SizeRuleError as error:
         raise NetlistError(f"{sizes.shown(cell_sizes.path)}: {error}") from None
     modules.append(word.build(bits))
@@ -77,6 +78,7 @@ def _check_sizes(cell_sizes):
     sections = [(cell, periphery.size_keys(cell)) for cell in periphery.CELLS]
     sections.append((segen.DRIVER, segen.size_keys()))
     sections.append((errload.SECTION, errload.size_keys()))
+    sections += list(errmerge.size_keys().items())
     for cell, keys in sections:
         if cell not in cell_sizes.sections:
             raise NetlistError(f"{label}: {cell} is missing")
@@ -145,6 +147,7 @@ def _row_parameters(kit, cell_sizes, bits):
         ("row_steps",     word_deck.STEPS),
         ("row_c_sl",      load.c_sl),
         ("row_c_err",     load.c_err_rows + load.c_err_wire),
+        ("row_c_err_wire", load.c_err_wire),
         ("row_c_perr",    load.c_perr),
         ("row_setup",     word_deck.LATCH_SETUP),
         ("row_slr_delay", segen.SLR_DELAY),
