@@ -89,8 +89,8 @@ Cperr  perr  0 10f
 .ic v(err0)={vdd} v(err1)={vdd} v(err2)={vdd} v(err3)={vdd}
 
 * NAND4 trip: a second cell with ERR0 ramped down slowly in the long low
-* phase and the other lines held high. A DC sweep of the latch found no
-* operating point without gmin stepping at ff and -40 C.
+* phase and the other lines held high. A DC sweep needed gmin stepping at
+* every point at ff and -40 C and ran for minutes.
 Vtrip  line  0 pwl(0 {vdd} {t_fall1 + 100e-9} {vdd} {t_fall1 + 900e-9} 0)
 Xtrip  line vdd vdd vdd vdd clk perrt vdd vss err_merge
 

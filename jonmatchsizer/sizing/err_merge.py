@@ -17,6 +17,7 @@ INPUT = 4e-15      # F, the latch input that the refinement put on the NAND4
 
 LEAST  = 0.42      # um
 LENGTH = 0.15      # um
+CLOCK_LENGTH = 0.50   # um, the CLKB inverter's NMOS
 GRID   = 0.01      # um
 
 KEYS = ("latch_n", "latch_p", "hold_n", "hold_p", "out_n", "out_p", "clock_n", "clock_p")
@@ -76,7 +77,11 @@ def section(table):
     drive_in = c_clocked / (2.0 * n.cgate + ratio * p.cgate)
 
     # The feedback only holds the node, and the CLKB inverter drives one
-    # clocked gate of each stage.
+    # clocked gate of each stage. Its NMOS is long, so that CLKB falls late
+    # and the input stack's NMOS still conducts for a while after CLK rises.
+    # That cut the set-up at ss from 53 to 31 ps on the schematic cell.
+    # PERR_IN cannot fall before the precharge, row_pre_on after CLK rises,
+    # so the late close takes no wrong value.
     return {
         "latch_n": _device(2.0 * drive_in),
         "latch_p": _device(ratio * drive_in),
@@ -84,7 +89,7 @@ def section(table):
         "hold_p":  _device(LEAST),
         "out_n":   _device(0.5 * drive_out),
         "out_p":   _device(ratio * drive_out),
-        "clock_n": _device(LEAST),
+        "clock_n": {"w": _device(LEAST)["w"], "l": CLOCK_LENGTH},
         "clock_p": _device(ratio * LEAST),
     }
 

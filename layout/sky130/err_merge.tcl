@@ -10,28 +10,29 @@ source [file join [file dirname [info script]] se_drv.tcl]
 # Sizes
 # ------------------------------------------------------------------------------
 
-# Section, key and least length of every device; the keeper is long
+# Section, key and kind of every device; a long device may take any length
+# on the 0.01 um grid from 0.15 um
 set ::merge_keys {
-    perr_merge precharge  0.15
-    perr_merge keeper     0.15
-    perr_merge feedback_n 0.15
-    perr_merge feedback_p 0.15
-    perr_merge nand_n     0.15
-    perr_merge nand_p     0.15
-    err_merge  latch_n    0.15
-    err_merge  latch_p    0.15
-    err_merge  hold_n     0.15
-    err_merge  hold_p     0.15
-    err_merge  out_n      0.15
-    err_merge  out_p      0.15
-    err_merge  clock_n    0.15
-    err_merge  clock_p    0.15
+    perr_merge precharge  logic
+    perr_merge keeper     long
+    perr_merge feedback_n logic
+    perr_merge feedback_p logic
+    perr_merge nand_n     logic
+    perr_merge nand_p     logic
+    err_merge  latch_n    logic
+    err_merge  latch_p    logic
+    err_merge  hold_n     logic
+    err_merge  hold_p     logic
+    err_merge  out_n      logic
+    err_merge  out_p      logic
+    err_merge  clock_n    long
+    err_merge  clock_p    logic
 }
 
 proc merge_sizes {path} {
     set sizes [sizes_read $path]
     set result [dict create]
-    foreach {section key least} $::merge_keys {
+    foreach {section key kind} $::merge_keys {
         set name $section.$key
         foreach part {w l} {
             if {[catch {dict get $sizes $section $key $part} value]} {
@@ -42,11 +43,11 @@ proc merge_sizes {path} {
             }
             set $part [snap $value]
         }
-        if {$key ne "keeper" && abs($l - 0.15) > 1e-6} {
+        if {$kind eq "logic" && abs($l - 0.15) > 1e-6} {
             error "$path: $name.l must be 0.15 um for this layout"
         }
-        if {$l < $least - 1e-6 || abs($l / 0.01 - round($l / 0.01)) > 1e-6} {
-            error "$path: $name.l must be a multiple of 0.01 um from $least um"
+        if {$l < 0.15 - 1e-6 || abs($l / 0.01 - round($l / 0.01)) > 1e-6} {
+            error "$path: $name.l must be a multiple of 0.01 um from 0.15 um"
         }
         if {$w < 0.42 - 1e-6} {
             error "$path: $name.w must be at least 0.42 um"
@@ -118,6 +119,18 @@ proc nand4_columns {tracks t_out pmost nmost} {
         }
     }
     return $columns
+}
+
+# CLKB inverter on one gate column, its NMOS long
+proc clock_columns {pmost nmost} {
+    lassign [size_of clock_p] w_p l_p
+    lassign [size_of clock_n] w_n l_n
+    set w_p [driver_single clock_p $pmost]
+    set w_n [driver_single clock_n $nmost]
+    return [list \
+        [list ckn0 [list node VDD rail] [list node VSS rail]] \
+        [list ckg0 [list gate CLK $w_p $l_p 0 ""] [list gate CLK $w_n $l_n 0 ""]] \
+        [list ckn1 [list node CLKB 3] [list node CLKB 3]]]
 }
 
 # PERR latch: the clocked input inverter with its PMOS stack before its NMOS
@@ -207,7 +220,7 @@ proc draw_err_merge {cell sizes_path} {
     lappend columns {*}[lreverse [line_columns 2 ERR2 1 ERRB2 2 $down(4)]]
     lappend columns {*}[lreverse [line_columns 3 ERR3 0 ERRB3 2 $down(4)]]
     lappend columns [list mark fall 0.50 0.34]
-    lappend columns {*}[inverter_columns ck CLK CLKB clock_p clock_n 0 3 $down(0) $up(0)]
+    lappend columns {*}[clock_columns $down(0) $up(0)]
     lappend columns {*}[latch_columns]
     lappend columns {*}[inverter_columns o PERR_B PERR out_p out_n 1 4 $down(1) $up(1)]
 
