@@ -52,7 +52,7 @@ def run_cli(*arguments):
     )
 
 
-ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen")
+ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen", "err_merge")
 
 
 @pytest.fixture(scope="module")
