@@ -1452,3 +1452,324 @@ storage cells' VRST to VDD, WL to VSS) without tie cells, and the sign-off
 runs no antenna rules. ``ml_pre`` has no VSS port, so its substrate tie
 reaches VSS by abutment only. The replica row needs its own place beside the
 array, because its columns are tied.
+
+11. Error-line merge, ``err_merge``
+===================================
+
+The 16 rows share four precharged error lines of four rows each, ``ERR0`` to
+``ERR3``. A row with a matching word and a failing parity pulls its line down
+through the 2-high stack of its ``perr_gate``. ``err_merge`` holds, for each
+line, the precharge PMOS (on while PCB is low), a keeper PMOS of 1.0 um
+length driven by a feedback inverter from the line, and one input of the
+NAND4 that merges the four lines. A falling line therefore raises the NAND4
+output ``PERR_IN``. The PERR latch that follows is transparent while CLK is
+low and holds while CLK is high, so PERR stands from CLK rising until the
+output register takes it at the next falling edge. CLKB is made inside the
+cell. The cell is drawn by ``layout/sky130/err_merge.tcl`` with the column
+procedures of ``se_drv.tcl`` and is placed at the row pitch in the strip
+between rows 7 and 8.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ERR0`` to ``ERR3``
+     - input
+     - error lines, precharged high, low after a parity error
+   * - ``PCB``
+     - input
+     - active-low precharge, as at the rows
+   * - ``CLK``
+     - input
+     - row clock; the latch is open while it is low
+   * - ``PERR``
+     - output
+     - held parity error, to the output register
+   * - ``VDD``, ``VSS``
+     - supply
+     -
+
+11.1 Devices and sizes
+----------------------
+
+The line devices keep the sizes of the ``perr_merge`` section, which the
+refinement chose for ``err_load`` (project overview, section 5.6). The latch
+takes the ``err_merge`` section, which ``jonmatchsizer.sizing.err_merge``
+computes by logical effort from the ss device data of the sizes file. The
+devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Devices
+     - Function
+     - Size key
+     - W / L (um)
+   * - ``pre0`` to ``pre3``
+     - line precharge, gate PCB
+     - ``perr_merge.precharge``
+     - 2.50 / 0.15, three fingers
+   * - ``keep0`` to ``keep3``
+     - line keeper, gate ERRB
+     - ``perr_merge.keeper``
+     - 0.42 / 1.00
+   * - ``fbn0``, ``fbp0`` to ``fbn3``, ``fbp3``
+     - feedback inverter, line to ERRB
+     - ``perr_merge.feedback_n``, ``feedback_p``
+     - 0.42, 0.42
+   * - ``na`` to ``nd``
+     - NAND4 stack, ERR0 at the output
+     - ``perr_merge.nand_n``
+     - 0.84
+   * - ``pa`` to ``pd``
+     - NAND4 PMOS
+     - ``perr_merge.nand_p``
+     - 3.27, two fingers
+   * - ``lp0``, ``lp1``
+     - latch input PMOS stack, PERR_IN then CLK
+     - ``err_merge.latch_p``
+     - 1.50
+   * - ``ln1``, ``ln0``
+     - latch input NMOS stack, CLKB then PERR_IN
+     - ``err_merge.latch_n``
+     - 1.34
+   * - ``hp0``, ``hp1``, ``hn1``, ``hn0``
+     - clocked feedback from PERR, open while CLK is high
+     - ``err_merge.hold_p``, ``hold_n``
+     - 0.42, 0.42
+   * - ``op``, ``on``
+     - output inverter, PERR_B to PERR
+     - ``err_merge.out_p``, ``out_n``
+     - 2.99 (two fingers), 0.67
+   * - ``ckp``, ``ckn``
+     - CLKB inverter
+     - ``err_merge.clock_p``, ``clock_n``
+     - 0.94 / 0.15, 0.42 / 0.50
+
+Only PERR rising is timed, so both latch stages are skewed for it. The
+clocked inverter's PMOS stack has half the strength of its NMOS stack, and
+the output inverter's NMOS half that of its PMOS. At ss the logical efforts
+of the falling and the rising edge are 1.33 and 0.84, the latch input is held
+to the 4 fF that the refinement put on the NAND4's output, and the output
+drives 10 fF for the output register and its wire. The path effort is 2.78
+and the stage effort 1.67. The feedback and the CLKB inverter take the least
+widths, the CLKB PMOS at the ss current ratio of 2.23.
+
+The CLKB inverter's NMOS is 0.50 um long, so that CLKB falls late and the
+input stack's NMOS goes on conducting for a while after CLK rises. With the
+least length the set-up at ss was 53.2 ps on the extracted cells, over the
+50 ps that the word sizing takes for the latch (``LATCH_SETUP``). On the
+schematic cell at ss a length of 0.35 um gave 42.5 ps and 0.50 um gave
+31.2 ps, and the extracted cells give 16.6 ps at 0.50 um (section 11.4),
+where the wiring of CLKB slows it further. A latch whose feedback took PERR from an inverter of its own
+gave 74.2 ps on the extracted cells. The late close takes no wrong value,
+because PERR_IN falls only after the precharge starts, ``row_pre_on`` after
+CLK rises.
+
+11.2 Layout
+-----------
+
+The cell is 30.89 um by 5.59 um, 172.68 um2, in the GDS of ``make gds`` on
+2026-12-21. It has the storage cells' rails, well edge and ties, as the
+other row cells do, and fits the 46.36 um that ``cam_word`` gives its two
+senses, ``perr_gate`` and the end strip (section 9.1). The PMOS row hangs
+from 0.75 um under the top edge and the NMOS row stands 0.70 um above the
+bottom edge, with metal1 tracks T0 to T4 0.40 um apart from 1.92 um between
+them, as in ``se_drv``. The blocks are placed from left to right as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block
+     - Tracks
+   * - line 0, line 1
+     - ERR0 T0, ERR1 T1, ERRB T2, PCB T4
+   * - NAND4
+     - ERR0 and ERR3 T0, ERR1 and ERR2 T1, PERR_IN T2
+   * - line 2, line 3 (mirrored)
+     - ERR3 T0, ERR2 T1, ERRB T2, PERR_IN T3, PCB T4
+   * - CLKB inverter and latch
+     - CLK T0, PERR_B T1, PERR_IN T2, CLKB T3, PERR T4
+
+Each line meets the NAND4 from its own side, so no two error lines share a
+track where they run side by side. PERR_IN steps up to T3 past lines 2 and 3
+and back to T2 before the latch. In the latch the input stack's PMOS and
+NMOS take columns of their own, because CLK and CLKB in one column would put
+the CLK pad under the CLKB pad, and the stack's output column between them
+keeps each pad clear of the other row's diffusion (licon.14, licon.9). The
+ports are metal2 columns over the whole height at the x places below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Port
+     - x (um)
+   * - ``PCB``
+     - 0.90
+   * - ``ERR0``, ``ERR1``
+     - 2.42, 6.69
+   * - ``ERR2``, ``ERR3``
+     - 16.78, 21.05
+   * - ``CLK``
+     - 24.09
+   * - ``PERR``
+     - 29.67
+
+The script stops with one line and exit status 2 on a missing size, a length
+other than 0.15 um (the keeper excepted) and a width that the row cannot
+hold. The input stack's PMOS, for one, has its pad on T2 and may be at most
+1.78 um wide.
+
+11.3 Sign-off
+-------------
+
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
+2026-12-21 passed DRC in the KLayout deck and Magic's full rules, matched
+36 devices and 9 ports in LVS and extracted 40.71 fF of wiring. The area
+figure ``err_merge.area_um2`` was 172.68 um2.
+
+11.4 Bench
+----------
+
+``benches/err_merge.sp`` runs the extracted ``err_merge`` with four extracted
+``perr_gate`` rows and 13.05 fF of wire on each line, ten row pitches at
+1.305 fF a pitch, as ``word.loads()`` gives the longest line. Row 1 of ERR0
+holds PE high and takes an ideal MATCH edge at the sized SE delay after CLK
+falls. MATCH returns to zero 150 ps after CLK rises, before the precharge
+starts at ``row_pre_on``. PERR carries 10 fF. CLK, PCB and MATCH follow the
+timing of ``row_params.spice``, at the 2.5 ns cycle and h = 0.33. The set-up
+is bisected in ten steps with alter on the DC source that places the MATCH
+edge, without reset. It is the least time from PERR_IN at 50 % to CLK rising
+at 50 % at which PERR still holds a 1 20 ps before the next falling edge.
+The keeper's hold is the least level of the four lines through a low phase
+of 1 us at 100 C, at the corner's process and supply, with no row pulling.
+The NAND4 trip is taken in the same run, at 100 C, from a second cell whose
+ERR0 is ramped down over 800 ns with the other lines high. A DC sweep of
+that cell needed gmin stepping at every point at ff and -40 C and did not end
+in minutes.
+
+The figures are listed below, from ``signoff sim
+signoff/cam16x10_sky130.toml err_merge --samples 0 --corner C`` on
+2026-12-21, one run at each corner on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``err_merge.perr_ps``, ERR0 at 50 % to PERR at 50 % (ps)
+     - 151.5
+     - 228.0
+     - 112.6
+   * - ``err_merge.match_ps``, MATCH to PERR (ps)
+     - 195.2
+     - 293.8
+     - 144.3
+   * - ``err_merge.input_ps``, MATCH to PERR_IN (ps)
+     - 91.5
+     - 135.1
+     - 68.3
+   * - ``err_merge.restore_ps``, CLK rising to ERR0 at 95 % (ps)
+     - 696.7
+     - 780.0
+     - 652.1
+   * - ``err_merge.setup_ps``, PERR latch set-up (ps)
+     - 9.7
+     - 16.6
+     - 6.7
+   * - ``err_merge.held_pct``, PERR before the register takes it (%)
+     - 99.98
+     - 99.97
+     - 100.00
+   * - ``err_merge.release_ps``, CLK falling to PERR falling (ps)
+     - 218.2
+     - 478.5
+     - 152.9
+   * - ``err_merge.hold_mv``, least line level at 100 C (mV)
+     - 1799.9
+     - 1599.9
+     - 1949.8
+   * - ``err_merge.trip_mv``, NAND4 trip at 100 C (mV)
+     - 1050.8
+     - 890.9
+     - 1187.7
+
+The restore includes the 450 ps from CLK rising to PCB falling. At ss the
+line is back at 95 % 45 ps before the high phase of 825 ps ends. The lines hold within 0.2 mV of VDD through the
+1 us low phase at every corner, far over the NAND4's trip. The release is
+the time for which the held PERR stays valid after CLK falls, which the
+output register's hold time must be under.
+
+The crossings were run once with the same command and ``--corner ss --at
+temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on 2026-12-21.
+The hold and the trip are taken at 100 C in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 C
+     - ff, 100 C, 1.6 V
+   * - ``err_merge.perr_ps`` (ps)
+     - 232.3
+     - 160.6
+   * - ``err_merge.match_ps`` (ps)
+     - 285.5
+     - 210.3
+   * - ``err_merge.input_ps`` (ps)
+     - 130.6
+     - 97.2
+   * - ``err_merge.restore_ps`` (ps)
+     - 814.4
+     - 687.5
+   * - ``err_merge.setup_ps`` (ps)
+     - 35.6
+     - 9.3
+   * - ``err_merge.release_ps`` (ps)
+     - 510.9
+     - 230.3
+   * - ``err_merge.hold_mv`` (mV)
+     - 1599.9
+     - 1599.9
+   * - ``err_merge.trip_mv`` (mV)
+     - 890.9
+     - 958.9
+
+At ss and -40 C the line is back at 95 % 11 ps before the high phase ends.
+
+11.5 Hand model
+---------------
+
+``jonmatchsizer.sizing.err_merge.delays`` takes the line to VDD/2 through one
+stack, as ``t_err`` does, then the NAND4's PMOS and the two latch stages,
+each with half of its input ramp. Its line load counts the wire, the four
+rows' shared drains, the pulling row's inner node and the line's devices in
+the cell. At ss it gives 172.4 ps from the line at 50 % to PERR and 213.2 ps
+from MATCH, against 228.0 ps and 293.8 ps on the extracted cells.
+``tests/test_err_merge.py`` holds both within 30 % of the bench at ss on the
+schematic netlists, where the cell has no wiring. In its run on 2026-12-21
+the schematic bench gave 194.0 ps and 254.9 ps, 11 % and 16 % over the hand
+figures, with a set-up of 31.2 ps.
+
+11.6 Open points
+----------------
+
+The four ERR columns stand at the places of section 11.2, not under the
+error column of ``cam_word``, and the array must bring each row's ERR pad to
+its line and the lines to these columns in the strip. The cell takes 30.89 um
+of the 46.36 um under the senses and the error column, which leaves 15.47 um
+for that route. The row and trim benches still load their error line with
+``err_load``, and ``parity.delay_ps`` waits for the array.

@@ -93,6 +93,7 @@ The cells and their port orders are listed below.
 | `cam_word` | given in section 5.4 |
 | `se_drv` | `LINE CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
 | `se_gen` | `SLR CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
+| `err_merge` | `ERR0 ERR1 ERR2 ERR3 PCB CLK PERR VDD VSS` |
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
@@ -297,3 +298,19 @@ The margin target of each corner comes from `signoff sim signoff/cam16x10_sky130
 ### 5.9 Trim command
 
 `jonmatchsizer trim --kit sky130 --corner ss` finds the trim code of a corner and stores it in the sizes file. It writes the netlists from the sizes file into `build/<kit>/trim/<corner>`, draws `cam_word`, `ml_sense` and `se_gen` and extracts them with `signoff extract`, so that the code is chosen on the drawn cells as the sign-off bench chooses it. It then bisects over the codes, running the trim bench once for each code that it visits and printing that code's SE delay, low phase and decision, and takes the least code that meets the corner's target. A code whose low phase, with the PERR latch's set-up, does not fit (1 - h) of the 2.5 ns cycle is refused (finding R23), as is a corner where no code meets the target; either ends the command with a one-line error and exit status 1 and leaves the sizes file as it was. An unknown kit, an unknown corner, a missing sizes file, a corner without its sigma and run, or a missing ngspice, Magic or `signoff` ends it with a one-line error and exit status 2. When the stored code differs from the code at which the corner's sigma was measured, the command says so in its last line, because the Monte Carlo run of the trim bench takes the stored code and so can only follow the trim.
+
+### 5.10 Error-line merge
+
+`err_merge` sits in the strip between rows 7 and 8, at the row pitch. For each of the four error lines it holds the precharge PMOS, gated by PCB, and a keeper PMOS of 1.0 um length driven by a feedback inverter from the line. A NAND4 merges the four lines into `PERR_IN`, which rises when a line falls, and the PERR latch that follows is transparent while CLK is low and holds while CLK is high, so PERR stands from CLK rising until the output register takes it at the next falling edge. The line devices take the `perr_merge` section, which `err_load` also uses, and the latch the `err_merge` section, which `jonmatchsizer.sizing.err_merge.section()` computes by logical effort for 10 fF on PERR from the 4 fF that the refinement left at the NAND4's output. The layout and the figures are given in the cell notes (Storage-and-compare cells, SKY130, section 11).
+
+`benches/err_merge.sp` runs the extracted cell with four extracted `perr_gate` rows and ten row pitches of wire on each line, and one row with a parity error pulling ERR0 from an ideal MATCH edge. The figures are given below.
+
+| Figure | Measured |
+|---|---|
+| `err_merge.perr_ps` | ERR0 at 50 % to PERR at 50 % at the latch output |
+| `err_merge.match_ps`, `err_merge.input_ps` | MATCH at 50 % to PERR, and to `PERR_IN` at the latch input |
+| `err_merge.restore_ps` | CLK rising to ERR0 back at 95 % of VDD after the parity error |
+| `err_merge.setup_ps` | least time from `PERR_IN` at 50 % to CLK rising at which PERR still holds a 1 through the high phase, bisected on the MATCH edge |
+| `err_merge.held_pct` | PERR 20 ps before the output register takes it, in % of VDD |
+| `err_merge.release_ps` | CLK falling to the held PERR falling, the output register's hold window |
+| `err_merge.hold_mv`, `err_merge.trip_mv` | least level of the four lines through a 1 us low phase at 100 C with no row pulling, and the NAND4 trip at 100 C |
