@@ -1486,7 +1486,7 @@ The ports are listed below.
      - active-low precharge, as at the rows
    * - ``CLK``
      - input
-     - row clock; the latch is open while it is low
+     - row clock, with the latch open while it is low
    * - ``PERR``
      - output
      - held parity error, to the output register
@@ -1625,8 +1625,8 @@ ports are metal2 columns over the whole height at the x places below.
      - 29.67
 
 The script stops with one line and exit status 2 on a missing size, a length
-other than 0.15 um (the keeper excepted) and a width that the row cannot
-hold. The input stack's PMOS, for one, has its pad on T2 and may be at most
+other than 0.15 um on any device but the keeper and the CLKB NMOS, and a
+width that the row cannot hold. The input stack's PMOS, for one, has its pad on T2 and may be at most
 1.78 um wide.
 
 11.3 Sign-off
@@ -1757,12 +1757,13 @@ At ss and -40 C the line is back at 95 % 11 ps before the high phase ends.
 stack, as ``t_err`` does, then the NAND4's PMOS and the two latch stages,
 each with half of its input ramp. Its line load counts the wire, the four
 rows' shared drains, the pulling row's inner node and the line's devices in
-the cell. At ss it gives 172.4 ps from the line at 50 % to PERR and 213.2 ps
-from MATCH, against 228.0 ps and 293.8 ps on the extracted cells.
-``tests/test_err_merge.py`` holds both within 30 % of the bench at ss on the
-schematic netlists, where the cell has no wiring. In its run on 2026-12-21
-the schematic bench gave 194.0 ps and 254.9 ps, 11 % and 16 % over the hand
-figures, with a set-up of 31.2 ps.
+the cell. At ss it gives 104.7 ps from MATCH to PERR_IN, 172.4 ps
+from the line at 50 % to PERR and 213.2 ps from MATCH to PERR, against
+135.1, 228.0 and 293.8 ps on the extracted cells. ``tests/test_err_merge.py``
+holds all three within 30 % of the bench at ss on the schematic netlists,
+where the cell has no wiring. In its run on 2026-12-21 the schematic bench
+gave 118.0, 194.0 and 254.9 ps, so the hand figures were 11 %, 11 % and 16 %
+under it, and a set-up of 31.2 ps.
 
 11.6 Open points
 ----------------
@@ -1771,5 +1772,10 @@ The four ERR columns stand at the places of section 11.2, not under the
 error column of ``cam_word``, and the array must bring each row's ERR pad to
 its line and the lines to these columns in the strip. The cell takes 30.89 um
 of the 46.36 um under the senses and the error column, which leaves 15.47 um
-for that route. The row and trim benches still load their error line with
-``err_load``, and ``parity.delay_ps`` waits for the array.
+for that route. Rows 7 and 8 were not abutted to the cell in any check, so
+its rails, well and ties are only known to follow the row grid. The row and
+trim benches still load their error line with ``err_load``, and
+``parity.delay_ps`` waits for the array. The latch stays open for the CLKB
+delay after CLK rises, which does no harm only while nothing lowers PERR_IN
+before the precharge, and the output register must hold PERR for less than
+``err_merge.release_ps`` after CLK falls, 152.9 ps at ff.

@@ -181,10 +181,11 @@ def bench_ss(written, tmp_path_factory):
                 for name in ("row_params.spice", "perr_gate.spice", "err_merge.spice")]
     deck = "\n".join([lines[0], spice.header("sky130", "ss"), *includes, *lines[1:]]) + "\n"
     return spice.run(deck, tmp_path_factory.mktemp("bench"),
-                     expect=("perr_ps", "match_ps", "setup_ps", "hold_mv", "trip_mv"))
+                     expect=("input_ps", "perr_ps", "match_ps", "setup_ps", "hold_mv", "trip_mv"))
 
 
-@pytest.mark.parametrize("figure, quantity", [("perr_ps", "perr"), ("match_ps", "match")])
+@pytest.mark.parametrize("figure, quantity", [
+    ("input_ps", "input"), ("perr_ps", "perr"), ("match_ps", "match")])
 def test_hand_delay_within_30_percent(bench_ss, table, figure, quantity):
     hand = err_merge.delays(table, "ss")[quantity] * 1e12
     measured = bench_ss[figure]

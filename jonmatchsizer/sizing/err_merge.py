@@ -123,8 +123,8 @@ def c_line(corner, table, rows=word.ERROR_ROWS):
 
 
 def delays(table, corner_name=CORNER):
-    """Hand delays in s: MATCH to the line at VDD/2, then the line at VDD/2 to
-    PERR at the latch output through the NAND4's PMOS and both latch stages."""
+    """Hand delays in s: MATCH to the line at VDD/2, the line at VDD/2 to the
+    NAND4's output through its PMOS, and on to PERR through both latch stages."""
     corner = _corner(table, corner_name)
     n, p, vdd = corner.nmos, corner.pmos, corner.vdd
     match = _width(table, "perr_gate", "match")
@@ -157,5 +157,5 @@ def delays(table, corner_name=CORNER):
 
     c_out = LOAD + n.cdrain * out_n + p.cdrain * out_p + n.cgate * hold_n + p.cgate * hold_p
     inverter = c_out * 0.5 * vdd / (p.idsat * out_p) + 0.5 * node_ramp
-    return {"line": line, "nand": nand, "latch": clocked + inverter,
+    return {"line": line, "nand": nand, "latch": clocked + inverter, "input": line + nand,
             "perr": nand + clocked + inverter, "match": line + nand + clocked + inverter}
