@@ -52,8 +52,8 @@ def run_cli(*arguments):
     )
 
 
-ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen")
-ROW_CELLS += ("clk_buf",)
+ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen", "clk_buf",
+             "err_merge")
 
 
 @pytest.fixture(scope="module")
