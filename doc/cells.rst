@@ -1706,3 +1706,242 @@ the array is built. PCB_ROW falls 376 ps after CLK_ROW rises at ss, against
 the 450 ps (``row_pre_on``) that the row bench gives the search lines, so
 the drawn ``sl_drv`` must bring its lines down within 360 ps of CLK_SL. The
 loads of ``sl_drv`` and ``ctrl`` are estimates until those cells are sized.
+
+12. Search-line driver
+======================
+
+``sl_drv`` drives the search lines SL and SLB of one column from the search
+data SD and the clock branch CLK_SL of ``clk_buf``. A static latch holds SD.
+It is transparent while CLK is high and holds through the low phase, when
+the search runs. The latch is a clocked inverter from SD to M, an inverter
+from M to Q and a clocked feedback inverter from Q to M, so Q carries the
+data and M its inverse. An inverter in the cell makes CLKB for the latch
+and for the two clocked gates. Each gate is a NAND2 of CLKB and Q (for SL)
+or M (for SLB), followed by an inverter that drives the line. While CLK is
+high both lines are low. After CLK falls SL rises for a search bit of 1 and
+SLB for a 0, which is how ``cam_bit`` compares (a stored 0 misses on SL).
+Both edges of a line pass through the same three stages: the clock
+inverter, the gate and the driver.
+
+The valid column is an instance with SD tied to VDD, so it always searches
+for 1. The parity column is an instance whose SD is fed by the search parity
+from ``par_gen``. The cell itself has no tie or select for either use.
+
+The replica line SLR of ``se_gen`` is driven by a separate cell,
+``slr_drv``, in the same pitch. It is one inverter on CLK_SL, so SLR rises
+one stage after CLK falls, ahead of the data lines, and is low while CLK is
+high. A copy of the three-stage data path would have put SLR level with the
+data lines, which moves SE later and lengthens the low phase.
+
+12.1 Ports
+----------
+
+The ports of ``sl_drv`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - SD
+     - input
+     - search bit, set up before CLK falls; VDD for the valid column, the
+       search parity from ``par_gen`` for the parity column
+   * - CLK
+     - input
+     - CLK_SL of ``clk_buf``, high for precharge
+   * - SL
+     - output
+     - search line, high in the low phase for a search bit of 1
+   * - SLB
+     - output
+     - search line, high in the low phase for a search bit of 0
+   * - VDD, VSS
+     - supply
+     - core supply and ground
+
+The ports of ``slr_drv`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - CLK_SL of ``clk_buf``
+   * - SLR
+     - output
+     - replica search line of ``se_gen``, high while CLK is low
+   * - VDD, VSS
+     - supply
+     - core supply and ground
+
+12.2 Loads and sizes
+--------------------
+
+``jonmatchsizer.sizing.sl_drv`` computes the loads at ss and sizes every
+stage by logical effort at a stage effort of 4, from the load back to CLK,
+with the PMOS at the current ratio of the device data (2.23 at ss). A line
+carries 16 compare gates of ``cam_bit.compare_search`` (0.61 um at
+1.484 fF/um) and 16 row pitches of column wire at 1.305 fF a pitch, which
+is 35.4 fF. SLR carries one compare gate and the wire of 17 pitches, from
+under row 0 to ``se_gen`` above row 15, which is 23.1 fF. The latch is at
+the least width. The sizes are listed below (all lengths 0.15 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Stage
+     - NMOS (um)
+     - PMOS (um)
+     - Load
+   * - ``sl_drv.clock``
+     - 0.43
+     - 0.97
+     - CLKB: both gates and two latch devices
+   * - ``sl_drv.latch``
+     - 0.42
+     - 0.94
+     - every latch device
+   * - ``sl_drv.gate``
+     - 0.99
+     - 1.10
+     - NAND2 with its NMOS doubled for the stack
+   * - ``sl_drv.drive``
+     - 1.97
+     - 4.40
+     - SL or SLB, 35.4 fF
+   * - ``slr_drv.drive``
+     - 1.29
+     - 2.87
+     - SLR, 23.1 fF
+
+Each column puts 3.83 fF of gates on CLK_SL and ``slr_drv`` 5.78 fF, so the
+ten columns and SLR give 44.1 fF at ss. The clock buffer was sized for
+36.8 fF of gates on this branch (section 11.2), and it must be sized again
+with these figures.
+
+12.3 Layout
+-----------
+
+``layout/sky130/slr_drv.tcl`` draws ``slr_drv`` in the 2.73 um pitch of
+``cam_bit``, with its own ties. The NMOS and PMOS are three fingers each
+(0.43 um and 0.955 um), joined by a poly bar between the rows and contacted
+right of the strips. CLK runs on metal1 across the pitch, so that the
+drivers of a row of columns share it by abutment. SLR leaves on metal2 at
+x = 1.03 um, the x of SL in ``cam_bit``, so it continues bit 0's SL of the
+replica row. The cell is 2.73 um by 3.38 um (9.23 um2 from the GDS).
+
+``sl_drv`` is not drawn yet. Its 24 devices do not fit one row in the
+2.73 um pitch, so they must be stacked, and SL and SLB must leave on
+metal2 at x = 1.03 um and 1.93 um, where ``cam_bit`` has them.
+
+12.4 Sign-off
+-------------
+
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
+2026-12-21 passed ``slr_drv`` in DRC, LVS (2 devices and 4 ports match) and
+extraction (2.63 fF of wiring). Antenna rules were not run. ``sl_drv`` has
+no layout, so it has not been signed off, and its bench is not in the
+sign-off configuration.
+
+12.5 Bench figures
+------------------
+
+``benches/sl_drv.sp`` loads each line with its computed load as a lumped
+capacitor and drives CLK from an ideal source with a 2.5 ns period, 40 ps
+edges and the row bench's high share. The first search is for a 1 and the
+second for a 0. The delays are CLK at 50 % to the line at 50 %. The line
+figure is the slowest of SL and SLB rising after CLK falls and falling after
+CLK rises, and the edge is the slowest 10 to 90 % time of either line. Because
+``sl_drv`` has no layout, the figures below come from ngspice
+runs of the deck on the schematic netlists from ``jonmatchsizer netlist
+--kit sky130`` on 2026-12-21, at the corners of the sign-off configuration
+(tt 1.8 V 25 C, ss 1.6 V 100 C, ff 1.95 V -40 C), without mismatch. The SLR
+row marked extracted used the extracted ``slr_drv`` from the sign-off run
+above with the schematic ``sl_drv``. ``signoff sim`` was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - SL rise, fall (ps)
+     - 167.4, 181.0
+     - 291.5, 329.1
+     - 109.4, 117.6
+   * - SLB rise, fall (ps)
+     - 170.4, 182.4
+     - 296.4, 333.1
+     - 111.2, 118.1
+   * - slowest line, ``sl_drv.sl_ps`` (ps)
+     - 182.4
+     - 333.1
+     - 118.1
+   * - slowest edge, ``sl_drv.edge_ps`` (ps)
+     - 101.6
+     - 161.6
+     - 69.9
+   * - SLR rise, ``sl_drv.slr_ps``, schematic (ps)
+     - 58.4
+     - 87.0
+     - 42.0
+   * - SLR rise, extracted ``slr_drv`` (ps)
+     - 60.5
+     - 91.7
+     - 44.7
+   * - peak of the idle line (mV)
+     - 0.8
+     - 0.9
+     - 0.7
+
+The plan's corner crossings were run once in the same way on the
+schematic. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (ps)
+     - ss, 1.6 V, -40 C
+     - ff, 1.6 V, 100 C
+   * - slowest line
+     - 331.8
+     - 166.6
+   * - slowest edge
+     - 189.7
+     - 97.2
+   * - SLR rise
+     - 114.1
+     - 51.5
+
+The slowest line is 333.1 ps at ss on the schematic, within the 0.42 ns
+budget. It falls 333 ps after CLK rises, within the 360 ps that the clock
+buffer leaves before PCB_ROW falls (section 11.5), but only by 27 ps, and
+the wiring of the drawn cell and the slower CLK_SL edge of ``clk_buf`` are
+not in this figure. SLR rises 87 ps after CLK falls at ss, earlier than the
+0.21 ns that the row and trim benches assume, so SE will come earlier
+against the data lines than in those benches. The trim codes must be
+chosen again with SLR at this delay.
+
+12.6 Hand calculation
+---------------------
+
+Each stage is tau (p + C_out / C_drive) with the unit delay and parasitic
+ratio of the clock buffer's model (section 11), and a NAND2 drives as an
+inverter of half its NMOS width, with twice the parasitic. The three stages
+give 353.4 ps at ss against 333.1 ps from ngspice on the schematic, 6 %
+high. The test ``tests/test_sl_drv.py`` runs the schematic at ss and holds
+the two within 30 %. For SLR the same model gives 113.9 ps against 87.0 ps,
+31 % high, because a single stage driven by a 40 ps edge sees more than the
+half saturation current that the model assumes. The SLR figure is therefore
+not held by the test.

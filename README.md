@@ -94,6 +94,8 @@ The cells and their port orders are listed below.
 | `se_drv` | `LINE CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
 | `se_gen` | `SLR CLK PCB TRIM0 TRIM1 TRIM2 SE VDD VSS` |
 | `clk_buf` | `CK CLK_ROW PCB_ROW PCB_ERR CLK_SL CLK_REG VDD VSS` |
+| `sl_drv` | `SD CLK SL SLB VDD VSS` |
+| `slr_drv` | `CLK SLR VDD VSS` |
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
