@@ -4,7 +4,7 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The sense-enable generator `se_gen`, a replica row with a 3-bit load trim, is drawn and signed off with its driver `se_drv`, the `trim` bench measures it with a word row at every code, and `jonmatchsizer trim` finds the code at a corner. The rest of the macro and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The sense-enable generator `se_gen`, a replica row with a 3-bit load trim, is drawn and signed off with its driver `se_drv`, the `trim` bench measures it with a word row at every code, and `jonmatchsizer trim` finds the code at a corner. Of the search periphery, the clock buffer `clk_buf` and the error-line merge `err_merge` with the PERR latch are drawn and signed off, each with a bench on its extraction, the replica line's gate `slr_drv` is drawn and signed off, and the search-line driver `sl_drv` is sized, netlisted and run on its schematic. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
