@@ -54,6 +54,7 @@ def run_cli(*arguments):
 
 ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen")
 ROW_CELLS += ("clk_buf",)
+ROW_CELLS += ("par_gen",)
 
 
 @pytest.fixture(scope="module")

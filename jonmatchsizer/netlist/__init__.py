@@ -11,9 +11,10 @@ from pathlib import Path
 import hdl21 as h
 
 from .. import kits, sizes, targets
-from . import cam, clkbuf, errload, periphery, plain, segen, word
+from . import cam, clkbuf, errload, pargen, periphery, plain, segen, word
 
-CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS + (clkbuf.CELL,)
+CELLS = cam.CELLS + periphery.CELLS + (word.CELL,) + segen.CELLS + (clkbuf.CELL,) \
+    + (pargen.CELL,)
 
 # Testbench loads that are not drawn cells
 LOADS = (errload.CELL, errload.TRIP)
@@ -48,6 +49,7 @@ def write(kit_name, out_dir=None, sizes_path=None, bits=word.BITS):
         modules.append(errload.build(cell_sizes))
         modules.append(errload.build_trip())
         modules.append(clkbuf.build(cell_sizes))
+        modules.append(pargen.build(cell_sizes))
     except cam.SizeRuleError as error:
         raise NetlistError(f"{sizes.shown(cell_sizes.path)}: {error}") from None
     modules.append(word.build(bits))
@@ -79,6 +81,7 @@ def _check_sizes(cell_sizes):
     sections.append((segen.DRIVER, segen.size_keys()))
     sections.append((errload.SECTION, errload.size_keys()))
     sections.append((clkbuf.CELL, clkbuf.size_keys()))
+    sections.append((pargen.CELL, pargen.size_keys()))
     for cell, keys in sections:
         if cell not in cell_sizes.sections:
             raise NetlistError(f"{label}: {cell} is missing")
