@@ -179,9 +179,3 @@ def delay(table, vdd, corner=CORNER, start="SD"):
             total += unit * (own + out / input_cap(widths, caps, stage))
     return total
 
-
-def longest(table, vdd, corner=CORNER):
-    """Input with the longer hand delay to P, and that delay in s."""
-    delays = {start: delay(table, vdd, corner, start) for start in ("SD", "SRCH")}
-    start = max(delays, key=delays.get)
-    return start, delays[start]
