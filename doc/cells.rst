@@ -1706,3 +1706,149 @@ the array is built. PCB_ROW falls 376 ps after CLK_ROW rises at ss, against
 the 450 ps (``row_pre_on``) that the row bench gives the search lines, so
 the drawn ``sl_drv`` must bring its lines down within 360 ps of CLK_SL. The
 loads of ``sl_drv`` and ``ctrl`` are estimates until those cells are sized.
+
+12. Parity tree
+===============
+
+``par_gen`` forms the parity that the parity column's search lines carry,
+so that a stored word with a correct parity matches its parity cell. The
+stored parity covers the eight data bits and the valid bit, which is 1 in
+every write and every search. The output P is therefore the XNOR of the
+eight bits of the selected word. SRCH selects the word. When SRCH is high P
+is the parity of SD, and when it is low P is the parity of WD for the write.
+
+Every stage is static CMOS. A 2:1 mux per bit (an AOI22 of SRCH, SD, SRCHB
+and WD, then an inverter) gives each selected bit in both polarities. Three
+levels of XOR2 follow, each an AOI22 of both polarities of its two inputs
+and an inverter, so that every node is again available in both polarities.
+The inverter of the last level drives P and supplies the valid bit's
+inversion. Static CMOS was chosen over transmission-gate XOR because every
+stage restores its level and the tree drives the latch wire without an
+added buffer. The select is placed at the inputs, so one tree serves both
+words. SRCH therefore reaches P through one stage more than SD.
+
+12.1 Ports
+----------
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - SD0 to SD7
+     - input
+     - search word, before the input latches
+   * - WD0 to WD7
+     - input
+     - write word
+   * - SRCH
+     - input
+     - selects SD when high and WD when low
+   * - P
+     - output
+     - parity of the selected word and a valid bit of 1, to the parity
+       column's search-data latch in ``sl_drv``
+   * - VDD, VSS
+     - supply
+     - rails
+
+12.2 Sizes
+----------
+
+``jonmatchsizer.sizing.par_gen`` sizes the path from P back to the inputs
+by logical effort at ss, with a stage effort of 4 and the PMOS at the ratio
+of the saturation currents. The load on P is two gates of 0.84 um PMOS and
+0.42 um NMOS for the latch in ``sl_drv`` (3.51 fF) and ten column pitches
+of wire at the row density of the storage cells (5.69 fF), 9.20 fF in all.
+An AOI22 input carries one NMOS and one PMOS of the listed widths, and each
+series pair has the drive of one device of half that width. Every stage
+but the output inverter and the select inverter, which drives the eight
+muxes, comes out at the least width. The widths are listed below (length
+0.15 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - NMOS w (um)
+     - PMOS w (um)
+   * - ``select`` (SRCH to SRCHB)
+     - 0.84
+     - 1.88
+   * - ``mux_aoi``, ``mux_inv``
+     - 0.42
+     - 0.94
+   * - ``xor1_aoi``, ``xor1_inv``, ``xor2_aoi``, ``xor2_inv``, ``xor3_aoi``
+     - 0.42
+     - 0.94
+   * - ``xor3_inv`` (drives P)
+     - 0.51
+     - 1.14
+
+12.3 Layout and sign-off
+------------------------
+
+``par_gen`` is not drawn yet. No GDS, area, DRC, LVS or extraction exists,
+and its DRC, LVS, extraction and bench rows are pending. The plan places it
+under row 0 in the column pitch.
+
+12.4 Bench figures
+------------------
+
+``benches/par_gen.sp`` drives SD, WD and SRCH from ideal sources with
+40 ps edges, with P loaded by the 9.20 fF of the sizing as one capacitor at
+every corner. SRCH toggles three times with WD of the other parity, then
+each SD bit rises and falls in turn. The parity delay is the longest of
+these 16 SD edges at 50 % to P at 50 %, and the SRCH delay the longer of
+its two edges. The set-up time of SD and SRCH before CLK falls is the
+longer of the two delays plus 50 ps for the set-up of the search-data
+latch, because ``sl_drv`` is not drawn yet. SD then counts through all 256
+words with SRCH high, one word each 2 ns, and ``benches/par_gen.py`` counts
+the words whose P, sampled 1.9 ns into the word, is wrong.
+
+The figures below come from ``signoff sim signoff/cam16x10_sky130.toml
+par_gen --schematic --samples 0`` on 2026-12-21, on the schematic netlist
+without mismatch. The extracted cell was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``par_gen.parity_ps``
+     - 568.5
+     - 882.1
+     - 415.1
+   * - ``par_gen.srch_ps``
+     - 610.1
+     - 916.3
+     - 457.3
+   * - ``par_gen.setup_ps``
+     - 660.1
+     - 966.3
+     - 507.3
+   * - ``par_gen.errors``
+     - 0
+     - 0
+     - 0
+
+CROSSINGS
+
+The logical-effort delay of the eight stages from SD to P, with the unit
+delay and parasitic delay of the clock buffer's hand model and an AOI22
+parasitic of four inverters, is 780 ps at ss against the bench's
+882.1 ps. ``tests/test_par_gen.py`` holds them within 30 % on a fresh
+run.
+
+Note that the set-up time is close to a third of the 2.5 ns cycle. Four of
+the eight stages are the inverters that form each level's second polarity.
+A tree of XOR and XNOR AOI22 pairs would drop them at the cost of a second
+gate per node.
