@@ -1840,13 +1840,38 @@ without mismatch. The extracted cell was not run.
      - 0
      - 0
 
-CROSSINGS
+The plan's corner crossings were run once, outside CI, with ``signoff sim
+signoff/cam16x10_sky130.toml par_gen --schematic --samples 0 --corner ss
+--at temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on
+2026-12-21, on the schematic netlist. Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 C
+     - ff, 100 C, 1.6 V
+   * - ``par_gen.parity_ps``
+     - 923.5
+     - 557.0
+   * - ``par_gen.srch_ps``
+     - 1006.0
+     - 597.4
+   * - ``par_gen.setup_ps``
+     - 1056.0
+     - 647.4
+   * - ``par_gen.errors``
+     - 0
+     - 0
 
 The logical-effort delay of the eight stages from SD to P, with the unit
 delay and parasitic delay of the clock buffer's hand model and an AOI22
 parasitic of four inverters, is 780 ps at ss against the bench's
-882.1 ps. ``tests/test_par_gen.py`` holds them within 30 % on a fresh
-run.
+882.1 ps, 11.6 % low. ``tests/test_par_gen.py`` holds them within 30 % on
+a fresh run of the schematic, and all twelve of its cases passed on
+2026-12-21. Its switch-level check of the device table gives the stored
+parity for all 256 search words.
 
 Note that the set-up time is close to a third of the 2.5 ns cycle. Four of
 the eight stages are the inverters that form each level's second polarity.
