@@ -10,7 +10,7 @@ VENV   := .venv
 BUILD  := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 WORD   := cam_bit cam_vbit cam_pbit ml_pre perr_gate ml_sense cam_word
-CELLS  := $(WORD) se_drv se_gen clk_buf
+CELLS  := $(WORD) se_drv se_gen clk_buf par_gen
 STAMP  := $(VENV)/.installed
 PIP    := $(VENV)/bin/pip
 CLI    := $(VENV)/bin/jonmatchsizer
@@ -68,6 +68,7 @@ build/sky130/gds/cam_word.gds: $(WORD:%=layout/sky130/%.tcl)
 build/sky130/gds/se_drv.gds: layout/sky130/ml_sense.tcl
 build/sky130/gds/se_gen.gds: $(WORD:%=layout/sky130/%.tcl) layout/sky130/se_drv.tcl
 build/sky130/gds/clk_buf.gds: layout/sky130/se_drv.tcl layout/sky130/ml_sense.tcl
+build/sky130/gds/par_gen.gds: layout/sky130/se_drv.tcl layout/sky130/ml_sense.tcl
 
 build: netlist gds
 
