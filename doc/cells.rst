@@ -1790,14 +1790,54 @@ muxes, comes out at the least width. The widths are listed below (length
      - 0.51
      - 1.14
 
-12.3 Layout and sign-off
-------------------------
+12.3 Layout
+-----------
 
-``par_gen`` is not drawn yet. No GDS, area, DRC, LVS or extraction exists,
-and its DRC, LVS, extraction and bench rows are pending. The plan places it
-under row 0 in the column pitch.
+``layout/sky130/par_gen.tcl`` draws the cell as one row in the row pitch of
+5.59 um, with the rails, wells and ties of the storage cells, from the
+column procedures of ``se_drv``. Every device is one finger, and each AOI22
+stands as four gate columns with its PMOS centre node joined by a bar over
+the PMOS row. The floorplan is listed below from left to right. The right
+half is the left half mirrored, so that both second-level XORs sit beside
+the last one.
 
-12.4 Bench figures
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Blocks
+   * - select
+     - SRCH inverter
+   * - left half
+     - mux 0, mux 1, XOR a0, mux 2, mux 3, XOR a1, XOR b0
+   * - centre
+     - XOR c, with the inverter that drives P
+   * - right half
+     - XOR b1, XOR a3, mux 7, mux 6, XOR a2, mux 5, mux 4
+
+Local nets run on metal1 tracks at the storage cells' match line (T0) and
+0.40 um apart above and below it (T-1 to T4). SRCH and SRCHB run on metal2
+over T0 and T1 through the whole row. The even bit's XB of each pair and
+the outputs of XORs a0 and a2 also cross on metal2, over the track of the
+metal1 piece that they join. The inputs and P leave on metal2 stubs from
+their pads on T-1 (SRCH from T0) to the bottom edge, which keeps the metal2
+over T0 to T4 free for the long nets. The script stops with one line and
+exit code 2 when a width in the sizes file does not fit the pad track of
+its gate.
+
+The cell is 62.92 um by 5.59 um. The area from the GDS, measured with the
+KLayout Python module on 2026-12-21, is 351.72 um2.
+
+12.4 Sign-off
+-------------
+
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
+2026-12-21 passed DRC in the KLayout deck and Magic's full rules, LVS (152
+devices and 20 ports match) and extraction (111.8 fF of wiring) for
+``par_gen`` and every other cell. Antenna rules were not run.
+
+12.5 Bench figures
 ------------------
 
 ``benches/par_gen.sp`` drives SD, WD and SRCH from ideal sources with
@@ -1811,69 +1851,77 @@ latch, because ``sl_drv`` is not drawn yet. SD then counts through all 256
 words with SRCH high, one word each 2 ns, and ``benches/par_gen.py`` counts
 the words whose P, sampled 1.9 ns into the word, is wrong.
 
-The figures below come from ``signoff sim signoff/cam16x10_sky130.toml
-par_gen --schematic --samples 0`` on 2026-12-21, on the schematic netlist
-without mismatch. The extracted cell was not run.
+The extracted figures come from ``signoff sim
+signoff/cam16x10_sky130.toml par_gen --samples 0`` on 2026-12-21, and the
+schematic figures from the same command with ``--schematic`` on the same
+day. Neither run includes mismatch. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 31 23 23 23
 
-   * - Figure
+   * - Figure, extracted (schematic)
      - tt
      - ss
      - ff
    * - ``par_gen.parity_ps``
-     - 568.5
-     - 882.1
-     - 415.1
+     - 806.2 (568.5)
+     - 1272.3 (882.1)
+     - 582.6 (415.1)
    * - ``par_gen.srch_ps``
-     - 610.1
-     - 916.3
-     - 457.3
+     - 948.2 (610.1)
+     - 1451.7 (916.3)
+     - 706.4 (457.3)
    * - ``par_gen.setup_ps``
-     - 660.1
-     - 966.3
-     - 507.3
+     - 998.2 (660.1)
+     - 1501.7 (966.3)
+     - 756.4 (507.3)
    * - ``par_gen.errors``
-     - 0
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
 
-The plan's corner crossings were run once, outside CI, with ``signoff sim
-signoff/cam16x10_sky130.toml par_gen --schematic --samples 0 --corner ss
---at temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on
-2026-12-21, on the schematic netlist. Their figures are listed below.
+The plan's corner crossings were run once, outside CI, on 2026-12-21 with
+``signoff sim signoff/cam16x10_sky130.toml par_gen --samples 0 --corner ss
+--at temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on the
+extracted cell, and with ``--schematic`` added on the schematic. Their
+figures are listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure
+   * - Figure, extracted (schematic)
      - ss, -40 C
      - ff, 100 C, 1.6 V
    * - ``par_gen.parity_ps``
-     - 923.5
-     - 557.0
+     - 1368.4 (923.5)
+     - 787.5 (557.0)
    * - ``par_gen.srch_ps``
-     - 1006.0
-     - 597.4
+     - 1637.6 (1006.0)
+     - 931.2 (597.4)
    * - ``par_gen.setup_ps``
-     - 1056.0
-     - 647.4
+     - 1687.6 (1056.0)
+     - 981.2 (647.4)
    * - ``par_gen.errors``
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+
+The extracted cell is 44 % slower than the schematic at ss on the parity
+path and 58 % slower on SRCH. SRCH and SRCHB each cross the 63 um of the row to
+the eight muxes, and the sizing counted the wire on P alone, so no stage
+was sized for the 111.8 fF of wiring inside the cell.
 
 The logical-effort delay of the eight stages from SD to P, with the unit
 delay and parasitic delay of the clock buffer's hand model and an AOI22
-parasitic of four inverters, is 780 ps at ss against the bench's
+parasitic of four inverters, is 780 ps at ss against the schematic bench's
 882.1 ps, 11.6 % low. ``tests/test_par_gen.py`` holds them within 30 % on
 a fresh run of the schematic, and all twelve of its cases passed on
 2026-12-21. Its switch-level check of the device table gives the stored
 parity for all 256 search words.
 
-Note that the set-up time is close to a third of the 2.5 ns cycle. Four of
+Note that the extracted set-up time at ss is 1.50 ns, 60 % of the 2.5 ns
+cycle, against 0.97 ns on the schematic. Four of
 the eight stages are the inverters that form each level's second polarity.
 A tree of XOR and XNOR AOI22 pairs would drop them at the cost of a second
 gate per node.

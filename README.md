@@ -96,7 +96,7 @@ The cells and their port orders are listed below.
 | `clk_buf` | `CK CLK_ROW PCB_ROW PCB_ERR CLK_SL CLK_REG VDD VSS` |
 | `par_gen` | `SD0 ... SD7 WD0 ... WD7 SRCH P VDD VSS` |
 
-SD and SRCH must be set up 0.97 ns before CLK falls at ss (1.06 ns at ss -40 C, 0.66 ns at tt, 0.51 ns at ff), which is the parity tree's delay on its schematic and 50 ps for the search-data latch (cell notes, section 12).
+SD and SRCH must be set up 1.50 ns before CLK falls at ss (1.69 ns at ss -40 C, 1.00 ns at tt, 0.76 ns at ff), which is the delay of the extracted parity tree and 50 ps for the search-data latch (cell notes, section 12).
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
