@@ -2272,3 +2272,222 @@ the two within 30 %. For SLR the same model gives 113.9 ps against 87.0 ps,
 31 % high, because a single stage driven by a 40 ps edge sees more than the
 half saturation current that the model assumes. The SLR figure is therefore
 not held by the test.
+
+14. Parity tree
+===============
+
+``par_gen`` forms the parity that the parity column's search lines carry,
+so that a stored word with a correct parity matches its parity cell. The
+stored parity covers the eight data bits and the valid bit, which is 1 in
+every write and every search. The output P is therefore the XNOR of the
+eight bits of the selected word. SRCH selects the word. When SRCH is high P
+is the parity of SD, and when it is low P is the parity of WD for the write.
+
+Every stage is static CMOS. A 2:1 mux per bit (an AOI22 of SRCH, SD, SRCHB
+and WD, then an inverter) gives each selected bit in both polarities. Three
+levels of XOR2 follow, each an AOI22 of both polarities of its two inputs
+and an inverter, so that every node is again available in both polarities.
+The inverter of the last level drives P and supplies the valid bit's
+inversion. Static CMOS was chosen over transmission-gate XOR because every
+stage restores its level and the tree drives the latch wire without an
+added buffer. The select is placed at the inputs, so one tree serves both
+words. SRCH therefore reaches P through one stage more than SD.
+
+14.1 Ports
+----------
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - SD0 to SD7
+     - input
+     - search word, before the input latches
+   * - WD0 to WD7
+     - input
+     - write word
+   * - SRCH
+     - input
+     - selects SD when high and WD when low
+   * - P
+     - output
+     - parity of the selected word and a valid bit of 1, to the parity
+       column's search-data latch in ``sl_drv``
+   * - VDD, VSS
+     - supply
+     - rails
+
+14.2 Sizes
+----------
+
+``jonmatchsizer.sizing.par_gen`` sizes the path from P back to the inputs
+by logical effort at ss, with a stage effort of 4 and the PMOS at the ratio
+of the saturation currents. The load on P is two gates of 0.84 um PMOS and
+0.42 um NMOS for the latch in ``sl_drv`` (3.51 fF) and ten column pitches
+of wire at the row density of the storage cells (5.69 fF), 9.20 fF in all.
+An AOI22 input carries one NMOS and one PMOS of the listed widths, and each
+series pair has the drive of one device of half that width. Every stage
+but the output inverter and the select inverter, which drives the eight
+muxes, comes out at the least width. The widths are listed below (length
+0.15 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - NMOS w (um)
+     - PMOS w (um)
+   * - ``select`` (SRCH to SRCHB)
+     - 0.84
+     - 1.88
+   * - ``mux_aoi``, ``mux_inv``
+     - 0.42
+     - 0.94
+   * - ``xor1_aoi``, ``xor1_inv``, ``xor2_aoi``, ``xor2_inv``, ``xor3_aoi``
+     - 0.42
+     - 0.94
+   * - ``xor3_inv`` (drives P)
+     - 0.51
+     - 1.14
+
+14.3 Layout
+-----------
+
+``layout/sky130/par_gen.tcl`` draws the cell as one row in the row pitch of
+5.59 um, with the rails, wells and ties of the storage cells, from the
+column procedures of ``se_drv``. Every device is one finger, and each AOI22
+stands as four gate columns with its PMOS centre node joined by a bar over
+the PMOS row. The floorplan is listed below from left to right. The right
+half is the left half mirrored, so that both second-level XORs sit beside
+the last one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Blocks
+   * - select
+     - SRCH inverter
+   * - left half
+     - mux 0, mux 1, XOR a0, mux 2, mux 3, XOR a1, XOR b0
+   * - centre
+     - XOR c, with the inverter that drives P
+   * - right half
+     - XOR b1, XOR a3, mux 7, mux 6, XOR a2, mux 5, mux 4
+
+Local nets run on metal1 tracks at the storage cells' match line (T0) and
+0.40 um apart above and below it (T-1 to T4). SRCH and SRCHB run on metal2
+over T0 and T1 through the whole row. The even bit's XB of each pair and
+the outputs of XORs a0 and a2 also cross on metal2, over the track of the
+metal1 piece that they join. The inputs and P leave on metal2 stubs from
+their pads on T-1 (SRCH from T0) to the bottom edge, which keeps the metal2
+over T0 to T4 free for the long nets. The script stops with one line and
+exit code 2 when a width in the sizes file does not fit the pad track of
+its gate.
+
+The cell is 62.92 um by 5.59 um. The area from the GDS, measured with the
+KLayout Python module on 2026-12-21, is 351.72 um2.
+
+14.4 Sign-off
+-------------
+
+``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
+2026-12-21 passed DRC in the KLayout deck and Magic's full rules, LVS (152
+devices and 20 ports match) and extraction (111.8 fF of wiring) for
+``par_gen`` and every other cell. Antenna rules were not run.
+
+14.5 Bench figures
+------------------
+
+``benches/par_gen.sp`` drives SD, WD and SRCH from ideal sources with
+40 ps edges, with P loaded by the 9.20 fF of the sizing as one capacitor at
+every corner. SRCH toggles three times with WD of the other parity, then
+each SD bit rises and falls in turn. The parity delay is the longest of
+these 16 SD edges at 50 % to P at 50 %, and the SRCH delay the longer of
+its two edges. The set-up time of SD and SRCH before CLK falls is the
+longer of the two delays plus 50 ps for the set-up of the search-data
+latch, because ``sl_drv`` is not drawn yet. SD then counts through all 256
+words with SRCH high, one word each 2 ns, and ``benches/par_gen.py`` counts
+the words whose P, sampled 1.9 ns into the word, is wrong.
+
+The extracted figures come from ``signoff sim
+signoff/cam16x10_sky130.toml par_gen --samples 0`` on 2026-12-21, and the
+schematic figures from the same command with ``--schematic`` on the same
+day. Neither run includes mismatch. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure, extracted (schematic)
+     - tt
+     - ss
+     - ff
+   * - ``par_gen.parity_ps``
+     - 806.2 (568.5)
+     - 1272.3 (882.1)
+     - 582.6 (415.1)
+   * - ``par_gen.srch_ps``
+     - 948.2 (610.1)
+     - 1451.7 (916.3)
+     - 706.4 (457.3)
+   * - ``par_gen.setup_ps``
+     - 998.2 (660.1)
+     - 1501.7 (966.3)
+     - 756.4 (507.3)
+   * - ``par_gen.errors``
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+
+The plan's corner crossings were run once, outside CI, on 2026-12-21 with
+``signoff sim signoff/cam16x10_sky130.toml par_gen --samples 0 --corner ss
+--at temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on the
+extracted cell, and with ``--schematic`` added on the schematic. Their
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, extracted (schematic)
+     - ss, -40 C
+     - ff, 100 C, 1.6 V
+   * - ``par_gen.parity_ps``
+     - 1368.4 (923.5)
+     - 787.5 (557.0)
+   * - ``par_gen.srch_ps``
+     - 1637.6 (1006.0)
+     - 931.2 (597.4)
+   * - ``par_gen.setup_ps``
+     - 1687.6 (1056.0)
+     - 981.2 (647.4)
+   * - ``par_gen.errors``
+     - 0 (0)
+     - 0 (0)
+
+The extracted cell is 44 % slower than the schematic at ss on the parity
+path and 58 % slower on SRCH. SRCH and SRCHB each cross the 63 um of the row to
+the eight muxes, and the sizing counted the wire on P alone, so no stage
+was sized for the 111.8 fF of wiring inside the cell.
+
+The logical-effort delay of the eight stages from SD to P, with the unit
+delay and parasitic delay of the clock buffer's hand model and an AOI22
+parasitic of four inverters, is 780 ps at ss against the schematic bench's
+882.1 ps, 11.6 % low. ``tests/test_par_gen.py`` holds them within 30 % on
+a fresh run of the schematic, and all twelve of its cases passed on
+2026-12-21. Its switch-level check of the device table gives the stored
+parity for all 256 search words.
+
+Note that the extracted set-up time at ss is 1.50 ns, 60 % of the 2.5 ns
+cycle, against 0.97 ns on the schematic. Four of
+the eight stages are the inverters that form each level's second polarity.
+A tree of XOR and XNOR AOI22 pairs would drop them at the cost of a second
+gate per node.

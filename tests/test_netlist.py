@@ -53,7 +53,7 @@ def run_cli(*arguments):
 
 
 ROW_CELLS = ("ml_pre", "perr_gate", "ml_sense", "cam_word", "se_drv", "se_gen", "clk_buf",
-             "err_merge", "sl_drv", "slr_drv")
+             "err_merge", "sl_drv", "slr_drv", "par_gen")
 
 
 @pytest.fixture(scope="module")

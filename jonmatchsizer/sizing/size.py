@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import kits, sizes, spice, targets
 from ..netlist import errload, periphery
-from . import clk_buf, devices, drawn, equations, err_merge, refine, sl_drv, word
+from . import clk_buf, devices, drawn, equations, err_merge, par_gen, refine, sl_drv, word
 
 WORDS = (2, 64)
 BITS  = (1, 16)
@@ -377,6 +377,7 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     output[err_merge.SECTION] = err_merge.section(output)
     output[sl_drv.SECTION] = sl_drv.section(output)
     output[sl_drv.SLR_SECTION] = sl_drv.slr_section(output)
+    output[par_gen.SECTION] = par_gen.section(output)
 
     # written last, through a checked temporary file, so a failed run leaves the old one
     temporary = path.with_suffix(".json.new")

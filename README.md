@@ -4,7 +4,7 @@ jonmatchsizer sizes, draws and characterises `cam16x10`, a 16-word by 10-bit con
 
 A word holds eight data bits, a valid bit and a parity bit. Data and valid cells are NOR compare cells on a precharged match line (ML), and the parity cell compares its stored bit with the search parity on a parity line (PL) of its own. Each row gates its parity error with its match onto shared precharged error lines, which make the macro output PERR. Every cell is drawn by the project under the logic design rules, in Magic on SKY130 and in KLayout on SG13G2.
 
-So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The sense-enable generator `se_gen`, a replica row with a 3-bit load trim, is drawn and signed off with its driver `se_drv`, the `trim` bench measures it with a word row at every code, and `jonmatchsizer trim` finds the code at a corner. Of the search periphery, the clock buffer `clk_buf` and the error-line merge `err_merge` with the PERR latch are drawn and signed off, each with a bench on its extraction, the replica line's gate `slr_drv` is drawn and signed off, and the search-line driver `sl_drv` is sized, netlisted and run on its schematic. The rest of the macro and SG13G2 are open items in `signoff/pending`.
+So far the three storage-and-compare cells of the word (`cam_bit`, `cam_vbit`, `cam_pbit`) and the row periphery (`ml_pre`, `ml_sense`, `perr_gate`) are built on SKY130, from netlist and layout to sign-off, and `jonmatchsizer size` sizes them. The word row `cam_word` is drawn from these cells and signed off, and the `row` bench measures its extracted netlist. The sense-enable generator `se_gen`, a replica row with a 3-bit load trim, is drawn and signed off with its driver `se_drv`, the `trim` bench measures it with a word row at every code, and `jonmatchsizer trim` finds the code at a corner. Of the search periphery, the clock buffer `clk_buf`, the error-line merge `err_merge` with the PERR latch and the parity generator `par_gen` are drawn and signed off, each with a bench on its extraction, and so is the replica line's gate `slr_drv`. The search-line driver `sl_drv` is sized, netlisted and run on its schematic. The rest of the macro and SG13G2 are open items in `signoff/pending`.
 
 ## 1. Fresh machine
 
@@ -97,6 +97,9 @@ The cells and their port orders are listed below.
 | `err_merge` | `ERR0 ERR1 ERR2 ERR3 PCB CLK PERR VDD VSS` |
 | `sl_drv` | `SD CLK SL SLB VDD VSS` |
 | `slr_drv` | `CLK SLR VDD VSS` |
+| `par_gen` | `SD0 ... SD7 WD0 ... WD7 SRCH P VDD VSS` |
+
+SD and SRCH must be set up 1.50 ns before CLK falls at ss (1.69 ns at ss -40 C, 1.00 ns at tt, 0.76 ns at ff), which is the delay of the extracted parity tree and 50 ps for the search-data latch (Storage-and-compare cells, SKY130, section 14).
 
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
@@ -304,7 +307,7 @@ The margin target of each corner comes from `signoff sim signoff/cam16x10_sky130
 
 ### 5.10 Error-line merge
 
-`err_merge` sits in the strip between rows 7 and 8, at the row pitch. For each of the four error lines it holds the precharge PMOS, gated by PCB, and a keeper PMOS of 1.0 um length driven by a feedback inverter from the line. A NAND4 merges the four lines into `PERR_IN`, which rises when a line falls, and the PERR latch that follows is transparent while CLK is low and holds while CLK is high, so PERR stands from CLK rising until the output register takes it at the next falling edge. The line devices take the `perr_merge` section, which `err_load` also uses, and the latch the `err_merge` section, which `jonmatchsizer.sizing.err_merge.section()` computes by logical effort for 10 fF on PERR from the 4 fF that the refinement left at the NAND4's output. The layout and the figures are given in the cell notes (Storage-and-compare cells, SKY130, section 11).
+`err_merge` sits in the strip between rows 7 and 8, at the row pitch. For each of the four error lines it holds the precharge PMOS, gated by PCB, and a keeper PMOS of 1.0 um length driven by a feedback inverter from the line. A NAND4 merges the four lines into `PERR_IN`, which rises when a line falls, and the PERR latch that follows is transparent while CLK is low and holds while CLK is high, so PERR stands from CLK rising until the output register takes it at the next falling edge. The line devices take the `perr_merge` section, which `err_load` also uses, and the latch the `err_merge` section, which `jonmatchsizer.sizing.err_merge.section()` computes by logical effort for 10 fF on PERR from the 4 fF that the refinement left at the NAND4's output. The layout and the figures are given in the cell notes (Storage-and-compare cells, SKY130, section 12).
 
 `benches/err_merge.sp` runs the extracted cell with four extracted `perr_gate` rows and ten row pitches of wire on each line, and one row with a parity error pulling ERR0 from an ideal MATCH edge. The figures are given below.
 
