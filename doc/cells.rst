@@ -1838,18 +1838,90 @@ drivers of a row of columns share it by abutment. SLR leaves on metal2 at
 x = 1.03 um, the x of SL in ``cam_bit``, so it continues bit 0's SL of the
 replica row. The cell is 2.73 um by 3.38 um (9.23 um2 from the GDS).
 
-``sl_drv`` is not drawn yet. Its 24 devices do not fit one row in the
-2.73 um pitch, so they must be stacked, and SL and SLB must leave on
-metal2 at x = 1.03 um and 1.93 um, where ``cam_bit`` has them.
+``layout/sky130/sl_drv.tcl`` draws ``sl_drv`` in the same pitch as four
+tiers of devices stacked from the bottom. Each tier has its NMOS row on a
+VSS rail and its PMOS row under a VDD rail, and every second tier is
+mirrored, so neighbouring tiers share a rail. The tiers are listed below,
+bottom first, with their heights for the sizes of section 12.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 15 35
+
+   * - Tier
+     - Devices
+     - Height (um)
+     - Rail at its top
+   * - 1
+     - latch: both clocked inverters in one row of four gates
+     - 4.38
+     - VDD, shared with tier 2
+   * - 2
+     - CLKB inverter and Q inverter, each in its own diffusion
+     - 3.55
+     - VSS, shared with tier 3
+   * - 3
+     - both NAND2 gates, sharing their VSS column
+     - 4.75
+     - VDD, shared with tier 4
+   * - 4
+     - SL and SLB drivers, one finger each, sharing their rail column
+     - 8.36
+     - VSS, the cell's top edge
+
+Every device is one finger, so the drawn widths are those of section 12.2.
+In the latch the two clock gates of each row are crossed, so CLK runs in
+poly from the NMOS gate on one side to the PMOS gate on the other between
+the rows, and CLKB is contacted above the PMOS row and below the NMOS row.
+Those two gates stand 0.48 um apart so that their poly pads clear each
+other. The PMOS rows keep 0.235 um from every poly contact (licon.9 with
+psdm.5a), which sets the gaps around the latch and the NAND pair.
+
+Signals between tiers run vertically on metal2 on the tracks listed
+below. A track serves more than one net where the nets do not overlap in
+height.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - x (um)
+     - Nets on metal2, bottom to top
+   * - 0.20
+     - VSS, joining the three VSS rails
+   * - 0.62
+     - CLK (port, from the bottom edge); SLN
+   * - 1.03
+     - Q; SL (port, to the top edge)
+   * - 1.48
+     - CLKB
+   * - 1.93
+     - SD (port, from the bottom edge); M; SLB (port, to the top edge)
+   * - 2.34
+     - SLBN
+
+The two VDD rails are joined by a metal3 strap from a stacked via at
+x = 2.36 um on the lower rail to one at x = 1.93 um on the upper rail,
+because every metal2 track is taken between them. SL and SLB leave at the
+top edge at x = 1.03 um and 1.93 um, where ``cam_bit`` has them, so the
+cell abuts under row 0 with its VSS half rail on the row's. SD and CLK
+enter at the bottom edge. Note that CLK of ``sl_drv`` is on metal2, unlike
+CLK of ``slr_drv``, so the columns' clock inputs must be joined by the
+array's routing. The cell is 2.73 um by 21.04 um, 57.44 um2 as measured
+from the GDS of ``make gds`` with the klayout module of the sign-off's
+Python. The script stops with exit code 2 and one line on stderr for a
+device narrower than 0.42 um, which cannot hold a contact column.
 
 12.4 Sign-off
 -------------
 
 ``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
 2026-12-21 passed ``slr_drv`` in DRC, LVS (2 devices and 4 ports match) and
-extraction (2.63 fF of wiring). Antenna rules were not run. ``sl_drv`` has
-no layout, so it has not been signed off, and its bench is not in the
-sign-off configuration.
+extraction (2.63 fF of wiring). A later run of the same command, after
+``sl_drv`` was drawn, passed DRC, LVS and extraction for ``sl_drv`` and
+every other cell of the configuration. Antenna and density rules were not
+run, nor were the LEF, abutment and specification checks of a full
+``signoff run``.
 
 12.5 Bench figures
 ------------------
@@ -1859,13 +1931,17 @@ capacitor and drives CLK from an ideal source with a 2.5 ns period, 40 ps
 edges and the row bench's high share. The first search is for a 1 and the
 second for a 0. The delays are CLK at 50 % to the line at 50 %. The line
 figure is the slowest of SL and SLB rising after CLK falls and falling after
-CLK rises, and the edge is the slowest 10 to 90 % time of either line. Because
-``sl_drv`` has no layout, the figures below come from ngspice
-runs of the deck on the schematic netlists from ``jonmatchsizer netlist
---kit sky130`` on 2026-12-21, at the corners of the sign-off configuration
-(tt 1.8 V 25 C, ss 1.6 V 100 C, ff 1.95 V -40 C), without mismatch. The SLR
-row marked extracted used the extracted ``slr_drv`` from the sign-off run
-above with the schematic ``sl_drv``. ``signoff sim`` was not run.
+CLK rises, and the edge is the slowest 10 to 90 % time of either line. The
+deck is the sign-off's bench ``sl_drv``. Its rows are stretch rows, and only
+``sl_drv_delay`` has a limit (420 ps).
+
+The figures below come from ``signoff sim signoff/cam16x10_sky130.toml
+sl_drv --samples 0`` on the extracted ``sl_drv`` and ``slr_drv`` of the
+sign-off run of section 12.4, and from the same command with
+``--schematic`` on the netlists of ``jonmatchsizer netlist --kit sky130``,
+both on 2026-12-21 at the configuration's corners (tt 1.8 V 25 C, ss 1.6 V
+100 C, ff 1.95 V -40 C), without mismatch. Each cell gives the schematic
+figure and then the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -1875,63 +1951,82 @@ above with the schematic ``sl_drv``. ``signoff sim`` was not run.
      - tt
      - ss
      - ff
-   * - SL rise, fall (ps)
-     - 167.4, 181.0
-     - 291.5, 329.1
-     - 109.4, 117.6
-   * - SLB rise, fall (ps)
-     - 170.4, 182.4
-     - 296.4, 333.1
-     - 111.2, 118.1
+   * - SL rise (ps)
+     - 197.1, 236.0
+     - 275.0, 335.4
+     - 156.6, 186.9
+   * - SL fall (ps)
+     - 208.7, 251.9
+     - 302.4, 376.0
+     - 162.4, 191.7
+   * - SLB rise (ps)
+     - 200.5, 236.6
+     - 279.6, 342.9
+     - 159.5, 188.1
+   * - SLB fall (ps)
+     - 210.4, 250.2
+     - 306.0, 374.8
+     - 163.2, 189.9
    * - slowest line, ``sl_drv.sl_ps`` (ps)
-     - 182.4
-     - 333.1
-     - 118.1
+     - 210.4, 251.9
+     - 306.0, 376.0
+     - 163.2, 191.7
    * - slowest edge, ``sl_drv.edge_ps`` (ps)
-     - 101.6
-     - 161.6
-     - 69.9
-   * - SLR rise, ``sl_drv.slr_ps``, schematic (ps)
-     - 58.4
-     - 87.0
-     - 42.0
-   * - SLR rise, extracted ``slr_drv`` (ps)
-     - 60.5
-     - 91.7
-     - 44.7
-   * - peak of the idle line (mV)
-     - 0.8
-     - 0.9
-     - 0.7
+     - 123.2, 120.5
+     - 162.7, 163.3
+     - 99.5, 95.3
+   * - SLR rise, ``sl_drv.slr_ps`` (ps)
+     - 66.5, 65.0
+     - 83.1, 81.9
+     - 57.4, 59.2
+   * - peak of the idle line, ``sl_drv.idle_mv`` (mV)
+     - 1.0, 1.9
+     - 1.0, 2.0
+     - 0.9, 1.8
 
-The plan's corner crossings were run once in the same way on the
-schematic. They are listed below.
+The earlier runs of the deck in ngspice outside ``signoff``, on the same
+schematic netlists, gave lower delays (333.1 ps for the slowest line at
+ss, 182.4 ps at tt and 118.1 ps at ff). The cause of the difference from
+the ``--schematic`` run was not traced, and the hand calculation of
+section 12.6 still refers to those earlier runs.
+
+The plan's corner crossings were run on the extraction with
+``signoff sim signoff/cam16x10_sky130.toml sl_drv --samples 0 --corner ss
+--at temp=-40`` and ``--corner ff --at temp=100 --at vdd=1.6`` on
+2026-12-21. They are listed below beside the earlier ngspice runs of the
+crossings on the schematic. The crossings were not run with
+``--schematic``.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure (ps)
+   * - Figure (ps), schematic (earlier ngspice) and extracted
      - ss, 1.6 V, -40 C
      - ff, 1.6 V, 100 C
    * - slowest line
-     - 331.8
-     - 166.6
+     - 331.8, 383.4
+     - 166.6, 260.5
    * - slowest edge
-     - 189.7
-     - 97.2
+     - 189.7, 177.2
+     - 97.2, 127.2
    * - SLR rise
-     - 114.1
-     - 51.5
+     - 114.1, 104.7
+     - 51.5, 63.3
 
-The slowest line is 333.1 ps at ss on the schematic, within the 0.42 ns
-budget. It falls 333 ps after CLK rises, within the 360 ps that the clock
-buffer leaves before PCB_ROW falls (section 11.5), but only by 27 ps, and
-the wiring of the drawn cell and the slower CLK_SL edge of ``clk_buf`` are
-not in this figure. SLR rises 87 ps after CLK falls at ss, earlier than the
-0.21 ns that the row and trim benches assume, so SE will come earlier
-against the data lines than in those benches. The trim codes must be
-chosen again with SLR at this delay.
+On the extraction the slowest line is 383.4 ps, at ss and -40 C, within
+the 420 ps of ``sl_drv_delay`` by 37 ps. The extraction adds 70 ps to the
+``--schematic`` figure at ss. How that is shared among the stages was not
+analysed. SL falls 376.0 ps
+after CLK rises at ss, which is 16 ps later than the 360 ps that the clock
+buffer leaves before PCB_ROW falls (section 11.5). A search line may
+therefore still be high for the first 16 ps of precharge at ss, and this
+must be resolved before the array bench is built, by sizing the gate and
+driver stages again or by moving PCB_ROW later. The slower CLK_SL edge of
+``clk_buf`` is not in these figures. SLR rises 81.9 ps after CLK falls at
+ss on the extraction, earlier than the 0.21 ns that the row and trim
+benches assume, so the trim codes must be chosen again with SLR at this
+delay.
 
 12.6 Hand calculation
 ---------------------
