@@ -209,9 +209,10 @@ proc draw_sl_drv {cell sizes_path} {
     # CLKB and Q inverters, tier 2
     # ----------------------------------------------------------------------
 
-    # CLK inverter left, M inverter right, each in its own diffusion with its
-    # gate contacted over its rail column, so that the two outputs stand
-    # side by side in the middle.
+    # CLK inverter left, M inverter right. Their widths differ, and a
+    # shared rail column would put the step within 0.25 um of a gate
+    # (poly.7), so each has its own diffusion, with its gate contacted over
+    # its rail column and the outputs side by side in the middle.
     set xa  {0.60 1.03}
     set xb  {1.55 1.98}
     set ga  0.815
@@ -253,7 +254,7 @@ proc draw_sl_drv {cell sizes_path} {
     m1_run $yn $t_q 1.55
     via1_pad $t_q $yn
 
-    # VDD shared with tier 1
+    # VDD rails of tiers 1 and 2 as one
     set y(vdd1) $h1
     cell_rect m1  0 [expr {$h1 - 0.47}] $width [expr {$h1 + 0.47}]
     cell_rect nsd 0.18 [expr {$h1 - 0.47}] [expr {$width - 0.18}] [expr {$h1 + 0.47}]
