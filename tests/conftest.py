@@ -5,6 +5,7 @@
 
 import json
 import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,7 +57,7 @@ def _trim(folder):
             "stored": json.loads(copy.read_text())["trim"][TRIM_CORNER]}
 
 
-LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim")
+LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim", "periphery_runs")
 LONG_KEY = pytest.StashKey[bool]()
 
 
@@ -86,13 +87,38 @@ def _schematic_trim(folder):
     return {"code": code, "target": target, "limit": limit, "entry": entry}
 
 
+def _signoff_sim(bench, *options):
+    """One corner of a periphery bench by signoff, at ss."""
+    return subprocess.run(["signoff", "sim", "signoff/cam16x10_sky130.toml", bench, "--samples", "0",
+                           "--corner", "ss", *options],
+                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def _schematic_bench(folder, bench, cells, expect):
+    """A periphery bench at ss on the schematic netlists, through the project's runner."""
+    netlists = folder / "netlist"
+    netlist.write("sky130", netlists, SIZES)
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    includes = [f'.include "{netlists / name}"' for name in ("row_params.spice", *cells)]
+    deck = "\n".join([lines[0], spice.header("sky130", "ss"), *includes, *lines[1:]]) + "\n"
+    return spice.run(deck, folder / "run", expect=expect)
+
+
 @pytest.fixture(scope="session")
 def long_runs(tmp_path_factory):
     """The long runs, started at once in the background on first use."""
-    pool = ThreadPoolExecutor(max_workers=3)
+    pool = ThreadPoolExecutor(max_workers=7)
     runs = {"word": pool.submit(_word_points, tmp_path_factory.mktemp("word")),
             "trim": pool.submit(_trim, tmp_path_factory.mktemp("trim")),
-            "schematic": pool.submit(_schematic_trim, tmp_path_factory.mktemp("schematic"))}
+            "schematic": pool.submit(_schematic_trim, tmp_path_factory.mktemp("schematic")),
+            "par_gen": pool.submit(_signoff_sim, "par_gen", "--schematic"),
+            "clk_buf": pool.submit(_signoff_sim, "clk_buf"),
+            "sl_drv": pool.submit(_schematic_bench, tmp_path_factory.mktemp("sl_drv"), "sl_drv",
+                                  ("sl_drv.spice", "slr_drv.spice"), ("sl_ps",)),
+            "err_merge": pool.submit(_schematic_bench, tmp_path_factory.mktemp("err_merge"),
+                                     "err_merge", ("perr_gate.spice", "err_merge.spice"),
+                                     ("input_ps", "perr_ps", "match_ps", "setup_ps", "hold_mv",
+                                      "trip_mv"))}
     yield runs
     pool.shutdown(wait=True)
 
@@ -110,3 +136,9 @@ def trim_sweep(long_runs):
 @pytest.fixture(scope="session")
 def schematic_trim(long_runs):
     return long_runs["schematic"].result()
+
+
+@pytest.fixture(scope="session")
+def periphery_runs(long_runs):
+    """The periphery benches at ss, each waited for when a test asks for it."""
+    return {name: long_runs[name] for name in ("par_gen", "clk_buf", "sl_drv", "err_merge")}

@@ -6,7 +6,6 @@
 import copy
 import json
 import re
-import subprocess
 
 import pytest
 
@@ -17,7 +16,6 @@ from jonmatchsizer.sizing import clk_buf
 ROOT   = sizes.ROOT
 TABLE  = json.loads((ROOT / "sizes" / "sky130.json").read_text())
 DECK   = ROOT / "benches" / "clk_buf.sp"
-CONFIG = "signoff/cam16x10_sky130.toml"
 SS_VDD = 1.6
 
 
@@ -80,9 +78,8 @@ def test_deck_loads_match_sizing():
 
 # Runs the extracted cell at ss. The GDS and netlists must be built first
 # (make build); without them the run fails and so does the test.
-def test_hand_delay_within_30_percent_of_ngspice():
-    result = subprocess.run(["signoff", "sim", CONFIG, "clk_buf", "--samples", "0", "--corner", "ss"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+def test_hand_delay_within_30_percent_of_ngspice(periphery_runs):
+    result = periphery_runs["clk_buf"].result()
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = re.search(r"clk_buf ss:.*?\binsertion_ps=([0-9.]+)", result.stdout)
     assert found, result.stdout[-2000:]

@@ -11,14 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from jonmatchsizer import netlist, spice
+from jonmatchsizer import netlist
 from jonmatchsizer.netlist import errmerge, readback
 from jonmatchsizer.sizing import err_merge
 
 ROOT   = Path(__file__).resolve().parents[1]
 SIZES  = ROOT / "sizes" / "sky130.json"
 SCRIPT = ROOT / "layout" / "sky130" / "err_merge.tcl"
-BENCH  = ROOT / "benches" / "err_merge.sp"
 
 TOLERANCE = 0.30
 
@@ -174,14 +173,9 @@ def test_layout_refuses_a_missing_key(tmp_path, table):
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def bench_ss(written, tmp_path_factory):
+def bench_ss(periphery_runs):
     """The bench at ss on the schematic netlists."""
-    lines = BENCH.read_text().splitlines()
-    includes = [f'.include "{written / name}"'
-                for name in ("row_params.spice", "perr_gate.spice", "err_merge.spice")]
-    deck = "\n".join([lines[0], spice.header("sky130", "ss"), *includes, *lines[1:]]) + "\n"
-    return spice.run(deck, tmp_path_factory.mktemp("bench"),
-                     expect=("input_ps", "perr_ps", "match_ps", "setup_ps", "hold_mv", "trip_mv"))
+    return periphery_runs["err_merge"].result()
 
 
 @pytest.mark.parametrize("figure, quantity", [

@@ -7,7 +7,6 @@ import copy
 import itertools
 import json
 import re
-import subprocess
 
 import pytest
 
@@ -18,7 +17,6 @@ from jonmatchsizer.sizing import par_gen, word
 ROOT   = sizes.ROOT
 TABLE  = json.loads((ROOT / "sizes" / "sky130.json").read_text())
 DECK   = ROOT / "benches" / "par_gen.sp"
-CONFIG = "signoff/cam16x10_sky130.toml"
 SS_VDD = 1.6
 
 
@@ -157,10 +155,8 @@ def test_unknown_start_fails():
 # Runs the bench at ss. The netlists must be built first (make netlist), and
 # the schematic stands in until par_gen is drawn; without the netlists the
 # run fails and so does the test.
-def test_hand_delay_within_30_percent_of_ngspice():
-    result = subprocess.run(["signoff", "sim", CONFIG, "par_gen", "--schematic", "--samples", "0",
-                             "--corner", "ss"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+def test_hand_delay_within_30_percent_of_ngspice(periphery_runs):
+    result = periphery_runs["par_gen"].result()
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = re.search(r"par_gen ss:.*?\bparity_ps=([0-9.]+)", result.stdout)
     assert found, result.stdout[-2000:]

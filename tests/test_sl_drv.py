@@ -6,9 +6,6 @@
 import copy
 import json
 import re
-import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -19,7 +16,6 @@ from jonmatchsizer.sizing import sl_drv
 ROOT   = sizes.ROOT
 TABLE  = json.loads((ROOT / "sizes" / "sky130.json").read_text())
 DECK   = ROOT / "benches" / "sl_drv.sp"
-MODELS = "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice"
 SS_VDD = 1.6
 
 
@@ -77,28 +73,9 @@ def test_deck_loads_match_sizing():
 
 # The schematic at ss against the hand model. A missing ngspice or model file
 # fails the test.
-def test_hand_delay_within_30_percent_of_ngspice(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    out = tmp_path / "netlist"
-    result = subprocess.run([sys.executable, "-m", "jonmatchsizer.cli", "netlist", "--kit", "sky130",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    run = tmp_path / "run.sp"
-    run.write_text("\n".join([
-        "* sl_drv at ss",
-        f".lib {MODELS} ss",
-        f".param vdd = {SS_VDD}",
-        ".param corner_id = 1",
-        ".temp 100",
-        f".include {out / 'row_params.spice'}",
-        f".include {out / 'sl_drv.spice'}",
-        f".include {out / 'slr_drv.spice'}",
-        f".include {DECK}",
-        ""]))
-    result = subprocess.run(["ngspice", "-b", str(run)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    found = re.search(r"^sl_ps = ([0-9.e+-]+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout[-2000:] + result.stderr[-2000:]
-    measured = float(found.group(1)) * 1e-12
+def test_hand_delay_within_30_percent_of_ngspice(periphery_runs):
+    # the bench on the schematic netlists at ss, through the project's runner
+    figures = periphery_runs["sl_drv"].result()
+    measured = figures["sl_ps"] * 1e-12
     hand = sl_drv.line_delay(TABLE, SS_VDD)
     assert abs(hand - measured) / measured < 0.30
