@@ -13,7 +13,7 @@ import pytest
 
 from jonmatchsizer import kits, netlist, spice, targets, trim
 from jonmatchsizer.measure import trim as figures
-from jonmatchsizer.sizing import drawn, equations, refine, size
+from jonmatchsizer.sizing import drawn, equations, refine, size, word
 
 ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "sky130.json"
@@ -57,7 +57,7 @@ def _trim(folder):
             "stored": json.loads(copy.read_text())["trim"][TRIM_CORNER]}
 
 
-LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim", "periphery_runs")
+LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim", "periphery_runs", "case_runs")
 LONG_KEY = pytest.StashKey[bool]()
 
 
@@ -104,10 +104,37 @@ def _schematic_bench(folder, bench, cells, expect):
     return spice.run(deck, folder / "run", expect=expect)
 
 
+WORD_CELLS = ("cam_bit", "cam_vbit", "cam_pbit", "ml_pre", "ml_sense", "perr_gate", "cam_word")
+
+
+def _word_bench(folder, bench, corner, expect):
+    """A review-case bench on the schematic word row."""
+    paths = {path.stem: path for path in netlist.write("sky130", folder / "netlist")}
+    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    includes = "".join(f'.include "{paths[cell]}"\n' for cell in WORD_CELLS)
+    deck = f"{title}\n{spice.header('sky130', corner)}{includes}{body}"
+    return spice.run(deck, folder, expect=expect)
+
+
+def _early_sense_enable(folder):
+    """The sizing's word deck at ss with SE one trim step early, on schematic rows."""
+    table = json.loads(SIZES.read_text())
+    vdd = kits.load("sky130").CORNERS["ss"].vdd
+    corner = equations.Corner.from_table(vdd, table["device_data"]["ss"], "ss")
+    se_delay = table["clock"]["se_delay_ns"] * 1e-9 * (1.0 - word.TRIM_STEP)
+    paths = netlist.write("sky130", folder / "netlist")
+    target = targets.sigmas(table, "sky130", "sizes/sky130.json")["ss"].target_mv * 1e-3
+    text = word.deck(spice.header("sky130", "ss"), paths, vdd, table, corner, se_delay,
+                     target, clean=True)
+    figures = spice.run(text, folder / "run",
+                        expect=("matcha_max", "err_min", "perr_max", "pea_max"))
+    return vdd, figures
+
+
 @pytest.fixture(scope="session")
 def long_runs(tmp_path_factory):
     """The long runs, started at once in the background on first use."""
-    pool = ThreadPoolExecutor(max_workers=7)
+    pool = ThreadPoolExecutor(max_workers=12)
     runs = {"word": pool.submit(_word_points, tmp_path_factory.mktemp("word")),
             "trim": pool.submit(_trim, tmp_path_factory.mktemp("trim")),
             "schematic": pool.submit(_schematic_trim, tmp_path_factory.mktemp("schematic")),
@@ -118,7 +145,15 @@ def long_runs(tmp_path_factory):
             "err_merge": pool.submit(_schematic_bench, tmp_path_factory.mktemp("err_merge"),
                                      "err_merge", ("perr_gate.spice", "err_merge.spice"),
                                      ("input_ps", "perr_ps", "match_ps", "setup_ps", "hold_mv",
-                                      "trip_mv"))}
+                                      "trip_mv")),
+            "early": pool.submit(_early_sense_enable, tmp_path_factory.mktemp("early"))}
+    for corner in ("ss", "ff"):
+        runs[f"vrst_{corner}"] = pool.submit(
+            _word_bench, tmp_path_factory.mktemp(f"vrst_{corner}"), "word_vrst.sp", corner,
+            ("parity_left", "pe_share", "match_share"))
+        runs[f"share_{corner}"] = pool.submit(
+            _word_bench, tmp_path_factory.mktemp(f"share_{corner}"), "err_share.sp", corner,
+            ("err_share", "held_share"))
     yield runs
     pool.shutdown(wait=True)
 
@@ -142,3 +177,10 @@ def schematic_trim(long_runs):
 def periphery_runs(long_runs):
     """The periphery benches at ss, each waited for when a test asks for it."""
     return {name: long_runs[name] for name in ("par_gen", "clk_buf", "sl_drv", "err_merge")}
+
+
+@pytest.fixture(scope="session")
+def case_runs(long_runs):
+    """The review-case runs on the schematic word row."""
+    return {name: run for name, run in long_runs.items()
+            if name == "early" or name.startswith(("vrst_", "share_"))}

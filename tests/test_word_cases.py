@@ -3,43 +3,28 @@
 # Review cases run on the generated word row
 # ------------------------------------------------------------------------------
 
-import json
-from pathlib import Path
-
 import pytest
 
-from jonmatchsizer import kits, netlist, spice, targets
-from jonmatchsizer.sizing import equations, refine, word
-
-ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("cam_bit", "cam_vbit", "cam_pbit", "ml_pre", "ml_sense", "perr_gate", "cam_word")
-
-
-def run_bench(bench, folder, corner="tt", expect=("parity_left", "pe_share", "match_share")):
-    paths = {path.stem: path for path in netlist.write("sky130", folder / "netlist")}
-    text = (ROOT / "benches" / bench).read_text()
-    title, body = text.split("\n", 1)
-    includes = "".join(f'.include "{paths[cell]}"\n' for cell in CELLS)
-    deck = f"{title}\n{spice.header('sky130', corner)}{includes}{body}"
-    return spice.run(deck, folder, expect=expect)
+from jonmatchsizer import kits
+from jonmatchsizer.sizing import refine, word
 
 
 @pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_cleared_word_fails_parity_when_its_valid_bit_is_upset(tmp_path, corner):
+def test_cleared_word_fails_parity_when_its_valid_bit_is_upset(case_runs, corner):
     # case C1: VRST clears the parity cell with the data and valid cells, so an
     # upset of the valid bit leaves a matching word whose parity line fails
-    figures = run_bench("word_vrst.sp", tmp_path, corner)
+    figures = case_runs[f"vrst_{corner}"].result()
     assert figures["parity_left"] < 0.1
     assert figures["match_share"] > 0.9
     assert figures["pe_share"] > 0.9
 
 
 @pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_eight_matching_rows_keep_the_error_line_up(tmp_path, corner):
+def test_eight_matching_rows_keep_the_error_line_up(case_runs, corner):
     # case C4: eight rows whose parity failed earlier match at once with a good
     # parity; their inner nodes are precharged, so the line keeps its charge,
     # and the keeper holds it through a 1 us low phase
-    figures = run_bench("err_share.sp", tmp_path, corner, expect=("err_share", "held_share"))
+    figures = case_runs[f"share_{corner}"].result()
     assert figures["err_share"] > 0.9
     assert figures["held_share"] > 0.9
 
@@ -48,28 +33,12 @@ def test_eight_matching_rows_keep_the_error_line_up(tmp_path, corner):
 # Word deck at the committed sizes
 # ------------------------------------------------------------------------------
 
-def committed(corner_name):
-    table = json.loads((ROOT / "sizes" / "sky130.json").read_text())
-    corner = equations.Corner.from_table(kits.load("sky130").CORNERS[corner_name].vdd,
-                                         table["device_data"][corner_name], corner_name)
-    return table, corner
-
-
-def test_early_sense_enable_latches_no_false_match(tmp_path):
+def test_early_sense_enable_latches_no_false_match(case_runs):
     # case R13: SE one trim step early at ss. Row A misses by its far-end bit
     # and its parity line fails with it; rows B and C match with a good
     # parity. Row A must not latch MATCH, so the error line keeps its charge
     # and PERR stays low. Its PE does rise, because its parity line did fail.
-    table, corner = committed("ss")
-    kit = kits.load("sky130")
-    vdd = kit.CORNERS["ss"].vdd
-    se_delay = table["clock"]["se_delay_ns"] * 1e-9 * (1.0 - word.TRIM_STEP)
-    paths = netlist.write("sky130", tmp_path / "netlist")
-    target = targets.sigmas(table, "sky130", "sizes/sky130.json")["ss"].target_mv * 1e-3
-    text = word.deck(spice.header("sky130", "ss"), paths, vdd, table, corner, se_delay,
-                     target, clean=True)
-    figures = spice.run(text, tmp_path / "run",
-                        expect=("matcha_max", "err_min", "perr_max", "pea_max"))
+    vdd, figures = case_runs["early"].result()
 
     assert figures["matcha_max"] < 0.1 * vdd
     assert figures["err_min"] > 0.9 * vdd
