@@ -2312,10 +2312,12 @@ figure and then the extracted one.
      - 0.9, 1.8
 
 The earlier runs of the deck in ngspice outside ``signoff``, on the same
-schematic netlists, gave lower delays (333.1 ps for the slowest line at
-ss, 182.4 ps at tt and 118.1 ps at ff). The cause of the difference from
-the ``--schematic`` run was not traced, and the hand calculation of
-section 13.6 still refers to those earlier runs.
+schematic netlists, gave longer delays (333.1 ps for the slowest line at
+ss, 182.4 ps at tt and 118.1 ps at ff). Those runs took the kit's model
+library by its ``.lib`` entry and ran without the project's ngspice
+settings, which the ``--schematic`` run and the project's runner share. The
+project's runner gives 306.0 ps at ss, as the ``--schematic`` run does. The
+cause of the difference was not traced further.
 
 The plan's corner crossings were run on the extraction with
 ``signoff sim signoff/cam16x10_sky130.toml sl_drv --samples 0 --corner ss
@@ -2361,9 +2363,9 @@ delay.
 Each stage is tau (p + C_out / C_drive) with the unit delay and parasitic
 ratio of the clock buffer's model (section 11), and a NAND2 drives as an
 inverter of half its NMOS width, with twice the parasitic. The three stages
-give 353.4 ps at ss against 333.1 ps from ngspice on the schematic, 6 %
-high. The test ``tests/test_sl_drv.py`` runs the schematic at ss and holds
-the two within 30 %. For SLR the same model gives 113.9 ps against 87.0 ps,
+give 353.4 ps at ss against 306.0 ps from the project's runner on the
+schematic (2026-12-21), 15 % high. The test ``tests/test_sl_drv.py`` runs
+that schematic deck at ss and holds the two within 30 %. For SLR the same model gives 113.9 ps against 87.0 ps,
 31 % high, because a single stage driven by a 40 ps edge sees more than the
 half saturation current that the model assumes. The SLR figure is therefore
 not held by the test.
