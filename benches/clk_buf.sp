@@ -101,6 +101,10 @@ let edge = max(edge_r, edge_f) * 1e12
 
 * PCB_ROW falls after the register clock rises, by the hold stages
 let hold = (pr_f - reg_r) * 1e12
+
+* margin against the search lines, which sl_drv brings down from CLK_SL
+let after_sl = (pr_f - sl_r) * 1e12
+
 let insertion = max(late_r, late_f)
 
 echo "row_rise_ps = $&d_row_r"
@@ -117,6 +121,7 @@ echo "insertion_ps = $&insertion"
 echo "skew_ps = $&skew"
 echo "edge_ps = $&edge"
 echo "pcb_hold_ps = $&hold"
+echo "pcb_after_sl_ps = $&after_sl"
 .endc
 
 .end

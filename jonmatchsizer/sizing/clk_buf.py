@@ -5,8 +5,9 @@
 
 import math
 
+from .. import kits
 from ..netlist import errload, periphery, segen
-from . import word
+from . import sl_drv, word
 
 SECTION = "clk_buf"
 CORNER  = "ss"
@@ -54,6 +55,12 @@ BRANCHES = {
 INVERTERS = ("in", "trunk", "row_a", "row", "reg_a", "reg", "sl_a", "sl", "hold_a", "hold")
 NANDS     = ("pcb_row", "pcb_err")
 NAND_EFFORT = 4.0 / 3.0
+
+# PCB_ROW must fall HOLD_MARGIN after the search lines. The hand target adds
+# HAND_ALLOWANCE because the sl_drv hand delay reads 23 ps under its
+# extraction at ss, against 8 ps for the hold chain.
+HOLD_MARGIN    = 60e-12
+HAND_ALLOWANCE = 30e-12
 
 KEYS = tuple(f"{stage}_{kind}" for stage in INVERTERS + NANDS for kind in ("n", "p"))
 
@@ -169,6 +176,33 @@ def input_cap(widths, caps, stage):
     return caps["n"] * widths[stage][0] + caps["p"] * widths[stage][1]
 
 
+def _vdd(table, corner):
+    try:
+        return kits.load(table["kit"]).CORNERS[corner].vdd
+    except (KeyError, TypeError, kits.KitError):
+        raise ClockError(f"no supply for corner {corner} of the table's kit") from None
+
+
+def _hold(widths, caps, ratio, unit, own, load, target):
+    """Size hold_a and hold so that CLK_SL rising to PCB_ROW falling takes target s."""
+    # The delay is taken in hold_a at the least width, driving a hold stage
+    # above its optimum, so the slow edge stays on SD and SLD reaches the
+    # NAND2 gates at a fan-out under 4.
+    widths["hold_a"] = (_grid(W_MIN), _grid(ratio * W_MIN))
+    first = input_cap(widths, caps, "hold_a")
+    nands = sum(input_cap(widths, caps, nand) for nand in NANDS)
+    effort = (target - _nand_fall(widths, caps, unit, own, load)) / unit - 2.0 * own
+
+    # hold / first + nands / hold = effort, larger root
+    reach = (effort * first) ** 2 - 4.0 * nands * first
+    if effort <= 0 or reach < 0:
+        raise ClockError(f"hold target of {target * 1e12:.1f} ps is shorter than the hold stages reach")
+    wn = (effort * first + math.sqrt(reach)) / 2.0 / (caps["n"] + ratio * caps["p"])
+    if wn > W_MAX:
+        raise ClockError(f"hold target of {target * 1e12:.1f} ps needs another inverter pair")
+    widths["hold"] = (_grid(wn), _grid(ratio * wn))
+
+
 def stages(table, corner=CORNER):
     """Widths (n, p) of every stage, from each branch's load back to CK."""
     caps = _gate_caps(table, corner)
@@ -182,10 +216,14 @@ def stages(table, corner=CORNER):
     for branch in NANDS:
         widths[branch] = _nand(load[branch.upper()], caps, ratio)
 
+    # hold stages, for the search lines' hand fall plus the margin
+    vdd = _vdd(table, corner)
+    unit = tau(table, vdd, corner)
+    own = parasitic(table, corner)
+    line = _line_fall(table, vdd, corner)
+    _hold(widths, caps, ratio, unit, own, load["PCB_ROW"], line + HOLD_MARGIN + HAND_ALLOWANCE)
+
     # the hold stages and their NAND inputs hang on CLK_SL
-    held = sum(input_cap(widths, caps, nand) for nand in NANDS)
-    widths["hold"] = _inverter(held, caps, ratio)
-    widths["hold_a"] = _inverter(input_cap(widths, caps, "hold"), caps, ratio)
     widths["sl"] = _inverter(load["CLK_SL"] + input_cap(widths, caps, "hold_a"), caps, ratio)
     widths["sl_a"] = _inverter(input_cap(widths, caps, "sl"), caps, ratio)
 
@@ -253,6 +291,48 @@ def insertion(table, vdd, branch, corner=CORNER):
     unit = tau(table, vdd, corner)
     own = parasitic(table, corner)
     return sum(unit * (own + out / input_cap(widths, caps, stage)) for stage, out in chain)
+
+
+def _line_fall(table, vdd, corner):
+    try:
+        return sl_drv.line_delay(table, vdd, corner)
+    except sl_drv.DriverError as error:
+        raise ClockError(str(error)) from None
+
+
+# A NAND2 with its NMOS doubled pulls down as an inverter of half that width
+def _nand_fall(widths, caps, unit, own, load):
+    drive = caps["n"] * widths["pcb_row"][0] / 2.0 + caps["p"] * widths["pcb_row"][1]
+    return unit * (2.0 * own + load / drive)
+
+
+def _pcb_fall(widths, caps, unit, own, load):
+    nands = sum(input_cap(widths, caps, nand) for nand in NANDS)
+    return unit * (own + input_cap(widths, caps, "hold") / input_cap(widths, caps, "hold_a")) \
+        + unit * (own + nands / input_cap(widths, caps, "hold")) \
+        + _nand_fall(widths, caps, unit, own, load)
+
+
+def pcb_fall(table, vdd, corner=CORNER):
+    """Logical-effort delay in s from CLK_SL rising to PCB_ROW falling."""
+    caps = _gate_caps(table, corner)
+    widths = {stage: (_width(table, SECTION, f"{stage}_n"), _width(table, SECTION, f"{stage}_p"))
+              for stage in ("hold_a", "hold") + NANDS}
+    return _pcb_fall(widths, caps, tau(table, vdd, corner), parasitic(table, corner),
+                     loads(table, corner)["PCB_ROW"])
+
+
+def hold_margin(table, vdd, corner=CORNER):
+    """Hand time in s from the search lines falling to PCB_ROW falling."""
+    return pcb_fall(table, vdd, corner) - _line_fall(table, vdd, corner)
+
+
+def check_hold(table, vdd, corner=CORNER):
+    margin = hold_margin(table, vdd, corner)
+    if margin < HOLD_MARGIN:
+        raise ClockError(f"PCB_ROW falls {margin * 1e12:.1f} ps after the search lines, "
+                         f"under the {HOLD_MARGIN * 1e12:.0f} ps margin")
+    return margin
 
 
 def longest(table, vdd, corner=CORNER):

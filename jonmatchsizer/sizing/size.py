@@ -373,10 +373,11 @@ def run(kit_name, words, bits, valid, parity, out=None, workers=None, seed=1,
     output["device_data"] = data
 
     # the periphery sized by logical effort from the chosen widths and the device data
-    output[clk_buf.SECTION] = clk_buf.section(output)
-    output[err_merge.SECTION] = err_merge.section(output)
+    # sl_drv comes first, because the hold stages of clk_buf are sized from its line fall
     output[sl_drv.SECTION] = sl_drv.section(output)
     output[sl_drv.SLR_SECTION] = sl_drv.slr_section(output)
+    output[clk_buf.SECTION] = clk_buf.section(output)
+    output[err_merge.SECTION] = err_merge.section(output)
     output[par_gen.SECTION] = par_gen.section(output)
 
     # written last, through a checked temporary file, so a failed run leaves the old one
