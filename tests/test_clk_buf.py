@@ -11,7 +11,7 @@ import pytest
 
 from jonmatchsizer import sizes
 from jonmatchsizer.netlist import clkbuf
-from jonmatchsizer.sizing import clk_buf
+from jonmatchsizer.sizing import clk_buf, sl_drv
 
 ROOT   = sizes.ROOT
 TABLE  = json.loads((ROOT / "sizes" / "sky130.json").read_text())
@@ -86,3 +86,31 @@ def test_hand_delay_within_30_percent_of_ngspice(periphery_runs):
     measured = float(found.group(1)) * 1e-12
     _, hand = clk_buf.longest(TABLE, SS_VDD)
     assert abs(hand - measured) / measured < 0.30
+
+
+def test_pcb_falls_after_search_lines_by_margin():
+    margin = clk_buf.check_hold(TABLE, SS_VDD)
+    assert margin >= clk_buf.HOLD_MARGIN
+    assert clk_buf.pcb_fall(TABLE, SS_VDD) >= sl_drv.line_delay(TABLE, SS_VDD) + clk_buf.HOLD_MARGIN
+
+
+@pytest.mark.parametrize("past, fails", [(-0.5e-12, False), (0.5e-12, True)])
+def test_hold_margin_limit(monkeypatch, past, fails):
+    fall = clk_buf.pcb_fall(TABLE, SS_VDD)
+    line = fall - clk_buf.HOLD_MARGIN + past
+    monkeypatch.setattr(sl_drv, "line_delay", lambda table, vdd, corner=sl_drv.CORNER: line)
+    if fails:
+        with pytest.raises(clk_buf.ClockError, match="under the 60 ps margin"):
+            clk_buf.check_hold(TABLE, SS_VDD)
+    else:
+        assert clk_buf.check_hold(TABLE, SS_VDD) == pytest.approx(clk_buf.HOLD_MARGIN - past)
+
+
+def test_slow_line_leaves_hold_sizes_wider():
+    table = copy.deepcopy(TABLE)
+    for kind in ("n", "p"):
+        table[sl_drv.SECTION][f"drive_{kind}"]["w"] /= 2.0
+    slow = clk_buf.stages(table)
+    assert slow["hold"][0] > clk_buf.stages(TABLE)["hold"][0]
+    table[clk_buf.SECTION] = clk_buf.section(table)
+    assert clk_buf.check_hold(table, SS_VDD) >= clk_buf.HOLD_MARGIN
