@@ -1461,10 +1461,10 @@ shared trunk of two inverters drives one branch per consumer group. Each CLK
 branch adds two inverters, so CLK_ROW, CLK_SL and CLK_REG follow CK through
 four stages. The two PCB branches are NAND2 gates of the trunk and of
 CLK_SL delayed by two hold stages. PCB therefore rises with the trunk when
-CK falls, and falls only after CLK_SL has risen and the search lines have
-had the time of the clocked gate and driver of ``sl_drv`` to fall. The
-delayed falling edge also keeps the error lines from being precharged
-before the PERR latch on CLK_REG has closed.
+CK falls, and falls only after CLK_SL has risen, the search lines driven by
+``sl_drv`` have fallen and a margin of 60 ps has passed. The delayed falling
+edge also keeps the error lines from being precharged before the PERR latch
+on CLK_REG has closed.
 
 11.1 Ports
 ----------
@@ -1544,9 +1544,26 @@ below.
 Every stage is sized back from its load at a fan-out of 4, with the PMOS
 wider than the NMOS by the ratio of their saturation currents at ss (2.23).
 The NAND2 gates take the logical effort 4/3 and a doubled NMOS. Widths are
-clamped to 0.42 um and 20 um and rounded to 0.01 um. The committed sizes
-are listed below (all lengths 0.15 um). ``row_p`` is held at the 20 um
-bound, where the fan-out would ask for 22.1 um.
+clamped to 0.42 um and 20 um and rounded to 0.01 um.
+
+The hold stages are sized for a delay instead of a fan-out. The target from
+CLK_SL rising to PCB_ROW falling is the logical-effort delay of ``sl_drv``
+from CLK to its line falling (353.4 ps at ss), plus the 60 ps margin, plus
+30 ps because that hand delay reads 23 ps under the extraction at ss while
+the hand delay of the hold chain reads 8 ps under. The target is 443.4 ps.
+``hold_a`` is kept at the least width and ``hold`` is widened above its
+optimum until the chain meets the target. The slow edge then stays on the
+internal node SD, SLD still drives the NAND2 inputs at a fan-out of 3.1,
+and CLK_SL carries a smaller load than before. A further pair of inverters
+was not chosen, because at a fan-out of 4 it adds about 230 ps at ss, more
+than the 90 ps that were needed, and would move PCB_ROW past the 500 ps
+after CLK that the row benches allow (``row_pre_on`` of 450 ps plus 50 ps).
+``tests/test_clk_buf.py`` checks that the hand delay of the committed sizes
+keeps PCB_ROW at least 60 ps behind the hand line fall, with line delays
+0.5 ps inside and outside that limit.
+
+The committed sizes are listed below (all lengths 0.15 um). ``row_p`` is
+held at the 20 um bound, where the fan-out would ask for 22.1 um.
 
 .. list-table::
    :header-rows: 1
@@ -1563,7 +1580,7 @@ bound, where the fan-out would ask for 22.1 um.
    * - ``trunk``
      - first stage of each branch, both NAND2
      - 3.73
-     - 8.33
+     - 8.32
    * - ``row_a``, ``row``
      - CLK_ROW
      - 2.32, 9.90
@@ -1574,12 +1591,12 @@ bound, where the fan-out would ask for 22.1 um.
      - 2.04, 8.17
    * - ``sl_a``, ``sl``
      - CLK_SL and the hold stages
-     - 0.65, 2.60
-     - 1.45, 5.81
+     - 0.63, 2.54
+     - 1.42, 5.66
    * - ``hold_a``, ``hold``
      - both NAND2
-     - 0.69, 2.76
-     - 1.54, 6.16
+     - 0.42, 3.53
+     - 0.94, 7.88
    * - ``pcb_row``
      - PCB_ROW
      - 13.64
@@ -1600,16 +1617,18 @@ outputs leave on metal2 columns at each stage's last output column. Every
 PMOS finger keeps to the 2.18 um that a pad on T1 leaves, and every NMOS
 finger to 1.44 um, so that the well edge clears both rows. A stage shares
 the rail column of the one before it only where both rows of that column
-are rails. The cell is 50.68 um by 5.59 um (283.30 um2 from the GDS) and is
-placed in the corner under the error column.
+are rails. The cell is 51.27 um by 5.59 um (286.60 um2, measured on the GDS
+of ``make gds`` of 2026-12-21 with the KLayout Python module) and is placed
+in the corner under the error column.
 
 11.4 Sign-off
 -------------
 
 ``signoff run signoff/cam16x10_sky130.toml --only drc,lvs,pex`` on
-2026-12-21 passed DRC in the KLayout deck and Magic's full rules, LVS (28
-devices and 8 ports match) and extraction (67.81 fF of wiring). Antenna
-rules were not run.
+2026-12-21, after the hold stages were sized for the line fall, passed DRC
+in the KLayout deck and Magic's full rules, LVS (36 devices match, the
+circuits match uniquely) and extraction (68.85 fF of wiring) for this cell
+and the 13 others. Antenna and density rules were not run.
 
 11.5 Bench figures
 ------------------
@@ -1620,8 +1639,10 @@ its computed load as a lumped capacitor at every corner, from a CK of
 50 % in the second cycle. The skew is the largest spread of CLK_ROW, CLK_SL
 and CLK_REG over both edges, and the edge is the 10 to 90 % time of the
 slowest of these branches. The figures below come from ``signoff sim
-signoff/cam16x10_sky130.toml clk_buf --samples 0`` on 2026-12-21, without
-mismatch.
+signoff/cam16x10_sky130.toml clk_buf --samples 0`` on 2026-12-21, run on
+the extraction of the sized hold stages, without mismatch.
+``clk_buf.pcb_after_sl_ps`` is the time from CLK_SL rising to PCB_ROW
+falling, which is read against the line fall of ``sl_drv``.
 
 .. list-table::
    :header-rows: 1
@@ -1633,44 +1654,48 @@ mismatch.
      - ff
    * - CLK_ROW rise, fall
      - 303.2, 307.7
-     - 430.0, 430.7
-     - 239.4, 245.3
+     - 430.1, 430.8
+     - 239.4, 245.4
    * - CLK_SL rise, fall
-     - 310.7, 316.8
-     - 444.6, 444.4
-     - 241.2, 252.9
+     - 312.8, 317.4
+     - 447.9, 445.4
+     - 242.4, 253.3
    * - CLK_REG rise, fall
      - 303.9, 313.3
-     - 433.3, 440.0
+     - 433.4, 440.1
      - 238.3, 248.6
    * - PCB_ROW fall (CK rising), rise (CK falling)
-     - 552.6, 249.9
-     - 805.8, 342.3
-     - 421.2, 204.6
+     - 611.9, 250.1
+     - 916.7, 330.2
+     - 458.5, 204.9
    * - PCB_ERR fall, rise
-     - 555.8, 251.7
-     - 811.9, 344.4
-     - 422.8, 206.9
+     - 614.9, 252.0
+     - 922.5, 327.4
+     - 460.0, 207.1
    * - ``clk_buf.insertion_ps``
-     - 316.8
-     - 444.6
-     - 252.9
+     - 317.4
+     - 447.9
+     - 253.3
    * - ``clk_buf.skew_ps``
-     - 9.1
-     - 14.6
-     - 7.5
+     - 9.7
+     - 17.8
+     - 8.0
    * - ``clk_buf.edge_ps``
-     - 123.0
-     - 164.7
-     - 103.3
+     - 124.1
+     - 166.5
+     - 104.2
    * - ``clk_buf.pcb_hold_ps`` (PCB_ROW fall after CLK_REG rise)
-     - 248.7
-     - 372.4
-     - 182.9
+     - 308.0
+     - 483.2
+     - 220.2
+   * - ``clk_buf.pcb_after_sl_ps`` (PCB_ROW fall after CLK_SL rise)
+     - 299.1
+     - 468.8
+     - 216.1
 
 The crossings were run once outside CI on the same day, with ``--corner ss
---at temp=-40`` and with ``--corner ff --at temp=100 --at vdd=1.6``. Their
-figures are listed below.
+--at temp=-40`` and with ``--corner ff --at temp=100 --at vdd=1.6``, also
+with ``--samples 0``. Their figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1680,32 +1705,41 @@ figures are listed below.
      - ss, -40 C
      - ff, 100 C, 1.6 V
    * - ``clk_buf.insertion_ps``
-     - 462.7
-     - 336.2
+     - 464.1
+     - 336.6
    * - ``clk_buf.skew_ps``
-     - 15.7
-     - 8.8
+     - 16.9
+     - 9.2
    * - ``clk_buf.edge_ps``
-     - 179.9
-     - 130.9
+     - 181.8
+     - 131.9
    * - ``clk_buf.pcb_hold_ps``
-     - 375.8
-     - 262.2
+     - 475.0
+     - 311.7
+   * - ``clk_buf.pcb_after_sl_ps``
+     - 459.8
+     - 307.1
+
+The extracted line of ``sl_drv`` falls 376.0 ps after CLK at ss and 383.4 ps
+at ss and -40 C (section 13.5), so PCB_ROW now falls 92.8 ps and 76.4 ps
+after the search lines at these two points. PCB_ROW falls 486.6 ps after
+CLK_ROW rises at ss and 476.5 ps at ss and -40 C, and PCB_ERR 492.5 ps and
+481.5 ps, all within the 500 ps allowed by ``row_pre_on``. At ff, 100 C
+and 1.6 V the line falls 260.5 ps after CLK, so the margin there is 46.6
+ps. That crossing lies outside the ss requirement, but its margin is short
+of 60 ps and must be reviewed with the array bench.
 
 The logical-effort delay of the four stages to the slowest CLK branch, with
 the unit delay from half the NMOS saturation current and the parasitic
-delay from the drain capacitance of the device data, is 463 ps at ss
-against the bench's 444.6 ps. ``tests/test_clk_buf.py`` holds them within
-30 % on a fresh run, and all nine of its cases passed on 2026-12-21.
+delay from the drain capacitance of the device data, is 463 ps at ss.
+``tests/test_clk_buf.py`` holds it within 30 % of the bench on a fresh run.
 
-Note that the insertion delay at ss is 0.44 ns, twice the 0.21 ns that the
+Note that the insertion delay at ss is 0.45 ns, twice the 0.21 ns that the
 row benches assume from CLK to SLR. The phases are measured from the
-buffered clock at each consumer, so only the 15 ps skew enters the cycle,
+buffered clock at each consumer, so only the 18 ps skew enters the cycle,
 but the benches' source timing must be moved to the buffer's outputs once
-the array is built. PCB_ROW falls 376 ps after CLK_ROW rises at ss, against
-the 450 ps (``row_pre_on``) that the row bench gives the search lines, so
-the drawn ``sl_drv`` must bring its lines down within 360 ps of CLK_SL. The
-loads of ``sl_drv`` and ``ctrl`` are estimates until those cells are sized.
+the array is built. The loads of ``sl_drv`` and ``ctrl`` on CLK_SL and
+CLK_REG are estimates until those cells are sized into this section.
 
 12. Error-line merge, ``err_merge``
 ===================================
@@ -2345,11 +2379,11 @@ On the extraction the slowest line is 383.4 ps, at ss and -40 C, within
 the 420 ps of ``sl_drv_delay`` by 37 ps. The extraction adds 70 ps to the
 ``--schematic`` figure at ss. How that is shared among the stages was not
 analysed. SL falls 376.0 ps
-after CLK rises at ss, which is 16 ps later than the 360 ps that the clock
-buffer leaves before PCB_ROW falls (section 11.5). A search line may
-therefore still be high for the first 16 ps of precharge at ss, and this
-must be resolved before the array bench is built, by sizing the gate and
-driver stages again or by moving PCB_ROW later. The slower CLK_SL edge of
+after CLK rises at ss. The hold stages of the clock buffer are sized from
+this cell's hand line delay (section 11.2), and PCB_ROW now falls 468.8 ps
+after CLK_SL rises at ss and 459.8 ps at ss and -40 C (section 11.5), so the
+search lines are low 92.8 ps and 76.4 ps before the row precharge starts.
+The slower CLK_SL edge of
 ``clk_buf`` is not in these figures. SLR rises 81.9 ps after CLK falls at
 ss on the extraction, earlier than the 0.21 ns that the row and trim
 benches assume, so the trim codes must be chosen again with SLR at this
