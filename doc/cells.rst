@@ -1733,7 +1733,7 @@ The logical-effort delay of the four stages to the slowest CLK branch, with
 the unit delay from half the NMOS saturation current and the parasitic
 delay from the drain capacitance of the device data, is 463 ps at ss.
 ``tests/test_clk_buf.py`` holds it within 30 % of the bench on a fresh run.
-On 2026-12-21 its 16 cases passed, with those of ``tests/test_sl_drv.py``,
+On 2026-12-21 its 13 cases passed, with those of ``tests/test_sl_drv.py``,
 ``tests/test_netlist.py`` and ``tests/test_sizes.py`` (72 in all).
 
 Note that the insertion delay at ss is 0.45 ns, twice the 0.21 ns that the
