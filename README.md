@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 15.2 minutes on 2026-12-21 from a clean clone with an empty HOME (set-up 61 s, build 13 s, tests 326 s, sign-off 510 s), while a layout job of another branch shared the cores. The tests start the two long runs that several tests share (the sizing deck on the drawn row at both ss temperatures, and the trim command with a run of every code) with the first test and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt and the `trim` bench at each corner. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put this check near 60 minutes there, past the 40 minutes that the 8-core machine is allowed, and the full macro's further still.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 18.7 minutes on 2026-12-21 from a clean clone with an empty HOME, with the cores otherwise free (set-up 59 s, build 19 s, tests 411 s, sign-off 634 s). The tests start the runs that they share (the sizing deck on the drawn row at both ss temperatures, the trim command with a run of every code, the trim deck on the schematic, the periphery benches at ss and the word row's review cases) with the first test, in the background, and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt, the `trim` bench at each corner and the five periphery benches. The tests alone take 6.7 minutes there, so a machine three times slower would pass the 7 minutes allowed for them. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put the whole check near 70 minutes there, past the 40 minutes allowed on the 8-core machine.
 
 ## 2. Tools
 
@@ -44,7 +44,7 @@ The make targets are listed below.
 .venv/bin/jonmatchsizer size --kit sky130 --words 16 --bits 8 --valid --parity --generations 5
 ```
 
-It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. The committed sizes come from a run with five generations after the first, 80 evaluations, which took 967 s on the 8-core machine on 2026-12-21, against an aim of 60 s. Each evaluation draws and extracts the word row at its sizes before ngspice runs it, and the sizing notes (Sizing of the word row) say where the time goes. The same notes give the method and the figures. The sizes feed the cell layouts, so `make build` follows the command.
+It prints its progress and a table of the hand model against ngspice, and rewrites `sizes/sky130.json`, which is committed. Words from 2 to 64 and bits from 1 to 16 are accepted. A value outside, an unknown kit, a missing model library or a missing ngspice ends it with a one-line error and exit status 2, and leaves the sizes file as it was. The committed sizes come from a run with five generations after the first, 80 evaluations, which took 967 s on the 8-core machine on 2026-12-21, against an aim of 60 s. Each evaluation draws and extracts the word row at its sizes before ngspice runs it, and the sizing notes (Sizing of the word row) say where the time goes. The same notes give the method and the figures. After the refinement the command sizes the search periphery by logical effort from the chosen widths and the device data, with no further ngspice runs: the search-line driver and the replica line's gate, then the clock buffer, whose hold stages are sized so that PCB falls 60 ps after the search lines at ss by the hand model, the PERR latch of `err_merge` and the parity generator (`jonmatchsizer/sizing/sl_drv.py`, `clk_buf.py`, `err_merge.py`, `par_gen.py`). The sizes feed the cell layouts, so `make build` follows the command.
 
 ## 3. Kits
 
