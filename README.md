@@ -99,8 +99,6 @@ The cells and their port orders are listed below.
 | `slr_drv` | `CLK SLR VDD VSS` |
 | `par_gen` | `SD0 ... SD7 WD0 ... WD7 SRCH P VDD VSS` |
 
-SD and SRCH must be set up 1.50 ns before CLK falls at ss (1.69 ns at ss -40 C, 1.00 ns at tt, 0.76 ns at ff), which is the delay of the extracted parity tree and 50 ps for the search-data latch (Storage-and-compare cells, SKY130, section 14).
-
 Each periphery cell takes its sizes from the section of the sizes file that carries its name. The netlist command stops with a one-line error when one of these sections or one of its devices is missing (`sizes/sky130.json: ml_sense.drive_n is missing`).
 
 ### 5.1 Storage cells
@@ -320,3 +318,25 @@ The margin target of each corner comes from `signoff sim signoff/cam16x10_sky130
 | `err_merge.held_pct` | PERR 20 ps before the output register takes it, in % of VDD |
 | `err_merge.release_ps` | CLK falling to the held PERR falling, the output register's hold window |
 | `err_merge.hold_mv`, `err_merge.trip_mv` | least level of the four lines through a 1 us low phase at 100 C with no row pulling, and the NAND4 trip at 100 C |
+
+### 5.11 Macro interface
+
+The macro's pins are those of the jonmatchsizer architecture, section 3. The timing that the drawn periphery sets so far is given below, from the extracted cells at ss (Storage-and-compare cells, SKY130, sections 11 to 14, runs of 2026-12-21). A pin without a figure has no drawn path yet.
+
+| Pin | Direction | Width | Function | Timing at ss |
+|---|---|---|---|---|
+| CLK | input | 1 | high: precharge; falling edge: search or write | 447.9 ps from CK to the row, search-line and register branches of `clk_buf`, 17.8 ps skew between them |
+| SRCH | input | 1 | search in this cycle | set-up 1.50 ns before CLK falls (parity tree and 50 ps of latch) |
+| WE | input | 1 | write in this cycle (SRCH low) | |
+| SD | input | 8 | search data | set-up 1.50 ns before CLK falls (1.69 ns at ss -40 C, 1.00 ns at tt, 0.76 ns at ff) |
+| WA | input | 4 | write address | |
+| WD | input | 8 | write data | |
+| WPINV | input | 1 | write the inverted parity | |
+| VRST | input | 1 | clears every valid bit | |
+| TRIM | input | 3 | sense-enable delay code | one code per corner in the sizes file (section 4) |
+| HIT | output | 1 | at least one valid row matches | |
+| MA | output | 4 | highest matching address | |
+| PERR | output | 1 | a matching row has a parity error | PERR latch set-up 16.6 ps before CLK rises; held 478.5 ps after CLK falls |
+| VDD, VSS | supply | | core supply and ground | |
+
+The set-up of SD and SRCH is the delay of the extracted parity tree, whose own wiring its sizing did not count, and 50 ps for the search-data latch. It takes 60 % of the 2.5 ns cycle at ss and is an open point of `par_gen`.
