@@ -61,7 +61,9 @@ LONG_FIXTURES = ("word_points", "trim_sweep", "schematic_trim", "periphery_runs"
 LONG_KEY = pytest.StashKey[bool]()
 
 
-# Tests that wait for a long run go last, so the others run meanwhile
+# Tests that wait for a long run go last, so the others run meanwhile. The
+# hook runs after -k and -m have deselected, so a subset starts only its own.
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
     waiting = [item for item in items
                if any(name in item.fixturenames for name in LONG_FIXTURES)]

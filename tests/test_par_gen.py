@@ -6,7 +6,10 @@
 import copy
 import itertools
 import json
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -163,3 +166,57 @@ def test_hand_delay_within_30_percent_of_ngspice(periphery_runs):
     measured = float(found.group(1)) * 1e-12
     hand = par_gen.delay(TABLE, SS_VDD)
     assert abs(hand - measured) / measured < 0.30
+
+
+# ------------------------------------------------------------------------------
+# Post script of the bench
+# ------------------------------------------------------------------------------
+
+POST = ROOT / "benches" / "par_gen.py"
+SWEEP, WORD, SAMPLE, VDD = 21e-9, 2e-9, 1.9e-9, 1.6
+
+
+def sweep_table(path, wrong=(), words=256, columns=9):
+    """A wrdata table with one sample per word, P right but for the words in wrong."""
+    lines = []
+    for word in range(words):
+        at = SWEEP + word * WORD + SAMPLE
+        parity = (bin(word).count("1") + 1) % 2
+        if word in wrong:
+            parity ^= 1
+        values = [parity] + [(word >> bit) & 1 for bit in range(8)]
+        lines.append(" ".join(f"{at + 1e-12:.9e} {VDD * value:.3f}" for value in values[:columns]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def post(folder, vdd=VDD):
+    environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_DIR": str(folder)}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("wrong, errors", [((), 0), ((0,), 1), ((5, 255), 2)])
+def test_post_counts_wrong_words(tmp_path, wrong, errors):
+    sweep_table(tmp_path / "parity.txt", wrong)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == f"errors = {errors}"
+
+
+@pytest.mark.parametrize("damage", ["short", "garbled", "columns", "missing", "no_vdd"])
+def test_post_fails_on_a_bad_table(tmp_path, damage):
+    table = tmp_path / "parity.txt"
+    if damage == "short":
+        sweep_table(table, words=255)
+    elif damage == "columns":
+        sweep_table(table, columns=8)
+    elif damage != "missing":
+        sweep_table(table)
+    if damage == "garbled":
+        table.write_text(table.read_text().replace("e-", "x-", 1))
+    result = post(tmp_path, vdd=None if damage == "no_vdd" else VDD)
+    assert result.returncode == 1
+    assert result.stderr.startswith("par_gen: ")
+    assert "errors" not in result.stdout
