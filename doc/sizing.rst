@@ -1387,8 +1387,11 @@ change with the corner.
 ---------------
 
 The testbenches hold the data search lines at 0.42 ns and SLR at 0.21 ns
-after CLK falls at every corner, the ss delays of the plan's budget, until
-``sl_drv`` and ``ctrl`` are drawn. At ff the data lines would come earlier
-and the code would fall. The 50 ps set-up of the PERR latch is a budget
+after CLK falls at every corner, the ss delays of the plan's budget. The
+drawn ``sl_drv`` and ``slr_drv`` give 376.0 ps and 81.9 ps at ss on their
+extraction (Storage-and-compare cells, SKY130, section 13.5), so SLR comes
+earlier than the benches assume, and the codes must be chosen again once
+the benches take the drawn periphery. At ff the data lines come earlier
+as well. The 50 ps set-up of the PERR latch is a budget
 figure until ``err_merge`` is drawn. At ss the stored code is 0, the least,
 so the trim cannot move SE earlier there.
