@@ -1727,7 +1727,7 @@ CLK_ROW rises at ss and 476.5 ps at ss and -40 C, and PCB_ERR 492.5 ps and
 481.5 ps, all within the 500 ps allowed by ``row_pre_on``. At ff, 100 C
 and 1.6 V the line falls 260.5 ps after CLK, so the margin there is 46.6
 ps. That crossing lies outside the ss requirement, but its margin is short
-of 60 ps and must be reviewed with the array bench.
+of 60 ps. It has not been run on an array bench, which is not built yet.
 
 The logical-effort delay of the four stages to the slowest CLK branch, with
 the unit delay from half the NMOS saturation current and the parasitic

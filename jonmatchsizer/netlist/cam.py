@@ -63,14 +63,24 @@ def devices(cell):
 
 
 def build(cell, sizes):
-    module = h.Module(name=cell)
-    for port in ports(cell):
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
-
+    module = shell(cell, ports(cell), INTERNAL)
     place(module, devices(cell), sizes["cam_bit"])
     return module
+
+
+def shell(name, ports, internal):
+    """An empty module with its ports and internal nets."""
+    module = h.Module(name=name)
+    for port in ports:
+        module.add(h.Port(name=port))
+    for signal in internal:
+        module.add(h.Signal(name=signal))
+    return module
+
+
+def table_keys(table):
+    """The sizes keys of a device table, in the order of first use."""
+    return tuple(dict.fromkeys(row[-1] for row in table))
 
 
 def place(module, table, section):

@@ -3,9 +3,7 @@
 # Clock buffer: trunk and one branch per consumer group
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
-
-from .cam import place
+from .cam import place, shell, table_keys
 
 CELL = "clk_buf"
 
@@ -48,14 +46,10 @@ DEVICES = (
 
 
 def size_keys():
-    return tuple(dict.fromkeys(row[-1] for row in DEVICES))
+    return table_keys(DEVICES)
 
 
 def build(sizes):
-    module = h.Module(name=CELL)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
+    module = shell(CELL, PORTS, INTERNAL)
     place(module, DEVICES, sizes[CELL])
     return module

@@ -3,10 +3,9 @@
 # Testbench loads: error-line periphery and trip reference
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
 import sky130_hdl21 as sky
 
-from .cam import PRIMITIVES, place
+from .cam import PRIMITIVES, place, shell, table_keys
 
 CELL = "err_load"
 SECTION = "perr_merge"
@@ -43,24 +42,17 @@ DEVICES = (
 
 
 def size_keys():
-    return tuple(dict.fromkeys(row[-1] for row in DEVICES))
+    return table_keys(DEVICES)
 
 
 def build(sizes):
-    module = h.Module(name=CELL)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
+    module = shell(CELL, PORTS, INTERNAL)
     place(module, DEVICES, sizes[SECTION])
     return module
 
 
 def build_trip():
-    module = h.Module(name=TRIP)
-    for port in ("X", "VDD", "VSS"):
-        module.add(h.Port(name=port))
-    module.add(h.Signal(name="N"))
+    module = shell(TRIP, ("X", "VDD", "VSS"), ("N",))
     params = sky.Sky130MosParams(w=TRIP_WIDTH, l=TRIP_LENGTH)
     for name, drain, source in (("top", module.X, module.N), ("bottom", module.N, module.VSS)):
         module.add(PRIMITIVES["n"](params)(d=drain, g=module.VDD, s=source, b=module.VSS),

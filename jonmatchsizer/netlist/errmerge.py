@@ -3,9 +3,7 @@
 # Error-line merge: precharges, keepers, NAND4 and PERR latch
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
-
-from .cam import place
+from .cam import place, shell, table_keys
 
 CELL    = "err_merge"
 LINES   = "perr_merge"
@@ -62,16 +60,12 @@ LINE_DEVICES = tuple(row for index in range(4) for row in line_devices(index)) +
 
 
 def size_keys():
-    return {LINES: tuple(dict.fromkeys(row[-1] for row in LINE_DEVICES)),
-            SECTION: tuple(dict.fromkeys(row[-1] for row in LATCH))}
+    return {LINES: table_keys(LINE_DEVICES),
+            SECTION: table_keys(LATCH)}
 
 
 def build(sizes):
-    module = h.Module(name=CELL)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
+    module = shell(CELL, PORTS, INTERNAL)
     place(module, LINE_DEVICES, sizes[LINES])
     place(module, LATCH, sizes[SECTION])
     return module

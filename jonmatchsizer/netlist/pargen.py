@@ -3,9 +3,7 @@
 # Parity tree with write/search select
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
-
-from .cam import place
+from .cam import place, shell, table_keys
 
 CELL = "par_gen"
 BITS = 8
@@ -69,14 +67,10 @@ INTERNAL = tuple(dict.fromkeys(
 
 
 def size_keys():
-    return tuple(dict.fromkeys(row[-1] for row in DEVICES))
+    return table_keys(DEVICES)
 
 
 def build(sizes):
-    module = h.Module(name=CELL)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
+    module = shell(CELL, PORTS, INTERNAL)
     place(module, DEVICES, sizes[CELL])
     return module

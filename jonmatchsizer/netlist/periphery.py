@@ -3,9 +3,7 @@
 # Row precharge, sense and parity error cells
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
-
-from .cam import place
+from .cam import place, shell, table_keys
 
 CELLS = ("ml_pre", "perr_gate", "ml_sense")
 
@@ -121,15 +119,11 @@ DEVICES = {
 # ------------------------------------------------------------------------------
 
 def size_keys(cell):
-    return tuple(dict.fromkeys(row[-1] for row in DEVICES[cell]))
+    return table_keys(DEVICES[cell])
 
 
 def build(cell, sizes):
-    module = h.Module(name=cell)
-    for port in PORTS[cell]:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL[cell]:
-        module.add(h.Signal(name=signal))
+    module = shell(cell, PORTS[cell], INTERNAL[cell])
 
     place(module, DEVICES[cell], sizes[cell])
     return module

@@ -122,11 +122,7 @@ def size_keys():
 def build_driver(sizes):
     section = {key: sizes["ml_sense"][key] for key in FRONT_KEYS}
     section.update({key: sizes[DRIVER][key] for key in KEYS})
-    module = h.Module(name=DRIVER)
-    for port in DRIVER_PORTS:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL:
-        module.add(h.Signal(name=signal))
+    module = cam.shell(DRIVER, DRIVER_PORTS, INTERNAL)
     cam.place(module, DEVICES, section)
     return module
 

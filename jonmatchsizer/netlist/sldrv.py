@@ -3,9 +3,7 @@
 # Search-line driver of one column and the replica line
 # ------------------------------------------------------------------------------
 
-import hdl21 as h
-
-from .cam import place
+from .cam import place, shell, table_keys
 
 CELL     = "sl_drv"
 SLR_CELL = "slr_drv"
@@ -62,14 +60,10 @@ DEVICES = {
 
 
 def size_keys(cell):
-    return tuple(dict.fromkeys(row[-1] for row in DEVICES[cell]))
+    return table_keys(DEVICES[cell])
 
 
 def build(cell, sizes):
-    module = h.Module(name=cell)
-    for port in PORTS[cell]:
-        module.add(h.Port(name=port))
-    for signal in INTERNAL[cell]:
-        module.add(h.Signal(name=signal))
+    module = shell(cell, PORTS[cell], INTERNAL[cell])
     place(module, DEVICES[cell], sizes[cell])
     return module

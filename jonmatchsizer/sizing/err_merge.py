@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # sizing/err_merge.py
-# PERR latch sizes and the merge delay by hand
+# PERR latch sizes and the hand model of the merge delay
 # ------------------------------------------------------------------------------
 
 import math

@@ -91,84 +91,9 @@ proc draw_clk_buf {cell sizes_path} {
     append_block columns [nand_columns pr SLD CKT PCB_ROW NPR pcb_row_p pcb_row_n {2 1 3} $down(3) $up(1)]
     append_block columns [nand_columns pe SLD CKT PCB_ERR NPE pcb_err_p pcb_err_n {2 1 3} $down(3) $up(1)]
 
-    set xs [place_columns $columns 0.65]
-    foreach column $columns at $xs {
-        set name [lindex $column [expr {[lindex $column 0] eq "mark" ? 1 : 0}]]
-        set x($name) $at
-    }
-    set width [snap [expr {ceil(([lindex $xs end] + 0.145 + 0.48) * 100.0 - 1e-6) / 100.0}]]
-
-    # ----------------------------------------------------------------------
-    # Diffusion and gates
-    # ----------------------------------------------------------------------
-
-    foreach row {p n} index {1 2} {
-        set strip {}
-        set previous ""
-        set spans($row) [dict create]
-        foreach column $columns at $xs {
-            set item [lindex $column $index]
-            if {$item eq ""} {
-                continue
-            }
-            if {[item_kind $item] eq "node" && $previous eq "node"} {
-                set spans($row) [dict merge $spans($row) [draw_strip $row $strip]]
-                set strip {}
-            }
-            if {[item_kind $item] eq "node"} {
-                set net [expr {[lindex $item 2] eq "none" ? "" : [lindex $item 1]}]
-                lappend strip [list node $at $net]
-            } else {
-                lappend strip [list gate $at [lindex $item 2] [lindex $item 3]]
-            }
-            set previous [item_kind $item]
-        }
-        set spans($row) [dict merge $spans($row) [draw_strip $row $strip]]
-    }
-
-    set tallest(p) 0
-    set tallest(n) 0
-    foreach column $columns at $xs {
-        lassign $column name p n
-        if {[item_kind $p] eq "gate" || [item_kind $n] eq "gate"} {
-            draw_gates $at [expr {[item_kind $p] eq "gate" ? $p : ""}] [expr {[item_kind $n] eq "gate" ? $n : ""}]
-        }
-        foreach row {p n} item [list $p $n] {
-            if {[item_kind $item] eq "gate"} {
-                set tallest($row) [expr {max($tallest($row), [lindex $item 2])}]
-            }
-        }
-    }
-
-    # ----------------------------------------------------------------------
-    # Rails, taps and well
-    # ----------------------------------------------------------------------
-
-    paint_rect m1 0 0 $width $rail
-    paint_rect m1 0 [expr {$yvdd - 0.145}] $width [expr {$yvdd + 0.145}]
-    paint_rect psd 0.135 0.135 [expr {$width - 0.135}] 0.375
-    paint_rect nsd 0.18 [expr {$height - 0.47}] [expr {$width - 0.18}] [expr {$height - 0.18}]
-
-    set nwell_low [expr {$pt - $tallest(p) - 0.18}]
-    if {$nb + $tallest(n) + 0.34 > $nwell_low + 1e-6} {
-        error "$sizes_path: the NMOS and PMOS rows leave no room for the well edge"
-    }
-    paint_rect nwell 0 $nwell $width $height
-    paint_rect nwell 0.30 $nwell_low [expr {$width - 0.30}] $height
-
-    # ----------------------------------------------------------------------
-    # Contacts and tracks
-    # ----------------------------------------------------------------------
-
-    foreach column $columns at $xs {
-        lassign $column name p n
-        if {[item_kind $p] eq "node"} {
-            draw_node p $at $p $spans(p) $n $spans(n)
-        }
-        if {[item_kind $n] eq "node"} {
-            draw_node n $at $n $spans(n) $p $spans(p)
-        }
-    }
+    set placed [draw_columns $columns $grid $nb $pt $sizes_path]
+    array set x [dict get $placed x]
+    set width [dict get $placed width]
     draw_wires
 
     # ----------------------------------------------------------------------

@@ -546,76 +546,11 @@ proc draw_wires {} {
 # Cell
 # ------------------------------------------------------------------------------
 
-proc draw_se_drv {cell sizes_path} {
-    global drv sense wires
-
-    # row grid of the storage cells, own taps
-    draw_cam_cell ${cell}_grid ML $sizes_path own
-    set grid $::cam_grid
+# Columns placed from the cell's left edge, with their diffusion strips,
+# gates, rails, taps, well, contacts and tracks. Returns each column's x by
+# name and the cell's width.
+proc draw_columns {columns grid nb pt sizes_path} {
     dict with grid {}
-    set sizes [driver_sizes $sizes_path]
-
-    load $cell -silent
-    select top cell
-    erase *
-
-    # ----------------------------------------------------------------------
-    # Floorplan, y
-    # ----------------------------------------------------------------------
-
-    # Tracks T(k) run 0.40 um apart from the storage cells' match line up. A
-    # pad on T(k) keeps 0.34 um off both rows, which sets the widest finger
-    # that a block with pads on T(k) can take.
-    set nb 0.70
-    set pt [expr {$height - 0.75}]
-    set sense [dict create nbottom $nb ptop $pt]
-    set drv [dict create path $sizes_path sizes $sizes nb $nb pt $pt yml $yml yvdd $yvdd]
-    for {set k 0} {$k <= 4} {incr k} {
-        set up($k) [expr {[track_y $k] - 0.34 - $nb}]
-        set down($k) [expr {$pt - [track_y $k] - 0.34}]
-    }
-    dict set drv load_n $up(1)
-    dict set drv load_p $down(4)
-    set wires [dict create]
-
-    # ----------------------------------------------------------------------
-    # Columns, x
-    # ----------------------------------------------------------------------
-
-    # tracks of each block
-    #   load units    LINE T0, TRIM T1, LD T2, TRIMB T3, PCB T4
-    #   front         LINE T0, X T0, CLK T2
-    #   clock         CLK T2, CLKB T1
-    #   detector A    X T0, CLKB T1, A T2
-    #   stage B       A T2, B T0
-    #   pull-up of C  CLKB T1, C T2
-    #   gate C        B T0, CLKB T1, C T2, then down to T1
-    #   driver        C T1, SE T0
-    set bits {0 1 1 2 2 2 2}
-    set columns {}
-    lappend columns {*}[inverter_columns t0 TRIM0 TRIMB0 trim_p trim_n 1 3 $down(4) $up(1)]
-    lappend columns {*}[unit_pair 0 1 $bits]
-    # trim inverters 1 and 2 share the rail column before them
-    lappend columns {*}[lrange [inverter_columns t1 TRIM1 TRIMB1 trim_p trim_n 1 3 $down(4) $up(1)] 1 end]
-    lappend columns {*}[unit_pair 2 3 $bits]
-    lappend columns {*}[lrange [inverter_columns t2 TRIM2 TRIMB2 trim_p trim_n 1 3 $down(4) $up(1)] 1 end]
-    lappend columns {*}[unit_pair 4 5 $bits]
-    lappend columns {*}[lrange [unit_pair 6 "" $bits] 1 end]
-    lappend columns {*}[front_columns $down(2) $up(1)]
-    lappend columns {*}[inverter_columns ck CLK CLKB clock_p clock_n 2 1 $down(2) $up(1)]
-    lappend columns {*}[nand_columns a X CLKB A NA detect_p detect_n {0 1 2} $down(2) $up(0)]
-    lappend columns {*}[inverter_columns b A B stage_p stage_n 2 0 $down(2) $up(1)]
-    # With no NMOS below it, the pull-up's fingers reach down to the CLKB
-    # pads. A closing VDD column gives way to the NAND's first rail column.
-    set pull [pull_up_columns cf CLKB C fall_p 1 2 $down(1)]
-    if {[lindex $pull end 1 2] eq "rail"} {
-        set pull [lrange $pull 0 end-1]
-    }
-    lappend columns {*}$pull
-    lappend columns {*}[nand_columns c B CLKB C NC gate_p gate_n {0 1 2} $down(2) $up(0)]
-    lappend columns [list mark jog 0.28 0.28]
-    # The netlist gives the driver's PMOS as four parallel parts of drive_p.
-    lappend columns {*}[inverter_columns d C SE drive_p drive_n 1 0 $down(1) $up(1) 4]
 
     set xs [place_columns $columns 0.65]
     foreach column $columns at $xs {
@@ -708,6 +643,88 @@ proc draw_se_drv {cell sizes_path} {
             draw_node n $at $n $spans(n) $p $spans(p)
         }
     }
+
+    set placed [dict create]
+    foreach name [array names x] {
+        dict set placed $name $x($name)
+    }
+    return [dict create x $placed width $width]
+}
+
+proc draw_se_drv {cell sizes_path} {
+    global drv sense wires
+
+    # row grid of the storage cells, own taps
+    draw_cam_cell ${cell}_grid ML $sizes_path own
+    set grid $::cam_grid
+    dict with grid {}
+    set sizes [driver_sizes $sizes_path]
+
+    load $cell -silent
+    select top cell
+    erase *
+
+    # ----------------------------------------------------------------------
+    # Floorplan, y
+    # ----------------------------------------------------------------------
+
+    # Tracks T(k) run 0.40 um apart from the storage cells' match line up. A
+    # pad on T(k) keeps 0.34 um off both rows, which sets the widest finger
+    # that a block with pads on T(k) can take.
+    set nb 0.70
+    set pt [expr {$height - 0.75}]
+    set sense [dict create nbottom $nb ptop $pt]
+    set drv [dict create path $sizes_path sizes $sizes nb $nb pt $pt yml $yml yvdd $yvdd]
+    for {set k 0} {$k <= 4} {incr k} {
+        set up($k) [expr {[track_y $k] - 0.34 - $nb}]
+        set down($k) [expr {$pt - [track_y $k] - 0.34}]
+    }
+    dict set drv load_n $up(1)
+    dict set drv load_p $down(4)
+    set wires [dict create]
+
+    # ----------------------------------------------------------------------
+    # Columns, x
+    # ----------------------------------------------------------------------
+
+    # tracks of each block
+    #   load units    LINE T0, TRIM T1, LD T2, TRIMB T3, PCB T4
+    #   front         LINE T0, X T0, CLK T2
+    #   clock         CLK T2, CLKB T1
+    #   detector A    X T0, CLKB T1, A T2
+    #   stage B       A T2, B T0
+    #   pull-up of C  CLKB T1, C T2
+    #   gate C        B T0, CLKB T1, C T2, then down to T1
+    #   driver        C T1, SE T0
+    set bits {0 1 1 2 2 2 2}
+    set columns {}
+    lappend columns {*}[inverter_columns t0 TRIM0 TRIMB0 trim_p trim_n 1 3 $down(4) $up(1)]
+    lappend columns {*}[unit_pair 0 1 $bits]
+    # trim inverters 1 and 2 share the rail column before them
+    lappend columns {*}[lrange [inverter_columns t1 TRIM1 TRIMB1 trim_p trim_n 1 3 $down(4) $up(1)] 1 end]
+    lappend columns {*}[unit_pair 2 3 $bits]
+    lappend columns {*}[lrange [inverter_columns t2 TRIM2 TRIMB2 trim_p trim_n 1 3 $down(4) $up(1)] 1 end]
+    lappend columns {*}[unit_pair 4 5 $bits]
+    lappend columns {*}[lrange [unit_pair 6 "" $bits] 1 end]
+    lappend columns {*}[front_columns $down(2) $up(1)]
+    lappend columns {*}[inverter_columns ck CLK CLKB clock_p clock_n 2 1 $down(2) $up(1)]
+    lappend columns {*}[nand_columns a X CLKB A NA detect_p detect_n {0 1 2} $down(2) $up(0)]
+    lappend columns {*}[inverter_columns b A B stage_p stage_n 2 0 $down(2) $up(1)]
+    # With no NMOS below it, the pull-up's fingers reach down to the CLKB
+    # pads. A closing VDD column gives way to the NAND's first rail column.
+    set pull [pull_up_columns cf CLKB C fall_p 1 2 $down(1)]
+    if {[lindex $pull end 1 2] eq "rail"} {
+        set pull [lrange $pull 0 end-1]
+    }
+    lappend columns {*}$pull
+    lappend columns {*}[nand_columns c B CLKB C NC gate_p gate_n {0 1 2} $down(2) $up(0)]
+    lappend columns [list mark jog 0.28 0.28]
+    # The netlist gives the driver's PMOS as four parallel parts of drive_p.
+    lappend columns {*}[inverter_columns d C SE drive_p drive_n 1 0 $down(1) $up(1) 4]
+
+    set placed [draw_columns $columns $grid $nb $pt $sizes_path]
+    array set x [dict get $placed x]
+    set width [dict get $placed width]
 
     # C steps down from its gate's output track to the driver's pad track
     set y1 [track_y 1]
