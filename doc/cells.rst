@@ -1724,10 +1724,14 @@ The extracted line of ``sl_drv`` falls 376.0 ps after CLK at ss and 383.4 ps
 at ss and -40 C (section 13.5), so PCB_ROW now falls 92.8 ps and 76.4 ps
 after the search lines at these two points. PCB_ROW falls 486.6 ps after
 CLK_ROW rises at ss and 476.5 ps at ss and -40 C, and PCB_ERR 492.5 ps and
-481.5 ps, all within the 500 ps allowed by ``row_pre_on``. At ff, 100 C
-and 1.6 V the line falls 260.5 ps after CLK, so the margin there is 46.6
-ps. That crossing lies outside the ss requirement, but its margin is short
-of 60 ps. It has not been run on an array bench, which is not built yet.
+481.5 ps, all within the 500 ps allowed by ``row_pre_on`` on the estimated
+loads of section 11.2. With the drawn ``sl_drv``, ``slr_drv``, ``se_gen``
+and rows as loads, PCB_ROW at ss falls after CK falls at h = 0.33, later
+than on the estimated loads, the match lines are not precharged, and the
+search fails there (open item ``search_cycle``). At ff, 100 C and 1.6 V the
+line falls 260.5 ps after CLK, so the margin there is 46.6 ps. That crossing
+lies outside the ss requirement, but its margin is short of 60 ps. It has
+not been run on an array bench, which is not built yet.
 
 The logical-effort delay of the four stages to the slowest CLK branch, with
 the unit delay from half the NMOS saturation current and the parasitic
@@ -1738,10 +1742,15 @@ On 2026-12-21 its 13 cases passed, with those of ``tests/test_sl_drv.py``,
 
 Note that the insertion delay at ss is 0.45 ns, twice the 0.21 ns that the
 row benches assume from CLK to SLR. The phases are measured from the
-buffered clock at each consumer, so only the 18 ps skew enters the cycle,
-but the benches' source timing must be moved to the buffer's outputs once
-the array is built. The loads of ``sl_drv`` and ``ctrl`` on CLK_SL and
-CLK_REG are estimates until those cells are sized into this section.
+buffered clock at each consumer, so the insertion delay itself does not
+enter the cycle, but the 18 ps skew does, and so does the shorter precharge:
+on the estimated loads PCB_ROW is low at ss from 916.7 ps after CK rises to
+330.2 ps after CK falls, 238.5 ps of the 825 ps high phase, where the row,
+trim and ``err_merge`` benches hold PCB low for 375 ps, from ``row_pre_on``
+after CLK rises to CLK falling. The benches' source timing must be moved to
+the buffer's outputs once the array is built. The loads of ``sl_drv`` and
+``ctrl`` on CLK_SL and CLK_REG are estimates until those cells are sized
+into this section.
 
 12. Error-line merge, ``err_merge``
 ===================================

@@ -407,3 +407,23 @@ test or run that covers it.
        low phases of 1105.3, 1508.8 and 901.5 ps fit the 1675 ps of
        h = 0.33. At ss only codes 0 to 2 fit. The ``search_cycle`` row on
        the array is not built yet.
+
+6. Finding of the joined search periphery
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - At ss, the drawn ``clk_buf`` driving the drawn rows, ``se_gen`` and
+       ``sl_drv`` lets PCB_ROW fall after CK falls at h = 0.33; the match
+       lines are not precharged and a 2.5 ns search fails.
+     - serious
+     - none
+     - open items ``search_cycle``, ``pattern_errors``

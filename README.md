@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 18.7 minutes on 2026-12-21 from a clean clone with an empty HOME, with the cores otherwise free (set-up 59 s, build 19 s, tests 411 s, sign-off 634 s). The tests start the runs that they share (the sizing deck on the drawn row at both ss temperatures, the trim command with a run of every code, the trim deck on the schematic, the periphery benches at ss and the word row's review cases) with the first test, in the background, and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt, the `trim` bench at each corner and the five periphery benches. The tests alone take 6.7 minutes there, so a machine three times slower would pass the 7 minutes allowed for them. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put the whole check near 70 minutes there, past the 40 minutes allowed on the 8-core machine.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 18.7 minutes on 2026-12-21 from a clean clone with an empty HOME, with the cores otherwise free (set-up 59 s, build 19 s, tests 411 s, sign-off 634 s). The tests start the runs that they share (the sizing deck on the drawn row at both ss temperatures, the trim command with a run of every code, the trim deck on the schematic, the periphery benches at ss and the word row's review cases) with the first test, in the background, and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt, the `trim` bench at each corner and the five periphery benches. The tests alone take 6.7 minutes there, so on a machine three times slower they would go past the 7 minutes allowed for them. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put the whole check near 70 minutes there, past the 40 minutes allowed on the 8-core machine.
 
 ## 2. Tools
 
@@ -338,5 +338,7 @@ The macro's pins are those of the jonmatchsizer architecture, section 3. The tim
 | MA | output | 4 | highest matching address | |
 | PERR | output | 1 | a matching row has a parity error | PERR latch set-up 16.6 ps before CLK rises; held 478.5 ps after CLK falls |
 | VDD, VSS | supply | | core supply and ground | |
+
+These figures assume a 2.5 ns cycle with CLK high for h = 0.33 of it (`clock.high_share` of the sizes file). At ss a search at that clock fails with the drawn `clk_buf`: PCB_ROW falls after CK falls, and the match lines are not precharged (open item `search_cycle`).
 
 The set-up of SD and SRCH is the delay of the extracted parity tree, whose own wiring its sizing did not count, and 50 ps for the search-data latch. It takes 60 % of the 2.5 ns cycle at ss and is an open point of `par_gen`.
