@@ -15,7 +15,7 @@ make setup size build signoff
 make check
 ```
 
-`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 18.7 minutes on 2026-12-21 from a clean clone with an empty HOME, with the cores otherwise free (set-up 59 s, build 19 s, tests 411 s, sign-off 634 s). The tests start the runs that they share (the sizing deck on the drawn row at both ss temperatures, the trim command with a run of every code, the trim deck on the schematic, the periphery benches at ss and the word row's review cases) with the first test, in the background, and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt, the `trim` bench at each corner and the five periphery benches. The tests alone take 6.7 minutes there, so on a machine three times slower they would go past the 7 minutes allowed for them. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put the whole check near 70 minutes there, past the 40 minutes allowed on the 8-core machine.
+`make check` is what `.ci/run` calls. It prints the open items of `signoff/pending` and the time of each stage at the end. On the 8-core machine the whole check took 8.1 minutes on 2026-12-22 from a clean clone with an empty HOME, with the cores otherwise free (set-up 34 s, build 9 s, tests 194 s, sign-off 248 s); on 2026-12-21 an earlier run of the check took 18.7 minutes (set-up 59 s, build 19 s, tests 411 s, sign-off 634 s), so its time on this machine differed by more than a factor of two between the two days. The tests start the runs that they share (the sizing deck on the drawn row at both ss temperatures, the trim command with a run of every code, the trim deck on the schematic, the periphery benches at ss and the word row's review cases) with the first test, in the background, and take the tests that wait for them last. The sign-off's spec stage runs among others the `row` bench's 20 Monte Carlo samples at tt, the `trim` bench at each corner and the five periphery benches. The tests took 3.2 and 6.9 minutes in these two runs, so on a machine three times slower they would go past the 7 minutes allowed for them. The jonmatchsizer architecture, section 6.5, expects a sign-off to take about four times as long on a 2-core machine, which would put the whole check between about 32 and 75 minutes there, the upper end past the 40 minutes allowed on the 8-core machine.
 
 ## 2. Tools
 
